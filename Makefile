@@ -1,0 +1,47 @@
+PYTHON ?= python3
+CTRL_BUILD := build/ctrl
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all pattern ctrl ctrl_reset generated test signoff pytest clean
+
+# main job: the pattern bench at typical
+all: pattern
+
+pattern: ctrl
+	signoff sim signoff/bacsen.toml pattern --corner tt
+
+# controller gate netlist and its SPICE view
+ctrl: $(CTRL_BUILD)/bacsen_ctrl.spice
+
+$(CTRL_BUILD)/bacsen_ctrl.json $(CTRL_BUILD)/bacsen_ctrl.v &: rtl/bacsen_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p $(CTRL_BUILD)
+	CTRL_BUILD=$(CTRL_BUILD) yosys -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
+
+$(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_BUILD)/bacsen_ctrl.json scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $@
+
+ctrl_reset: $(CTRL_BUILD)/bacsen_ctrl.v
+	sh benches/ctrl_reset.sh
+
+# typed-out netlists and benches
+generated:
+	$(PYTHON) scripts/gen_macro.py
+	$(PYTHON) scripts/gen_benches.py
+
+# every test, then signoff on each configuration
+test: pytest signoff
+
+pytest: ctrl
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given
+only the specification and the plan. A second reading of the plan against the specification
+followed. Each finding below is a case that was worked through the plan by hand, the change made,
+and the bench or run in this project that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The clock gate sampled the registered enable, which settles well after the edge that
+       closes the gate latch. The first write of the pattern was lost, and a single-cycle en
+       pulse became an access one cycle late with the next cycle's address and command.
+     - Serious
+     - The gate input of the kit's clock-gate cell takes the en pin itself, sampled at the same
+       edge as addr_q, rd and wr.
+     - pattern bench: idle cycles with en low, we high and a moving address, followed by reads
+       of every word and a compare of all 256 storage nodes. The controller's own bench with
+       single-cycle en pulses is not built yet and is listed as pending.
+   * - R2
+     - The column strobes followed acc while rd, wr and din_q were still settling. In a read
+       after a write the write drivers pulled the bit lines to the old data before the word line
+       opened, and in a write after a read sae fired and dout changed.
+     - Serious
+     - Every strobe except pre_n starts from the settled enable en_s, which rises after the
+       address-settle delay. The write word line waits for the driven bit line. sae fires only
+       in reads.
+     - pattern bench: write then read and read then write between different rows, and every
+       dout bit held within 10% of its rail through every write and idle cycle (hold_errors).
+   * - R3
+     - A DC butterfly lets the bridged high node creep above the level that a write leaves,
+       which overstates the drive of the pull-down that holds the stored low.
+     - Serious
+     - The SNM is taken in a transient that starts from a write, with Seevinck's series noise
+       sources ramped slowly.
+     - snm bench, read_snm row, every corner at -40 C and 125 C.
+   * - R4
+     - The first access budget used an unloaded flop, a slow clock edge and minimum cells and
+       reached 3.3 ns at ss.
+     - Serious
+     - Budget recomputed with real loads, a buffered clock, upsized output flops, a
+       transistor-level predecoder and a single-stage gated word-line driver.
+     - pattern bench, read_access row at ss, with the read path's stage delays printed.
+   * - R5
+     - In this kit fs is the slow-nFET corner, where the inverter chain runs fastest against
+       the cell current, and it had been set at the benign supply.
+     - Serious
+     - fs is held at 1.62 V and -40 C. The sense-enable chain is built from stages whose delay
+       follows the nFET.
+     - pattern bench, bitline_differential row at fs.
+   * - R6
+     - Sizing the sense-amplifier pair from the mismatch constant alone ignored the kit's
+       geometry dependence and gave about 17 mV of offset sigma.
+     - Serious
+     - Input pair W = 2 um, L = 0.5 um and latch devices W = 1 um, L = 0.3 um.
+     - offset bench, sa_offset_sigma row, 30 seeded samples.
+   * - R7
+     - Array leakage at ff and 125 C exceeds 1.6 uA with minimum-length cell pFETs.
+     - Serious for a stretch row
+     - Cell pFETs lengthened, leakage taken from a transient after written cells settle.
+     - leakage bench, array_leakage row.
+   * - R8
+     - Word lines held open until clk falls discharge every read bit line fully.
+     - Minor
+     - Read word lines close a fixed number of tracking stages after sae.
+     - power bench.
+   * - R9
+     - A uniform start leaves one write direction and the read-then-write change untested,
+       and the power bench checked no data.
+     - Minor
+     - Cells start at the complement of their first write, the sequence holds every change
+       between rows, and the power bench checks each read.
+     - pattern and power benches.
+   * - R10
+     - Five long pattern runs leave little of the CI time for every other bench.
+     - Minor
+     - A 100 ns slice at ss is timed before the first full run, the time step is 50 ps and only
+       measured nodes are saved.
+     - CPU time of the pattern bench at each corner, in the README.
+   * - R11
+     - The offset row has no corner list, which reads as five corners while one is run.
+     - Not a fault
+     - signoff judges a sampled row at the typical corner. The offset bench is also run at ss
+       and fs outside CI.
+     - offset bench at ss and fs, recorded in the design notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The benches simulate the synthesized controller, not the routed one. A clock tree and
+       port buffers that delay addr_q, rd and wr against acc by more than the settle margin at
+       ss would let en_s rise on the previous command, and nothing ties these outputs to acc.
+     - Serious
+     - The transistor controller must be written from the routed netlist with its wire
+       capacitance, and the flow must constrain clk to addr_q, rd, wr and din_q to the
+       clock-to-output budget and their skew against acc.
+     - Not built yet: the controller flow is listed as pending with this rule.
+   * - S2
+     - No word was read twice, so a read that destroys the cell after sae (for example a bridge
+       line that falls in a read) passed every row.
+     - Serious
+     - At the end of the pattern every one of the 256 storage nodes is compared with the
+       expected contents, and each difference counts in bit_errors.
+     - pattern bench (cell_errors, part of bit_errors).
+   * - S3
+     - The address-latch fallback for read access saves only the predecoder, because en_s must
+       still wait for rd, wr and din_q from flops, and latches that open when clk falls can
+       feed a new address to the decoder while a write is closing.
+     - Serious for the fallback
+     - If the fallback is taken, the command and data are latched with the address, and the
+       latches open only after every word line is below 10% of vdd and wd_en is low.
+     - Not built: the fallback has not been needed so far.

@@ -1,0 +1,469 @@
+#!/usr/bin/env python3
+"""Types out the regular benches: pattern.sp and power.sp from a cycle list, and leakage.sp."""
+
+import random
+import sys
+from pathlib import Path
+
+ROWS = 16
+BITS = 16
+PERIOD = 10.0            # ns, 100 MHz
+FIRST_EDGE = 5.0         # ns, rising clk of cycle 0
+INPUT_CHANGE = 6.0       # ns before a rising edge, while clk is low
+EDGE = 0.1               # ns, source edges into the pin buffers
+SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are read
+STEP = "50p"
+
+FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_access_ns", "write_time_ns",
+           "bl_diff_mv", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
+           "stage_sae_dout_ns"]
+
+DECK_TOP = """\
+.include ../circuits/column.spice
+.include ../circuits/bacsen.spice
+"""
+
+
+def bits(word):
+    return [(word >> bit) & 1 for bit in range(BITS)]
+
+
+def choose_data(seed=7):
+    """Sixteen distinct words, and the rewrite of word 0, such that every dout bit rises and falls
+    at least four times over the read sequence of the pattern."""
+    rng = random.Random(seed)
+    for _ in range(10000):
+        words = [rng.getrandbits(BITS) for _ in range(ROWS)]
+        if len(set(words)) < ROWS:
+            continue
+        cycles = pattern_cycles(words)
+        if toggles_ok(cycles, initial=0):
+            return words
+    raise RuntimeError("no data set met the toggle rule")
+
+
+def pattern_cycles(words):
+    """(op, row, data) for each cycle; op is reset, write, read or idle."""
+    cycles = [("reset", 0, 0)]
+    for row in range(8):
+        cycles.append(("write", row, words[row]))
+    cycles.append(("read", 3, None))
+    for row in range(8, ROWS):
+        cycles.append(("write", row, words[row]))
+    cycles.append(("idle", 5, 0xFFFF))
+    cycles.append(("idle", 10, 0x0000))
+    order = [0, 15, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9, 7, 8, 12]
+    for row in order:
+        cycles.append(("read", row, None))
+    cycles.append(("write", 0, words[0] ^ 0xFFFF))
+    cycles.append(("read", 0, None))
+    return cycles
+
+
+def expected_reads(cycles):
+    memory = {}
+    reads = []
+    for op, row, data in cycles:
+        if op == "write":
+            memory[row] = data
+        elif op == "read":
+            reads.append(memory[row])
+    return reads, memory
+
+
+def toggles_ok(cycles, initial):
+    reads, _ = expected_reads(cycles)
+    previous = bits(initial)
+    rises = [0] * BITS
+    falls = [0] * BITS
+    for word in reads:
+        now = bits(word)
+        for bit in range(BITS):
+            rises[bit] += now[bit] > previous[bit]
+            falls[bit] += now[bit] < previous[bit]
+        previous = now
+    return min(rises) >= 4 and min(falls) >= 4
+
+
+def edge(k):
+    return FIRST_EDGE + PERIOD * k
+
+
+def pwl(points):
+    """points: list of (time_ns, level 0/1) changes; returns a PWL with EDGE-long ramps."""
+    text = ["0", f"{{{points[0][1]}*vdd}}"]
+    level = points[0][1]
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        text += [f"{time:g}n", f"{{{level}*vdd}}", f"{time + EDGE:g}n", f"{{{value}*vdd}}"]
+        level = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def stimulus(cycles, end):
+    """Sources and pin buffers for clk, rst_n, en, we, addr and din."""
+    count = len(cycles)
+    clk = [(0, 0)]
+    for k in range(count + 1):
+        clk += [(edge(k) - EDGE / 2, 1), (edge(k) + PERIOD / 2 - EDGE / 2, 0)]
+    clk = [(t, v) for t, v in clk if t < end]
+    signals = {"clk": clk, "rst_n": [(0, 0), (edge(0) + 2.0, 1)]}
+    levels = {"en": [], "we": []}
+    levels.update({f"addr{i}": [] for i in range(4)})
+    levels.update({f"din{i}": [] for i in range(BITS)})
+    for k, (op, row, data) in enumerate(cycles):
+        change = edge(k) - INPUT_CHANGE
+        en = 1 if op in ("write", "read") else 0
+        we = 1 if op in ("write", "idle") else 0
+        word = data if data is not None else 0
+        levels["en"].append((change, en))
+        levels["we"].append((change, we))
+        for i in range(4):
+            levels[f"addr{i}"].append((change, (row >> i) & 1))
+        for i in range(BITS):
+            levels[f"din{i}"].append((change, (word >> i) & 1))
+    for name, points in levels.items():
+        points[0] = (0, points[0][1])
+        signals[name] = points
+    lines = ["* pin drivers", "vdrive vdrive 0 {vdd}"]
+    for name, points in signals.items():
+        cell = "sky130_fd_sc_hd__clkbuf_4" if name == "clk" else "sky130_fd_sc_hd__buf_2"
+        lines += wrap(f"vsrc_{name} src_{name} 0 {pwl(points)}")
+        lines.append(f"xbuf_{name} src_{name} 0 0 vdrive vdrive {name} {cell}")
+    return lines
+
+
+def macro_instance():
+    pins = ["clk", "rst_n", "en", "we"] + [f"addr{i}" for i in range(4)]
+    pins += [f"din{i}" for i in range(BITS)] + [f"dout{i}" for i in range(BITS)]
+    lines = ["* macro and its output loads", "vmacro vdd 0 {vdd}"]
+    card = "xmacro " + " ".join(pins) + " vdd 0 bacsen"
+    lines += wrap(card)
+    for i in range(BITS):
+        lines.append(f"xcapture{i} clk_capture dout{i} 0 0 vdrive vdrive capture{i} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"cdout{i} dout{i} 0 10f")
+    lines.append("vcapture clk_capture 0 0")
+    return lines
+
+
+def wrap(card, width=100):
+    out, line = [], ""
+    for word in card.split():
+        if line and len(line) + 1 + len(word) > width:
+            out.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    out.append(line)
+    return out
+
+
+def cell(col, row, node):
+    return f"v(xmacro.xcol{col}.xcell{row}.{node})"
+
+
+def initial_conditions(values):
+    """values[row] is the word that each row starts with."""
+    lines = ["* cells start at the complement of their first write", ".ic"]
+    cards = []
+    for row in range(ROWS):
+        for col in range(BITS):
+            q = (values[row] >> col) & 1
+            for node, level in (("q", q), ("a", q), ("qb", 1 - q), ("b", 1 - q)):
+                cards.append(f"{cell(col, row, node)}={{{level}*vdd}}")
+    lines = lines[:1]
+    for i in range(0, len(cards), 4):
+        lines.append(".ic " + " ".join(cards[i:i + 4]))
+    return lines
+
+
+def pattern_deck():
+    words = choose_data()
+    cycles = pattern_cycles(words)
+    end = edge(len(cycles))
+    first = {}
+    for op, row, data in cycles:
+        if op == "write" and row not in first:
+            first[row] = data
+    start = [first[row] ^ 0xFFFF for row in range(ROWS)]
+
+    lines = ["* bacsen pattern: sixteen words written and read, every bit compared", "",
+             DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
+    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
+    lines += initial_conditions(start)
+    lines += ["* sense latches start with dout low"]
+    for col in range(BITS):
+        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+    lines.append("")
+
+    saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)", "v(xmacro.sae)"]
+    saves += [f"v(dout{i})" for i in range(BITS)]
+    saves += [f"v(xmacro.wl1_{r})" for r in range(ROWS)]
+    saves += [f"v(xmacro.bl_{c}) v(xmacro.blb_{c})" for c in range(BITS)]
+    saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(ROWS) for c in range(BITS)]
+    for i in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(saves[i:i + 6]))
+    lines += ["", f".tran {STEP} {end:g}n", "", ".control", "run",
+              "meas tran supply find v(vdd) at=1n",
+              "let half = supply / 2",
+              "let high = supply * 0.9",
+              "let low = supply * 0.1",
+              "let read_errors = 0",
+              "let hold_errors = 0",
+              "let cell_errors = 0",
+              "let access = 0",
+              "let write_time = 0",
+              "let bl_diff = 1",
+              ""]
+
+    memory = {}
+    dout = [0] * BITS
+    for k, (op, row, data) in enumerate(cycles):
+        t0 = edge(k)
+        lines.append(f"* cycle {k}: {op} row {row}")
+        if op == "read":
+            word = memory[row]
+            lines.append(f"meas tran clk_{k} when v(clk)=half rise=1 td={t0 - 1:g}n")
+            for bit in range(BITS):
+                value = (word >> bit) & 1
+                lines.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
+                if value:
+                    lines.append(f"let read_errors = read_errors + (d_{k}_{bit} lt high)")
+                else:
+                    lines.append(f"let read_errors = read_errors + (d_{k}_{bit} gt low)")
+                if value != dout[bit]:
+                    direction = "rise" if value else "fall"
+                    lines.append(f"meas tran a_{k}_{bit} when v(dout{bit})=half {direction}=1 td={t0:g}n")
+                    lines.append(f"let access = max(access, a_{k}_{bit} - clk_{k})")
+                strobe = f"when v(xmacro.sae)=half rise=1 td={t0:g}n"
+                lines.append(f"meas tran bl_{k}_{bit} find v(xmacro.bl_{bit}) {strobe}")
+                lines.append(f"meas tran blb_{k}_{bit} find v(xmacro.blb_{bit}) {strobe}")
+                sign = "" if value else "-"
+                lines.append(f"let bl_diff = min(bl_diff, {sign}(bl_{k}_{bit} - blb_{k}_{bit}))")
+            dout = bits(word)
+        else:
+            if op == "write":
+                memory[row] = data
+            for bit in range(BITS):
+                held = dout[bit]
+                window = f"from={t0:g}n to={t0 + PERIOD - 0.1:g}n"
+                if held:
+                    lines.append(f"meas tran h_{k}_{bit} min v(dout{bit}) {window}")
+                    lines.append(f"let hold_errors = hold_errors + (h_{k}_{bit} lt high)")
+                else:
+                    lines.append(f"meas tran h_{k}_{bit} max v(dout{bit}) {window}")
+                    lines.append(f"let hold_errors = hold_errors + (h_{k}_{bit} gt low)")
+            if op == "write":
+                old = start[row] if k == first_write_cycle(cycles, row) else previous_value(cycles, k, row)
+                lines.append(f"meas tran wl_{k} when v(xmacro.wl1_{row})=half rise=1 td={t0:g}n")
+                for bit in range(BITS):
+                    new = (data >> bit) & 1
+                    if new == (old >> bit) & 1:
+                        continue
+                    node = "q" if new else "qb"
+                    lines.append(f"meas tran w_{k}_{bit} when {cell(bit, row, node)}=high rise=1 td={t0:g}n")
+                    lines.append(f"let write_time = max(write_time, w_{k}_{bit} - wl_{k})")
+        lines.append("")
+
+    stop = end - PERIOD + SAMPLE
+    lines.append("* every cell against the expected contents")
+    for row in range(ROWS):
+        for col in range(BITS):
+            value = (memory[row] >> col) & 1
+            lines.append(f"meas tran c_{row}_{col} find {cell(col, row, 'q')} at={stop:g}n")
+            lines.append(f"meas tran cb_{row}_{col} find {cell(col, row, 'qb')} at={stop:g}n")
+            if value:
+                lines.append(f"let cell_errors = cell_errors + ((c_{row}_{col} lt half) or (cb_{row}_{col} gt half))")
+            else:
+                lines.append(f"let cell_errors = cell_errors + ((c_{row}_{col} gt half) or (cb_{row}_{col} lt half))")
+    lines.append("")
+
+    last = len(cycles) - 1
+    t0 = edge(last)
+    lines += ["* read path of the last read",
+              f"meas tran s_clk when v(clk)=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_acc when v(xmacro.acc)=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_en when v(xmacro.xdec.en_s)=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_wl when v(xmacro.wl1_0)=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_sae when v(xmacro.sae)=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_dout when v(dout0)=half cross=1 td={t0 - 1:g}n",
+              "let stage_clk_acc_ns = (s_acc - s_clk) * 1e9",
+              "let stage_acc_en_ns = (s_en - s_acc) * 1e9",
+              "let stage_en_wl_ns = (s_wl - s_en) * 1e9",
+              "let stage_wl_sae_ns = (s_sae - s_wl) * 1e9",
+              "let stage_sae_dout_ns = (s_dout - s_sae) * 1e9",
+              "",
+              "let bit_errors = read_errors + hold_errors + cell_errors",
+              "let read_access_ns = access * 1e9",
+              "let write_time_ns = write_time * 1e9",
+              "let bl_diff_mv = bl_diff * 1000",
+              ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def power_cycles(word=0x5AC3, row=5, pairs=5):
+    cycles = [("reset", 0, 0)]
+    for pair in range(pairs):
+        data = word if pair % 2 == 0 else word ^ 0xFFFF
+        cycles += [("write", row, data), ("read", row, None)]
+    return cycles
+
+
+def power_deck():
+    cycles = power_cycles()
+    end = edge(len(cycles))
+    written = [op for op in cycles if op[0] == "write"]
+    row = written[0][1]
+    start = [0x0F0F ^ (0xFFFF * (r % 2)) for r in range(ROWS)]
+    start[row] = written[0][2] ^ 0xFFFF
+
+    lines = ["* bacsen supply power: one word written and read with opposite data in turn", "",
+             DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
+    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
+    lines += initial_conditions(start)
+    lines += ["* sense latches start with dout low"]
+    for col in range(BITS):
+        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+    lines += ["", ".save v(vdd) i(vmacro) " + " ".join(f"v(dout{i})" for i in range(BITS)), "",
+              f".tran {STEP} {end:g}n", "", ".control", "run",
+              "meas tran supply find v(vdd) at=1n",
+              "let high = supply * 0.9",
+              "let low = supply * 0.1",
+              "let read_errors = 0", ""]
+    memory = {}
+    for k, (op, r, data) in enumerate(cycles):
+        if op == "write":
+            memory[r] = data
+        if op != "read":
+            continue
+        t0 = edge(k)
+        for bit in range(BITS):
+            lines.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
+            test = "lt high" if (memory[r] >> bit) & 1 else "gt low"
+            lines.append(f"let read_errors = read_errors + (d_{k}_{bit} {test})")
+    # the first write and read pair warms the sense latches and the bit lines
+    begin = edge(3)
+    lines += ["",
+              "* average over whole write and read pairs after the first",
+              f"meas tran current avg i(vmacro) from={begin:g}n to={end:g}n",
+              "let avg_mw = -current * supply * 1000",
+              'echo "read_errors = $&read_errors"',
+              "if read_errors eq 0",
+              '  echo "avg_mw = $&avg_mw"',
+              "else",
+              '  echo "a read failed, so the power figure is withheld"',
+              "end",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck():
+    """256 written cells in hold, one row subcircuit repeated."""
+    ports = " ".join(f"bl{c} blb{c}" for c in range(BITS))
+    lines = ["* bitcell array leakage in hold, 256 cells written in a checkerboard",
+             "* typed out by scripts/gen_benches.py; edit the script, not this file",
+             ".param vdd=1.8", "", "* row of sixteen cells"]
+    lines += wrap(f".subckt bitcell_row {ports} wl1 wl2 br vdd vss")
+    for c in range(BITS):
+        lines.append(f"xcell{c} bl{c} blb{c} wl1 wl2 br vdd vss bitcell")
+    lines += [".ends bitcell_row", "",
+              "* supplies",
+              "* the cells and the bit-line ammeters make up the array current, the drivers do not",
+              "vdd vdd 0 {vdd}",
+              "vcells vdd_cells 0 {vdd}",
+              "",
+              "* control edges",
+              "* even rows take even columns at 1, then odd rows take the inverted data",
+              "vpre pre_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 11n {vdd} 11.05n 0)",
+              "vwd wd_source 0 pwl(0 {vdd} 0.8n {vdd} 0.85n 0 10.5n 0 10.55n {vdd})",
+              "vdata data_source 0 pwl(0 {vdd} 5.5n {vdd} 5.55n 0)",
+              "vdata_b data_b_source 0 pwl(0 0 5.5n 0 5.55n {vdd})",
+              "vbr_even br_even_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3.5n 0 3.55n {vdd})",
+              "vwl_even wl_even_source 0 pwl(0 0 1.5n 0 1.55n {vdd} 4.5n {vdd} 4.55n 0)",
+              "vbr_odd br_odd_source 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 8.5n 0 8.55n {vdd})",
+              "vwl_odd wl_odd_source 0 pwl(0 0 6.5n 0 6.55n {vdd} 9.5n {vdd} 9.55n 0)"]
+    for name, size in (("pre", 4), ("wd", 4), ("data", 4), ("data_b", 4)):
+        out = {"pre": "pre_n", "wd": "wd_b"}.get(name, name)
+        lines.append(f"x{name}_buffer {name}_source 0 0 vdd vdd {out} sky130_fd_sc_hd__buf_{size}")
+    for name in ("br_even", "wl_even", "br_odd", "wl_odd"):
+        lines.append(f"x{name}_buffer {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_16")
+    lines += ["", "* array"]
+    for r in range(ROWS):
+        side = "even" if r % 2 == 0 else "odd"
+        lines += wrap(f"xrow{r} {ports} wl_{side} wl_{side} br_{side} vdd_cells 0 bitcell_row")
+    lines += ["", "* columns: write drivers, precharge, ammeter into the cells, bit-line wire"]
+    pfet = "sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+    for c in range(BITS):
+        first, second = ("data", "data_b") if c % 2 == 0 else ("data_b", "data")
+        lines += [f"xbl{c}_driver {first} wd_b 0 0 vdd vdd bl{c}_driver sky130_fd_sc_hd__ebufn_2",
+                  f"xblb{c}_driver {second} wd_b 0 0 vdd vdd blb{c}_driver sky130_fd_sc_hd__ebufn_2",
+                  f"xbl{c}_precharge bl{c}_driver pre_n vdd vdd {pfet}",
+                  f"xblb{c}_precharge blb{c}_driver pre_n vdd vdd {pfet}",
+                  f"vbl{c} bl{c}_driver bl{c} 0",
+                  f"vblb{c} blb{c}_driver blb{c} 0",
+                  f"cbl{c} bl{c} 0 20f",
+                  f"cblb{c} blb{c} 0 20f", ""]
+    probes = [(0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 1, 1), (14, 15, 0), (15, 15, 1)]
+    saves = ["v(vdd)", "i(vcells)"] + [f"v(xrow{r}.xcell{c}.q)" for r, c, _ in probes]
+    saves += [f"i(vbl{c}) i(vblb{c})" for c in range(BITS)]
+    lines += wrap(".save " + " ".join(saves))
+    lines += ["", ".control",
+              "* the hold runs to 200 ns because the bridged high node creeps up and the current falls for the first hundred",
+              "tran 50p 200n 0 1n", "",
+              "* the write must have taken in every corner of the checkerboard",
+              "meas tran supply find v(vdd) at=150n"]
+    for r, c, _ in probes:
+        lines.append(f"meas tran q_row{r}_col{c} find v(xrow{r}.xcell{c}.q) at=150n")
+    lines += ["let high = supply * 0.9", "let low = supply * 0.1", "let lost = 0"]
+    for r, c, value in probes:
+        test = "lt high" if value else "gt low"
+        lines.append(f"let lost = lost + (q_row{r}_col{c} {test})")
+    lines += ["", "* array current, late window"]
+    terms = [f"i(vbl{c}) + i(vblb{c})" for c in range(BITS)]
+    lines.append("let bitline = " + " + ".join(terms[:4]))
+    for i in range(4, BITS, 4):
+        lines.append("let bitline = bitline + " + " + ".join(terms[i:i + 4]))
+    lines += ["let array = bitline - i(vcells)",
+              "let cells = -i(vcells)",
+              "meas tran array_avg avg array from=150n to=200n",
+              "meas tran cells_avg avg cells from=150n to=200n",
+              "meas tran bitline_avg avg bitline from=150n to=200n",
+              "let array_ua = array_avg * 1e6",
+              "let cells_ua = cells_avg * 1e6",
+              "let bitline_ua = bitline_avg * 1e6",
+              'echo "lost_cells = $&lost"',
+              "* a cell that lost its data makes the current meaningless, so no figure is printed",
+              "if lost eq 0",
+              '  echo "array_ua = $&array_ua"',
+              '  echo "cells_ua = $&cells_ua"',
+              '  echo "bitline_ua = $&bitline_ua"',
+              "end",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def first_write_cycle(cycles, row):
+    for k, (op, r, _) in enumerate(cycles):
+        if op == "write" and r == row:
+            return k
+    raise ValueError(row)
+
+
+def previous_value(cycles, k, row):
+    for op, r, data in reversed(cycles[:k]):
+        if op == "write" and r == row:
+            return data
+    raise ValueError(row)
+
+
+def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
+    (root / "benches" / "pattern.sp").write_text(pattern_deck())
+    (root / "benches" / "power.sp").write_text(power_deck())
+    (root / "benches" / "leakage.sp").write_text(leakage_deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Types out circuits/column.spice and circuits/bacsen.spice, the regular parts of the macro."""
+
+import sys
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+
+# estimated wire loads, in fF
+BITLINE_WIRE = 10.0      # 50 um of metal 1 beside its twin
+WORDLINE_WIRE = 0.6      # 6 um of column pitch, for each of wl1, wl2 and br
+ADDRESS_WIRE = 10.0      # controller to predecoder
+COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
+DATA_WIRE = 5.0          # din_q to its write driver
+STROBE_WIRE = 15.0       # pre_n, wd_en and sae across sixteen columns
+
+
+def bus(name, count):
+    return " ".join(f"{name}_{i}" for i in range(count))
+
+
+def column():
+    ports = f"bl blb {bus('wl1', ROWS)} {bus('wl2', ROWS)} {bus('br', ROWS)} pre_n sae dout vdd vss"
+    lines = [
+        "* one bit-line column: sixteen bitcells, precharge at the top, sense amplifier at the bottom",
+        "* typed out by scripts/gen_macro.py; edit the script, not this file",
+        "",
+        wrap(f".subckt column {ports}"),
+        "",
+        "* precharge and equalizer",
+        "xpre bl blb pre_n vdd precharge",
+        "",
+        "* cells",
+    ]
+    for row in range(ROWS):
+        lines.append(f"xcell{row} bl blb wl1_{row} wl2_{row} br_{row} vdd vss bitcell")
+    lines += ["", "* sense amplifier", "xsense bl blb sae dout vdd vss sense_amp", "",
+              "* estimated wire"]
+    lines.append(f"cwbl bl vss {BITLINE_WIRE:g}f")
+    lines.append(f"cwblb blb vss {BITLINE_WIRE:g}f")
+    for line in ("wl1", "wl2", "br"):
+        for row in range(ROWS):
+            lines.append(f"cw{line}_{row} {line}_{row} vss {WORDLINE_WIRE:g}f")
+    lines += [".ends column", ""]
+    return "\n".join(lines)
+
+
+def macro():
+    pins = f"clk rst_n en we {bus('addr', 4)} {bus('din', COLUMNS)} {bus('dout', COLUMNS)} vdd vss"
+    pins = pins.replace("addr_", "addr").replace("din_", "din").replace("dout_", "dout")
+    addr_q = " ".join(f"addr_q{i}" for i in range(4))
+    din = " ".join(f"din{i}" for i in range(COLUMNS))
+    din_q = " ".join(f"din_q{i}" for i in range(COLUMNS))
+    rows = f"{bus('wl1', ROWS)} {bus('wl2', ROWS)} {bus('br', ROWS)}"
+    lines = [
+        "* bacsen macro, 16 words of 16 bits",
+        "* typed out by scripts/gen_macro.py; edit the script, not this file",
+        "",
+        wrap(f".subckt bacsen {pins}"),
+        "",
+        "* controller",
+        wrap(f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {addr_q} {din_q} rd wr acc vdd vss bacsen_ctrl"),
+        "",
+        "* row decoder and column strobes",
+        wrap(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd vss row_decoder"),
+        "",
+        "* columns and write drivers",
+    ]
+    for col in range(COLUMNS):
+        lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {rows} pre_n sae dout{col} vdd vss column"))
+        lines.append(f"xwd{col} din_q{col} wd_en bl_{col} blb_{col} vdd vss write_driver")
+    lines += ["", "* estimated wire"]
+    for i in range(4):
+        lines.append(f"cwaddr{i} addr_q{i} vss {ADDRESS_WIRE:g}f")
+    for name in ("rd", "wr", "acc"):
+        lines.append(f"cw{name} {name} vss {COMMAND_WIRE:g}f")
+    for col in range(COLUMNS):
+        lines.append(f"cwdin{col} din_q{col} vss {DATA_WIRE:g}f")
+    for name in ("pre_n", "wd_en", "sae"):
+        lines.append(f"cw{name} {name} vss {STROBE_WIRE:g}f")
+    lines += [".ends bacsen", ""]
+    return "\n".join(lines)
+
+
+def wrap(text, width=100):
+    words = text.split()
+    out, line = [], ""
+    for word in words:
+        if line and len(line) + 1 + len(word) > width:
+            out.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    out.append(line)
+    return "\n+ ".join(out)
+
+
+def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
+    (root / "circuits" / "column.spice").write_text(column())
+    (root / "circuits" / "bacsen.spice").write_text(macro())
+
+
+if __name__ == "__main__":
+    main()

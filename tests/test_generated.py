@@ -1,0 +1,33 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GENERATED = {
+    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/bacsen.spice"],
+    "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp"],
+}
+
+
+@pytest.mark.parametrize("script", sorted(GENERATED))
+def test_committed_output_is_current(tmp_path, script):
+    for folder in ("circuits", "benches"):
+        (tmp_path / folder).mkdir()
+    subprocess.run([sys.executable, ROOT / script, tmp_path], check=True)
+    for name in GENERATED[script]:
+        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, rerun {script}"
+
+
+def test_pattern_data_toggles_every_bit():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_benches
+
+    words = gen_benches.choose_data()
+    assert len(set(words)) == gen_benches.ROWS
+    cycles = gen_benches.pattern_cycles(words)
+    assert gen_benches.toggles_ok(cycles, initial=0)
+    # a data set of one repeated word must be refused
+    assert not gen_benches.toggles_ok(gen_benches.pattern_cycles([0x1234] * 16), initial=0)
