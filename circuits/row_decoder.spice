@@ -108,7 +108,10 @@ cp13 p1_3 vss 8f
 * en_s rises only after addr_q, rd, wr and din_q have settled through the
 * predecoders, and falls with acc
 xs1 acc s1 vdd vss dec_delay
-xs2 s1 acc_s vdd vss dec_delay
+xs2 s1 s2 vdd vss dec_inv wn=0.5 wp=1
+xs3 s2 s3 vdd vss dec_inv wn=0.5 wp=1
+xs4 s3 s4 vdd vss dec_inv wn=0.5 wp=1
+xs5 s4 acc_s vdd vss dec_inv wn=0.5 wp=1
 xsn acc acc_s en_s_n vdd vss dec_nand2 wn=1 wp=1
 xsi en_s_n en_s vdd vss dec_inv wn=1 wp=2
 
@@ -129,7 +132,7 @@ xt12 t11 t12 vdd vss dec_track
 * word-line enable
 * rd_win is settled before en_s rises, so en_s alone sets the read edge
 xrdn rd rd_n vdd vss dec_inv wn=0.5 wp=1
-xrw rd_n t7 rd_win vdd vss dec_nor2 wn=0.5 wp=2
+xrw rd_n t4 rd_win vdd vss dec_nor2 wn=0.5 wp=2
 * writes wait for the driven bit line to fall
 xwrn wr wr_n vdd vss dec_inv wn=0.5 wp=1
 xt2n t2 t2n vdd vss dec_inv wn=0.5 wp=1
@@ -144,7 +147,7 @@ xbo en_s wr t12n bre_n vdd vss dec_nand3
 xbe bre_n bre vdd vss dec_inv wn=3 wp=6
 
 * sense enable, reads only, until clk falls
-xae en_s rd t5 sae_n vdd vss dec_nand3 wn=2 wp=2
+xae en_s rd t1 sae_n vdd vss dec_nand3 wn=2 wp=2
 xad1 sae_n sae_1 vdd vss dec_inv wn=1 wp=2
 xad2 sae_1 sae_2 vdd vss dec_inv wn=3 wp=6
 * sixteen tails and wire, about 110 fF

@@ -15,7 +15,7 @@ SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are 
 STEP = "50p"
 
 FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_access_ns", "write_time_ns",
-           "bl_diff_mv", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
+           "bl_diff_mv", "settle_margin_ns", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
            "stage_sae_dout_ns"]
 
 DECK_TOP = """\
@@ -200,6 +200,7 @@ def pattern_deck():
     saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)", "v(xmacro.sae)"]
     saves += [f"v(dout{i})" for i in range(BITS)]
     saves += [f"v(xmacro.wl1_{r})" for r in range(ROWS)]
+    saves += [f"v(xmacro.{name})" for name in registered(cycles[0])]
     saves += [f"v(xmacro.bl_{c}) v(xmacro.blb_{c})" for c in range(BITS)]
     saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(ROWS) for c in range(BITS)]
     for i in range(0, len(saves), 6):
@@ -214,7 +215,8 @@ def pattern_deck():
               "let cell_errors = 0",
               "let access = 0",
               "let write_time = 0",
-              "let bl_diff = 1",
+              "let bl_diff = 10",
+              "let settle = 10",
               ""]
 
     memory = {}
@@ -222,6 +224,8 @@ def pattern_deck():
     for k, (op, row, data) in enumerate(cycles):
         t0 = edge(k)
         lines.append(f"* cycle {k}: {op} row {row}")
+        if k > 0 and op in ("read", "write"):
+            lines += settle_checks(cycles, k)
         if op == "read":
             word = memory[row]
             lines.append(f"meas tran clk_{k} when v(clk)=half rise=1 td={t0 - 1:g}n")
@@ -298,6 +302,7 @@ def pattern_deck():
               "let read_access_ns = access * 1e9",
               "let write_time_ns = write_time * 1e9",
               "let bl_diff_mv = bl_diff * 1000",
+              "let settle_margin_ns = settle * 1e9",
               ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -442,6 +447,35 @@ def leakage_deck():
               "end",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def registered(cycle):
+    """Controller outputs after the edge of this cycle: addr_q, rd, wr and din_q."""
+    op, row, data = cycle
+    values = {f"addr_q{i}": (row >> i) & 1 for i in range(4)}
+    values["rd"] = int(op == "read")
+    values["wr"] = int(op == "write")
+    word = data if data is not None else 0
+    values.update({f"din_q{i}": (word >> i) & 1 for i in range(BITS)})
+    for group, low in (("p0", 0), ("p1", 2)):
+        code = (row >> low) & 3
+        values.update({f"xdec.{group}_{j}": int(j == code) for j in range(4)})
+    return values
+
+
+def settle_checks(cycles, k):
+    """en_s must rise after every registered output and predecoder line that changes in this cycle."""
+    t0 = edge(k)
+    before, after = registered(cycles[k - 1]), registered(cycles[k])
+    lines = [f"meas tran en_{k} when v(xmacro.xdec.en_s)=half rise=1 td={t0:g}n"]
+    for name, value in after.items():
+        if value == before[name]:
+            continue
+        label = name.replace("xdec.", "")
+        direction = "rise" if value else "fall"
+        lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0:g}n")
+        lines.append(f"let settle = min(settle, en_{k} - s_{k}_{label})")
+    return lines
 
 
 def first_write_cycle(cycles, row):

@@ -1,0 +1,81 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that was made.
+
+## Row decoder
+
+**Precharge stayed on during the access.** The first pre_n driver put three inverters after the
+NAND that forms acc or h4, so pre_n was low (precharge on) for the whole access. It was found in a
+decoder-only bench with loaded outputs. The driver now has two stages, so pre_n is high from acc
+until the hold chain lets go.
+
+**Word line 0.40 ns after en_s at tt.** The read edge went through a NAND3, a NAND2, a three-stage
+buffer, a NOR3 with three series pFETs and a two-stage driver. The read and write windows are now
+formed before en_s rises (rd and not t4, wr and t2) and merged with en_s in one OAI21, and each row
+is a NAND3 of the two active-high predecode lines and the word-line enable followed by one inverter
+per word line. The edge is now 0.28 ns at tt in the pattern bench.
+
+**Settle delay far longer than the rule needs.** Three long-channel delay pairs gave 1.04 ns from
+acc to en_s at tt, about 1.45 ns at ss, while the controller's slowest output (din_q rising,
+0.64 ns at ss) less the clock-gate delay (0.40 ns) plus the predecoder and two inverter delays needs
+about 0.55 ns at ss. The delay is now one long-channel pair and one plain pair, and the pattern bench
+prints the margin between en_s and the last registered output or predecode line that changes in
+each cycle (settle_margin_ns).
+
+**Sense enable far later than the bit lines need.** The first tap (five tracking stages) left
+0.80 ns from word line to sae at tt, where the cell pulls about 108 uA and the bit line had moved by
+more than 1 V. The tap moved to the second stage and the read word lines now close at the fourth.
+
+## Controller
+
+**Slow flop clock.** clkbuf_8 driving 22 flops and the clock gate gave a 0.119 ns edge at ss. A
+clkbuf_16 gives 0.073 ns.
+
+**Larger output flops were slower.** dfrtp_4 on a 15 fF load fell in 0.777 ns at ss, slower than
+dfrtp_1, because at that load its large output stage loads its own latch node. dfrtp_2 gives
+0.623 ns, the worst output at ss.
+
+## Sense amplifier
+
+**Systematic offset of 67 mV.** The NAND SR latch loaded set_n and reset_n unequally, depending on
+the stored state, which pulled the trip point toward the last result. Two equal inverters on each
+side now isolate the StrongARM from the latch, and the offset without mismatch is 0.02 mV in either
+starting state.
+
+**Offset sigma 18.5 mV with the first sizes.** A threshold shift on each device in turn showed that
+the latch nFETs refer to the input at 1.3 to 1.45 times their own shift. The input pair and the
+latch nFETs are now W = 4 um, L = 0.5 um.
+
+**No decision at ss.** With latch pFETs at L = 0.3 um both outputs settled near 0.62 V at ss and
+would not resolve small inputs. The latch pFETs are now L = 0.15 um and the tail W = 4 um, which
+costs some matching (10.1 mV sigma at tt against 7.5 mV).
+
+**Offset bench quirks.** The control language reads > and < as redirection, so comparisons are
+spelled gt and lt. Vectors made after the first transient vanish at the next one, so every vector is
+made before the first. An echoed error message does not fail a run, so a run that fails a check
+prints no figure and its row fails as not measured.
+
+## Bitcell
+
+**Leakage of 2.1 uA at ff and 125 C.** The bridged high node sits about 0.3 V below vdd, so the pFET
+that it drives is partly on. At L = 0.35 um that pFET carried 10.8 nA of the cell's 11.6 nA.
+
+**Longer pFETs cost SNM and write time.** At L = 1.0 um the ss SNM fell to 153 mV and the write time
+rose to 0.85 ns. L = 0.5 um with 1.2 um pull-downs and bridges gives 184 mV and 0.56 ns at ss, -40 C,
+and 0.45 uA of array leakage at ff.
+
+**Longer access devices lowered the SNM.** At L = 0.25 um the kit's reverse short-channel effect
+raised the access current, so the access devices stay at minimum length.
+
+**Wider bridges slowed the write.** 2 um bridges gained about 3 mV of SNM and added enough storage
+node capacitance to slow the write to 0.81 ns at ss.
+
+**SNM and leakage bench quirks.** A parameter in the tran line inside .control fails, so the stop
+time is written out. The bit-line ammeters ring under trapezoidal integration, so the leakage bench
+reports only averages over a window.
+
+## Benches
+
+**Pattern bench run time.** The operating point of the whole macro takes about 150 s of the run,
+most of it in device loads, and the 100 ns slice at ss took 355 s in all (175 s of transient). A
+full pattern run at tt took 12.6 minutes.
