@@ -178,6 +178,17 @@ def initial_conditions(values):
     return lines
 
 
+def deck_head(title, cycles, end, start):
+    """Title, macro, pin drivers and the starting state of the cells and sense latches."""
+    lines = [title, "", DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
+    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
+    lines += initial_conditions(start)
+    lines += ["* sense latches start with dout low"]
+    for col in range(BITS):
+        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+    return lines
+
+
 def pattern_deck():
     words = choose_data()
     cycles = pattern_cycles(words)
@@ -188,13 +199,7 @@ def pattern_deck():
             first[row] = data
     start = [first[row] ^ 0xFFFF for row in range(ROWS)]
 
-    lines = ["* bacsen pattern: sixteen words written and read, every bit compared", "",
-             DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
-    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
-    lines += initial_conditions(start)
-    lines += ["* sense latches start with dout low"]
-    for col in range(BITS):
-        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+    lines = deck_head("* bacsen pattern: sixteen words written and read, every bit compared", cycles, end, start)
     lines.append("")
 
     saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)", "v(xmacro.sae)"]
@@ -324,13 +329,7 @@ def power_deck():
     start = [0x0F0F ^ (0xFFFF * (r % 2)) for r in range(ROWS)]
     start[row] = written[0][2] ^ 0xFFFF
 
-    lines = ["* bacsen supply power: one word written and read with opposite data in turn", "",
-             DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
-    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
-    lines += initial_conditions(start)
-    lines += ["* sense latches start with dout low"]
-    for col in range(BITS):
-        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+    lines = deck_head("* bacsen supply power: one word written and read with opposite data in turn", cycles, end, start)
     lines += ["", ".save v(vdd) i(vmacro) " + " ".join(f"v(dout{i})" for i in range(BITS)), "",
               f".tran {STEP} {end:g}n", "", ".control", "run",
               "meas tran supply find v(vdd) at=1n",

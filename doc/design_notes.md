@@ -18,13 +18,20 @@ per word line. The edge is now 0.28 ns at tt in the pattern bench.
 **Settle delay far longer than the rule needs.** Three long-channel delay pairs gave 1.04 ns from
 acc to en_s at tt, about 1.45 ns at ss, while the controller's slowest output (din_q rising,
 0.64 ns at ss) less the clock-gate delay (0.40 ns) plus the predecoder and two inverter delays needs
-about 0.55 ns at ss. The delay is now one long-channel pair and one plain pair, and the pattern bench
-prints the margin between en_s and the last registered output or predecode line that changes in
-each cycle (settle_margin_ns).
+about 0.55 ns at ss. The delay was cut to one long-channel pair and one plain pair, and the pattern
+bench now prints the margin between en_s and the last registered output or predecode line that
+changes in each cycle (settle_margin_ns).
+
+**Settle margin below two inverter delays at ss.** With one long-channel pair and one plain pair the
+pattern bench gave a settle margin of 0.066 ns at ss and 0.088 ns at fs, less than two inverter
+delays (about 0.09 ns at ss). A second plain pair was added, and the signoff run of commit 4b45774
+gave margins of 0.14 ns (ff) to 0.19 ns (sf).
 
 **Sense enable far later than the bit lines need.** The first tap (five tracking stages) left
 0.80 ns from word line to sae at tt, where the cell pulls about 108 uA and the bit line had moved by
-more than 1 V. The tap moved to the second stage and the read word lines now close at the fourth.
+more than 1 V. With the tap at the second stage the smallest differential was 492 mV at fs, so the
+tap moved to the first stage, which gave 233 mV at fs and 321 mV at ss. The read word lines close at
+the fourth stage.
 
 ## Controller
 
@@ -76,6 +83,25 @@ reports only averages over a window.
 
 ## Benches
 
+**Bit-line differential capped at 1000 mV.** The pattern bench started its running minimum at 1 V, so
+the first tt run reported exactly 1000 mV. The minimum now starts at 10 V, and a test with a planted
+1.5 V swing guards it.
+
+**Void run from unsaved nodes.** The first run with the settle check measured rd, wr, din_q and the
+predecode lines without saving them, so every measure failed and signoff voided the run. They are
+now saved with the other measured nodes.
+
 **Pattern bench run time.** The operating point of the whole macro takes about 150 s of the run,
 most of it in device loads, and the 100 ns slice at ss took 355 s in all (175 s of transient). A
 full pattern run at tt took 12.6 minutes.
+
+## Runs outside CI
+
+The offset bench was run with 30 seeded mismatch samples at ss and fs as well as at tt
+(`signoff sim signoff/bacsen.toml offset --corner ss --samples 30`, and likewise for fs), on the
+sense amplifier of commit 4b45774. The sigma was 7.23 mV at ss and 8.04 mV at fs, against 10.09 mV at
+tt, where the row is judged.
+
+The crossings that the specification asks for before the corners count as closed (each block's
+shortest bench at slow and cold, and at fast and hot with low supply) have not been run. They are
+listed in signoff/pending.
