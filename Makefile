@@ -35,10 +35,13 @@ test: pytest signoff
 pytest: ctrl
 	$(PYTHON) -m pytest -q tests
 
+# each whole-macro run holds about 3.5 GB, so five at once stay clear of 24 GB
+SIGNOFF_JOBS ?= 5
+
 signoff: ctrl
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -62,16 +62,20 @@ xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .ends dec_oai21
 
 * one row: word-line and bridge-line drivers
-.subckt dec_row p0 p1 wle bre wl1 wl2 br vdd vss
-xsel p0 p1 wle sel_n vdd vss dec_nand3 wn=1.5 wp=1
-* one stage each into about 30 fF of access gates and wire
-xw1 sel_n wl1 vdd vss dec_inv wn=1.5 wp=3
-xw2 sel_n wl2 vdd vss dec_inv wn=1.5 wp=3
+* the enable comes last, so it takes the pfet next to the output
+.subckt dec_row p0n p1n wle_n bre_n wl1 wl2 br vdd vss
+xsel p0n p1n wle_n sel vdd vss dec_nor3 wn=0.5 wp=3
+* two stages each into about 30 fF of access gates and wire
+xw1a sel w1 vdd vss dec_inv wn=0.5 wp=1
+xw1b w1 wl1 vdd vss dec_inv wn=1.5 wp=3
+xw2a sel w2 vdd vss dec_inv wn=0.5 wp=1
+xw2b w2 wl2 vdd vss dec_inv wn=1.5 wp=3
 
-xcut p0 p1 bre cut_n vdd vss dec_nand3 wn=1.5 wp=1
-xb1 cut_n b1 vdd vss dec_inv wn=0.5 wp=1
+xcut p0n p1n bre_n cut vdd vss dec_nor3 wn=0.5 wp=2
+xb1 cut b1 vdd vss dec_inv wn=0.5 wp=1
+xb2 b1 b2 vdd vss dec_inv wn=1 wp=2
 * 32 bridge gates and wire, about 70 fF
-xb2 b1 br vdd vss dec_inv wn=2 wp=4
+xb3 b2 br vdd vss dec_inv wn=2 wp=4
 .ends dec_row
 
 .subckt row_decoder addr_q0 addr_q1 addr_q2 addr_q3 rd wr acc
@@ -87,22 +91,22 @@ xa2 addr_q2 a2n vdd vss dec_inv wn=0.5 wp=1
 xa3 addr_q3 a3n vdd vss dec_inv wn=0.5 wp=1
 
 * predecoders, each line into eight row gates and 50 um of wire
-xp00 addr_q1 addr_q0 p0_0 vdd vss dec_nor2 wn=1 wp=4
-xp01 addr_q1 a0n p0_1 vdd vss dec_nor2 wn=1 wp=4
-xp02 a1n addr_q0 p0_2 vdd vss dec_nor2 wn=1 wp=4
-xp03 a1n a0n p0_3 vdd vss dec_nor2 wn=1 wp=4
-xp10 addr_q3 addr_q2 p1_0 vdd vss dec_nor2 wn=1 wp=4
-xp11 addr_q3 a2n p1_1 vdd vss dec_nor2 wn=1 wp=4
-xp12 a3n addr_q2 p1_2 vdd vss dec_nor2 wn=1 wp=4
-xp13 a3n a2n p1_3 vdd vss dec_nor2 wn=1 wp=4
-cp00 p0_0 vss 8f
-cp01 p0_1 vss 8f
-cp02 p0_2 vss 8f
-cp03 p0_3 vss 8f
-cp10 p1_0 vss 8f
-cp11 p1_1 vss 8f
-cp12 p1_2 vss 8f
-cp13 p1_3 vss 8f
+xp00 a1n a0n p0n_0 vdd vss dec_nand2 wn=2 wp=2
+xp01 a1n addr_q0 p0n_1 vdd vss dec_nand2 wn=2 wp=2
+xp02 addr_q1 a0n p0n_2 vdd vss dec_nand2 wn=2 wp=2
+xp03 addr_q1 addr_q0 p0n_3 vdd vss dec_nand2 wn=2 wp=2
+xp10 a3n a2n p1n_0 vdd vss dec_nand2 wn=2 wp=2
+xp11 a3n addr_q2 p1n_1 vdd vss dec_nand2 wn=2 wp=2
+xp12 addr_q3 a2n p1n_2 vdd vss dec_nand2 wn=2 wp=2
+xp13 addr_q3 addr_q2 p1n_3 vdd vss dec_nand2 wn=2 wp=2
+cp00 p0n_0 vss 8f
+cp01 p0n_1 vss 8f
+cp02 p0n_2 vss 8f
+cp03 p0n_3 vss 8f
+cp10 p1n_0 vss 8f
+cp11 p1n_1 vss 8f
+cp12 p1n_2 vss 8f
+cp13 p1n_3 vss 8f
 
 * address-settle delay
 * en_s rises only after addr_q, rd, wr and din_q have settled through the
@@ -132,22 +136,23 @@ xt12 t11 t12 vdd vss dec_track
 * word-line enable
 * rd_win is settled before en_s rises, so en_s alone sets the read edge
 xrdn rd rd_n vdd vss dec_inv wn=0.5 wp=1
-xrw rd_n t4 rd_win vdd vss dec_nor2 wn=0.5 wp=2
+xrw rd_n t5 rd_win vdd vss dec_nor2 wn=0.5 wp=2
 * writes wait for the driven bit line to fall
 xwrn wr wr_n vdd vss dec_inv wn=0.5 wp=1
 xt2n t2 t2n vdd vss dec_inv wn=0.5 wp=1
 xww wr_n t2n wr_win vdd vss dec_nor2 wn=0.5 wp=2
-xwo rd_win wr_win en_s wle_n vdd vss dec_oai21 wn=2 wp=2
 * sixteen row gates and wire
-xwe wle_n wle vdd vss dec_inv wn=3 wp=6
+xwo rd_win wr_win en_s wle_n vdd vss dec_oai21 wn=4 wp=4
 
 * write: bridge lines cut from en_s until the cell has flipped
 xbc t12 t12n vdd vss dec_inv wn=0.5 wp=1
-xbo en_s wr t12n bre_n vdd vss dec_nand3
-xbe bre_n bre vdd vss dec_inv wn=3 wp=6
+xbo en_s wr t12n bre_0 vdd vss dec_nand3
+xbe1 bre_0 bre_1 vdd vss dec_inv wn=1 wp=2
+* sixteen row gates and wire
+xbe2 bre_1 bre_n vdd vss dec_inv wn=4 wp=8
 
 * sense enable, reads only, until clk falls
-xae en_s rd t1 sae_n vdd vss dec_nand3 wn=2 wp=2
+xae en_s rd t2 sae_n vdd vss dec_nand3 wn=2 wp=2
 xad1 sae_n sae_1 vdd vss dec_inv wn=1 wp=2
 xad2 sae_1 sae_2 vdd vss dec_inv wn=3 wp=6
 * sixteen tails and wire, about 110 fF
@@ -177,20 +182,20 @@ xpd1 pre pre_1 vdd vss dec_inv wn=2 wp=4
 xpd2 pre_1 pre_n vdd vss dec_inv wn=6 wp=12
 
 * rows
-xr0 p0_0 p1_0 wle bre wl1_0 wl2_0 br_0 vdd vss dec_row
-xr1 p0_1 p1_0 wle bre wl1_1 wl2_1 br_1 vdd vss dec_row
-xr2 p0_2 p1_0 wle bre wl1_2 wl2_2 br_2 vdd vss dec_row
-xr3 p0_3 p1_0 wle bre wl1_3 wl2_3 br_3 vdd vss dec_row
-xr4 p0_0 p1_1 wle bre wl1_4 wl2_4 br_4 vdd vss dec_row
-xr5 p0_1 p1_1 wle bre wl1_5 wl2_5 br_5 vdd vss dec_row
-xr6 p0_2 p1_1 wle bre wl1_6 wl2_6 br_6 vdd vss dec_row
-xr7 p0_3 p1_1 wle bre wl1_7 wl2_7 br_7 vdd vss dec_row
-xr8 p0_0 p1_2 wle bre wl1_8 wl2_8 br_8 vdd vss dec_row
-xr9 p0_1 p1_2 wle bre wl1_9 wl2_9 br_9 vdd vss dec_row
-xr10 p0_2 p1_2 wle bre wl1_10 wl2_10 br_10 vdd vss dec_row
-xr11 p0_3 p1_2 wle bre wl1_11 wl2_11 br_11 vdd vss dec_row
-xr12 p0_0 p1_3 wle bre wl1_12 wl2_12 br_12 vdd vss dec_row
-xr13 p0_1 p1_3 wle bre wl1_13 wl2_13 br_13 vdd vss dec_row
-xr14 p0_2 p1_3 wle bre wl1_14 wl2_14 br_14 vdd vss dec_row
-xr15 p0_3 p1_3 wle bre wl1_15 wl2_15 br_15 vdd vss dec_row
+xr0 p0n_0 p1n_0 wle_n bre_n wl1_0 wl2_0 br_0 vdd vss dec_row
+xr1 p0n_1 p1n_0 wle_n bre_n wl1_1 wl2_1 br_1 vdd vss dec_row
+xr2 p0n_2 p1n_0 wle_n bre_n wl1_2 wl2_2 br_2 vdd vss dec_row
+xr3 p0n_3 p1n_0 wle_n bre_n wl1_3 wl2_3 br_3 vdd vss dec_row
+xr4 p0n_0 p1n_1 wle_n bre_n wl1_4 wl2_4 br_4 vdd vss dec_row
+xr5 p0n_1 p1n_1 wle_n bre_n wl1_5 wl2_5 br_5 vdd vss dec_row
+xr6 p0n_2 p1n_1 wle_n bre_n wl1_6 wl2_6 br_6 vdd vss dec_row
+xr7 p0n_3 p1n_1 wle_n bre_n wl1_7 wl2_7 br_7 vdd vss dec_row
+xr8 p0n_0 p1n_2 wle_n bre_n wl1_8 wl2_8 br_8 vdd vss dec_row
+xr9 p0n_1 p1n_2 wle_n bre_n wl1_9 wl2_9 br_9 vdd vss dec_row
+xr10 p0n_2 p1n_2 wle_n bre_n wl1_10 wl2_10 br_10 vdd vss dec_row
+xr11 p0n_3 p1n_2 wle_n bre_n wl1_11 wl2_11 br_11 vdd vss dec_row
+xr12 p0n_0 p1n_3 wle_n bre_n wl1_12 wl2_12 br_12 vdd vss dec_row
+xr13 p0n_1 p1n_3 wle_n bre_n wl1_13 wl2_13 br_13 vdd vss dec_row
+xr14 p0n_2 p1n_3 wle_n bre_n wl1_14 wl2_14 br_14 vdd vss dec_row
+xr15 p0n_3 p1n_3 wle_n bre_n wl1_15 wl2_15 br_15 vdd vss dec_row
 .ends row_decoder

@@ -23,8 +23,8 @@ First review
        closes the gate latch. The first write of the pattern was lost, and a single-cycle en
        pulse became an access one cycle late with the next cycle's address and command.
      - Serious
-     - The gate input of the kit's clock-gate cell takes the en pin itself, sampled at the same
-       edge as addr_q, rd and wr.
+     - The gate input of the kit's clock-gate cell takes the en pin itself, ANDed only with rst_n,
+       and is sampled at the same edge as addr_q, rd and wr.
      - pattern bench: idle cycles with en low, we high and a moving address, followed by reads
        of every word and a compare of all 256 storage nodes. The controller's own bench with
        single-cycle en pulses is not built yet and is listed as pending.
@@ -50,20 +50,23 @@ First review
        reached 3.3 ns at ss.
      - Serious
      - Budget recomputed with real loads, a buffered clock, upsized output flops, a
-       transistor-level predecoder and a single-stage gated word-line driver.
+       transistor-level predecoder, and a row NOR gated by the settled enable with a
+       two-stage word-line driver.
      - pattern bench, read_access row at ss, with the read path's stage delays printed.
    * - R5
      - In this kit fs is the slow-nFET corner, where the inverter chain runs fastest against
        the cell current, and it had been set at the benign supply.
      - Serious
-     - fs is held at 1.62 V and -40 C. The sense-enable chain is built from stages whose delay
-       follows the nFET.
+     - fs is held at 1.62 V and -40 C, and the tap of the sense-enable chain is checked at every
+       corner for the smallest differential.
      - pattern bench, bitline_differential row at fs.
    * - R6
      - Sizing the sense-amplifier pair from the mismatch constant alone ignored the kit's
        geometry dependence and gave about 17 mV of offset sigma.
      - Serious
-     - Input pair W = 2 um, L = 0.5 um and latch devices W = 1 um, L = 0.3 um.
+     - Input pair and latch nFETs W = 4 um, L = 0.5 um, because the latch nFETs refer to the
+       input at more than their own threshold shift. Latch pFETs stay short so the latch
+       resolves at ss.
      - offset bench, sa_offset_sigma row, 30 seeded samples.
    * - R7
      - Array leakage at ff and 125 C exceeds 1.6 uA with minimum-length cell pFETs.

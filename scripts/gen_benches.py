@@ -458,7 +458,7 @@ def registered(cycle):
     values.update({f"din_q{i}": (word >> i) & 1 for i in range(BITS)})
     for group, low in (("p0", 0), ("p1", 2)):
         code = (row >> low) & 3
-        values.update({f"xdec.{group}_{j}": int(j == code) for j in range(4)})
+        values.update({f"xdec.{group}n_{j}": int(j != code) for j in range(4)})
     return values
 
 

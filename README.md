@@ -15,9 +15,9 @@ simulation in ngspice.
         |
  +--------------+  addr_q rd wr acc   +------------------------------------------+
  | bacsen_ctrl  |-------------------->| row_decoder                              |
- | input flops, |                     | NOR2 predecode, settle delay -> en_s,     |
- | clock gate   |                     | NAND3 row gates, wl1/wl2/br drivers,      |
- +--------------+                     | tracking chain -> sae, pre_n, wd_en       |
+ | input flops, |                     | NAND2 predecode, settle delay -> en_s,    |
+ | clock gate   |                     | row NOR3 gates, wl1/wl2/br drivers,       |
+ +--------------+                     | inverter chain -> sae, pre_n, wd_en       |
         | din_q[15:0]                 +------------------------------------------+
         |                               | wl1[15:0] wl2[15:0] br[15:0]  | pre_n sae wd_en
         v                               v                               v

@@ -9,11 +9,13 @@ NAND that forms acc or h4, so pre_n was low (precharge on) for the whole access.
 decoder-only bench with loaded outputs. The driver now has two stages, so pre_n is high from acc
 until the hold chain lets go.
 
-**Word line 0.40 ns after en_s at tt.** The read edge went through a NAND3, a NAND2, a three-stage
-buffer, a NOR3 with three series pFETs and a two-stage driver. The read and write windows are now
-formed before en_s rises (rd and not t4, wr and t2) and merged with en_s in one OAI21, and each row
-is a NAND3 of the two active-high predecode lines and the word-line enable followed by one inverter
-per word line. The edge is now 0.28 ns at tt in the pattern bench.
+**Word line 0.40 ns after en_s at tt.** The first read edge went through a NAND3, a NAND2, a
+three-stage buffer, the row NOR3 and a two-stage driver. The read and write windows are now formed
+before en_s rises (rd and not t6, wr and t2) and merged with en_s in one OAI21 that drives the enable
+input of all sixteen row NOR3 gates directly, on the pFET next to the output. The edge is 0.46 ns at
+tt in a decoder-only bench. A NOR2 predecoder with a NAND3 row gate reached 0.28 ns, but the
+decoder is kept as NAND2 predecoders and a row NOR gated by the settled enable, and gating the
+enable into the predecoder instead (0.53 ns) was slower still.
 
 **Settle delay far longer than the rule needs.** Three long-channel delay pairs gave 1.04 ns from
 acc to en_s at tt, about 1.45 ns at ss, while the controller's slowest output (din_q rising,
@@ -29,9 +31,17 @@ gave margins of 0.14 ns (ff) to 0.19 ns (sf).
 
 **Sense enable far later than the bit lines need.** The first tap (five tracking stages) left
 0.80 ns from word line to sae at tt, where the cell pulls about 108 uA and the bit line had moved by
-more than 1 V. With the tap at the second stage the smallest differential was 492 mV at fs, so the
-tap moved to the first stage, which gave 233 mV at fs and 321 mV at ss. The read word lines close at
-the fourth stage.
+more than 1 V. With the faster NAND3 row gate the tap moved to the first stage, which gave 244 mV at
+fs and 321 mV at ss. The slower row NOR then put the word line later than sae at tt, because the
+tracking chain starts at en_s and not at the word line.
+
+**Chain tap after the row NOR.** The row NOR moved the word line about 0.17 ns later relative to
+en_s, so the tap moved back to the second tracking stage, and the read word lines now close at the
+fifth. In a decoder-only bench with loaded outputs the word line led sae by 67 ps at ff, 137 ps at
+tt, 202 ps at fs, 321 ps at ss and 336 ps at sf. The chain follows the pFET more than the nFET, so it
+runs fastest against the row path at ff, where the cell current is highest. A replica word line
+driving sae was tried and dropped, because the sense enable is specified as an inverter-chain
+delay.
 
 ## Controller
 
@@ -94,6 +104,11 @@ now saved with the other measured nodes.
 **Pattern bench run time.** The operating point of the whole macro takes about 150 s of the run,
 most of it in device loads, and the 100 ns slice at ss took 355 s in all (175 s of transient). A
 full pattern run at tt took 12.6 minutes.
+
+**Whole-macro runs killed for memory.** Each device of the kit's continuous models carries its own
+model copy, about 1.6 MB, so one whole-macro run holds about 3.5 GB. A CI run with five pattern
+corners and the power bench beside two more pattern runs was killed by the kernel at sf. `make test`
+now runs signoff with five jobs at most.
 
 ## Runs outside CI
 
