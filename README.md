@@ -42,26 +42,25 @@ simulation in ngspice.
 
 ## Results
 
-The table is the spec/table.md of `signoff run signoff/bacsen.toml`, run on 2026-12-24 on commit
-4b45774, whose circuits and benches this tree still holds. Every figure comes from the schematic
-(hand-written blocks with junction areas and estimated wire capacitance), since no layout is drawn
-yet. Rows that are not
-measured stand in `signoff/pending`, and so do the parts that are not built yet: the real-number
-model, the controller's own bench and flow, the drawn column, the datasheet, the 64-word variant and
-the planted faults.
+The table is the spec/table.md of the `signoff run signoff/bacsen.toml` that `.ci/run` made on
+2026-12-24 in a clean clone of commit ff10b2a, whose circuits and benches this tree still holds.
+Every figure comes from the schematic (hand-written blocks with junction areas and estimated wire
+capacitance), since no layout is drawn yet. Rows that are not measured stand in `signoff/pending`,
+and so do the parts that are not built yet: the real-number model, the controller's own bench and
+flow, the drawn column, the datasheet, the 64-word variant and the planted faults.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, clock edge to valid output, extracted column | at most 3 | 2.4408 | ns | ss | 1.4128 | 2.4408 | met on the schematic |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.52538 | ns | ss | 0.2231 | 0.52538 | met on the schematic |
+| Read access, clock edge to valid output, extracted column | at most 3 | 2.7117 | ns | ss | 1.5684 | 2.7117 | met on the schematic |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.49968 | ns | ss | 0.21362 | 0.49968 | met on the schematic |
 | Sense-amplifier input offset sigma, untrimmed | at most 12 | 10.088 | mV | tt, sigma of 30 samples | 10.088 | 10.088 | met on the schematic |
-| Bit-line differential at sense enable, extracted column | at least 72 | 244.11 | mV | fs | 244.11 | 720.54 | met on the schematic |
+| Bit-line differential at sense enable, extracted column | at least 72 | 507 | mV | fs | 507 | 1600.1 | met on the schematic |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 | 183.66 | mV | ss temp=-40 | 183.66 | 445.71 | met on the schematic |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.71644 | mW | tt | 0.71644 | 0.71644 | met on the schematic |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.7148 | mW | tt | 0.7148 | 0.7148 | met on the schematic |
 | Array leakage, fast corner, 125 C | at most 1 | 0.44717 | uA | ff | 0.44717 | 0.44717 | met on the schematic (stretch) |
-| Read access at typical, transistors, for the model comparison | no limit | 1.6885 | ns | tt | 1.6885 | 1.6885 | measured on the schematic (stretch) |
+| Read access at typical, transistors, for the model comparison | no limit | 1.8829 | ns | tt | 1.8829 | 1.8829 | measured on the schematic (stretch) |
 | Read access at typical, real-number model with parameters from block simulations | no limit |  | ns |  |  |  | not measured (stretch) |
 | Controller self-checking bench around the macro model, failures | at most 0 |  |  |  |  |  | not measured |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -72,21 +71,21 @@ the planted faults.
 | Controller routed by the stock flow, design-rule violations | at most 0 |  |  |  |  |  | not measured |
 
 The pattern bench also prints the read path of its last read. At ss (1.62 V, -40 C) that read takes
-0.41 ns from clk to acc, 0.78 ns of address-settle delay to en_s, 0.39 ns to the word line, 0.19 ns
-of bit-line development to sae and 0.56 ns from sae to dout. The row's 2.44 ns is the worst over
+0.41 ns from clk to acc, 0.80 ns of address-settle delay to en_s, 0.40 ns to the word line, 0.42 ns
+of bit-line development to sae and 0.57 ns from sae to dout. The row's 2.71 ns is the worst over
 every read and bit. The settle margin, from the last registered output or predecode line that
-changes to the rise of en_s, is at least 0.14 ns at every corner (0.14 ns at ff, 0.16 ns at ss).
+changes to the rise of en_s, is at least 0.13 ns at every corner (0.13 ns at ff, 0.18 ns at ss).
 
-Each pattern run is one ngspice thread. In the run above, where the five corners ran side by side
-on an 8-core machine, each took the following wall time, which is close to its CPU time because
-every run kept its core busy. The operating point of the whole macro accounts for about 150 s of
-each.
+Each pattern run is one ngspice thread. In the run above, with at most five runs side by side on an
+8-core machine, each took the following wall time, which is close to its CPU time because every
+run kept its core busy. The operating point of the whole macro accounts for about 150 s of each.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Pattern bench, minutes | 14.0 | 13.7 | 14.4 | 12.5 | 19.1 |
+| Pattern bench, minutes | 15.3 | 14.0 | 16.1 | 15.0 | 25.0 |
 
-The power bench took 6.5 minutes at tt, and the whole `signoff run` 19 minutes of wall time.
+The power bench took 6.4 minutes at tt, and the whole `.ci/run` 26 minutes of wall time. Each
+whole-macro run holds about 3.5 GB, which is why `make test` runs signoff with five jobs.
 
 ## Use
 

@@ -13,7 +13,7 @@ until the hold chain lets go.
 three-stage buffer, the row NOR3 and a two-stage driver. The read and write windows are now formed
 before en_s rises (rd and not t6, wr and t2) and merged with en_s in one OAI21 that drives the enable
 input of all sixteen row NOR3 gates directly, on the pFET next to the output. The edge is 0.46 ns at
-tt in a decoder-only bench. A NOR2 predecoder with a NAND3 row gate reached 0.28 ns, but the
+tt in a decoder-only bench, and 0.28 ns at tt and 0.40 ns at ss in the whole macro. A NOR2 predecoder with a NAND3 row gate reached 0.28 ns, but the
 decoder is kept as NAND2 predecoders and a row NOR gated by the settled enable, and gating the
 enable into the predecoder instead (0.53 ns) was slower still.
 
@@ -27,7 +27,8 @@ changes in each cycle (settle_margin_ns).
 **Settle margin below two inverter delays at ss.** With one long-channel pair and one plain pair the
 pattern bench gave a settle margin of 0.066 ns at ss and 0.088 ns at fs, less than two inverter
 delays (about 0.09 ns at ss). A second plain pair was added, and the signoff run of commit 4b45774
-gave margins of 0.14 ns (ff) to 0.19 ns (sf).
+gave margins of 0.14 ns (ff) to 0.19 ns (sf), and with the row NOR of commit ff10b2a 0.13 ns (ff)
+to 0.22 ns (sf).
 
 **Sense enable far later than the bit lines need.** The first tap (five tracking stages) left
 0.80 ns from word line to sae at tt, where the cell pulls about 108 uA and the bit line had moved by
@@ -41,7 +42,10 @@ fifth. In a decoder-only bench with loaded outputs the word line led sae by 67 p
 tt, 202 ps at fs, 321 ps at ss and 336 ps at sf. The chain follows the pFET more than the nFET, so it
 runs fastest against the row path at ff, where the cell current is highest. A replica word line
 driving sae was tried and dropped, because the sense enable is specified as an inverter-chain
-delay.
+delay. In the whole macro (the CI run of commit ff10b2a) the word line led sae by 0.31 ns at ff to
+0.46 ns at sf, and the smallest differential was 507 mV at fs. The first tap would give back about
+0.15 ns of read access, but the decoder-only bench showed it too close at ff, so it was left for the
+drawn column, whose wiring will move both paths.
 
 ## Controller
 
