@@ -91,7 +91,7 @@ def convert(design, pin_orders, top=None, source="a Yosys JSON netlist"):
     # port bits
     nets = {}
     port_list = []
-    output_bits = set()
+    input_bits = set()
     for name, port in ports.items():
         for bit, bit_name in zip(port["bits"], port_bit_names(name, port)):
             if isinstance(bit, str):
@@ -103,8 +103,8 @@ def convert(design, pin_orders, top=None, source="a Yosys JSON netlist"):
                 raise NetlistError(f"port {bit_name} collides with a supply name")
             nets[bit] = bit_name
             port_list.append(bit_name)
-            if port["direction"] == "output":
-                output_bits.add(bit)
+            if port["direction"] == "input":
+                input_bits.add(bit)
     taken = set(port_list) | {"vdd", "vss"}
 
     # internal nets, named after a visible netname where there is one
@@ -187,7 +187,7 @@ def convert(design, pin_orders, top=None, source="a Yosys JSON netlist"):
                 raise NetlistError(f"output {bit_name} is driven by no cell")
             if port["direction"] == "input" and bit not in used:
                 raise NetlistError(f"input {bit_name} reaches no cell")
-    undriven = sorted(nets[bit] for bit in used - driven - set(nets_of_inputs(ports)))
+    undriven = sorted(nets[bit] for bit in used - driven - input_bits)
     if undriven:
         raise NetlistError(f"nets {', '.join(undriven)} are read but driven by no cell")
 
@@ -196,11 +196,6 @@ def convert(design, pin_orders, top=None, source="a Yosys JSON netlist"):
     lines += instance_lines
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
-
-
-def nets_of_inputs(ports):
-    return [bit for port in ports.values() if port["direction"] == "input"
-            for bit in port["bits"]]
 
 
 def main(argv=None):

@@ -165,14 +165,13 @@ def cell(col, row, node):
 
 def initial_conditions(values):
     """values[row] is the word that each row starts with."""
-    lines = ["* cells start at the complement of their first write", ".ic"]
+    lines = ["* cells start at the complement of their first write"]
     cards = []
     for row in range(ROWS):
         for col in range(BITS):
             q = (values[row] >> col) & 1
             for node, level in (("q", q), ("a", q), ("qb", 1 - q), ("b", 1 - q)):
                 cards.append(f"{cell(col, row, node)}={{{level}*vdd}}")
-    lines = lines[:1]
     for i in range(0, len(cards), 4):
         lines.append(".ic " + " ".join(cards[i:i + 4]))
     return lines
@@ -252,8 +251,6 @@ def pattern_deck():
                 lines.append(f"let bl_diff = min(bl_diff, {sign}(bl_{k}_{bit} - blb_{k}_{bit}))")
             dout = bits(word)
         else:
-            if op == "write":
-                memory[row] = data
             for bit in range(BITS):
                 held = dout[bit]
                 window = f"from={t0:g}n to={t0 + PERIOD - 0.1:g}n"
@@ -264,7 +261,8 @@ def pattern_deck():
                     lines.append(f"meas tran h_{k}_{bit} max v(dout{bit}) {window}")
                     lines.append(f"let hold_errors = hold_errors + (h_{k}_{bit} gt low)")
             if op == "write":
-                old = start[row] if k == first_write_cycle(cycles, row) else previous_value(cycles, k, row)
+                old = memory.get(row, start[row])
+                memory[row] = data
                 lines.append(f"meas tran wl_{k} when v(xmacro.wl1_{row})=half rise=1 td={t0:g}n")
                 for bit in range(BITS):
                     new = (data >> bit) & 1
@@ -475,20 +473,6 @@ def settle_checks(cycles, k):
         lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0:g}n")
         lines.append(f"let settle = min(settle, en_{k} - s_{k}_{label})")
     return lines
-
-
-def first_write_cycle(cycles, row):
-    for k, (op, r, _) in enumerate(cycles):
-        if op == "write" and r == row:
-            return k
-    raise ValueError(row)
-
-
-def previous_value(cycles, k, row):
-    for op, r, data in reversed(cycles[:k]):
-        if op == "write" and r == row:
-            return data
-    raise ValueError(row)
 
 
 def main():
