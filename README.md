@@ -106,7 +106,7 @@ ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with pytest, and the 
 
 | Path | Contents |
 |---|---|
-| circuits/bitcell.spice, row_decoder.spice, precharge.spice, write_driver.spice, sense_amp.spice | hand-written blocks |
+| circuits/bitcell.spice, row_decoder.spice, precharge.spice, write_driver.spice, sense_amp.spice | hand-written blocks, except the sixteen regular row instances at the end of row_decoder.spice, which were typed out by a one-off edit that is not kept |
 | circuits/column.spice, bacsen.spice | typed out by scripts/gen_macro.py |
 | rtl/bacsen_ctrl.sv | controller |
 | scripts/synth_ctrl.tcl, scripts/ctrl_spice.py | Yosys synthesis and the SPICE view of its gate netlist |
