@@ -100,6 +100,87 @@ xcol15 bl_15 blb_15 wl1_0 wl1_1 wl1_2 wl1_3 wl1_4 wl1_5 wl1_6 wl1_7 wl1_8 wl1_9 
 xwd15 din_q15 wd_en bl_15 blb_15 vdd vss write_driver
 
 * estimated wire
+* the column holds devices only, so its bit-line and row-line wire is added here
+cwbl0 bl_0 vss 10f
+cwblb0 blb_0 vss 10f
+cwbl1 bl_1 vss 10f
+cwblb1 blb_1 vss 10f
+cwbl2 bl_2 vss 10f
+cwblb2 blb_2 vss 10f
+cwbl3 bl_3 vss 10f
+cwblb3 blb_3 vss 10f
+cwbl4 bl_4 vss 10f
+cwblb4 blb_4 vss 10f
+cwbl5 bl_5 vss 10f
+cwblb5 blb_5 vss 10f
+cwbl6 bl_6 vss 10f
+cwblb6 blb_6 vss 10f
+cwbl7 bl_7 vss 10f
+cwblb7 blb_7 vss 10f
+cwbl8 bl_8 vss 10f
+cwblb8 blb_8 vss 10f
+cwbl9 bl_9 vss 10f
+cwblb9 blb_9 vss 10f
+cwbl10 bl_10 vss 10f
+cwblb10 blb_10 vss 10f
+cwbl11 bl_11 vss 10f
+cwblb11 blb_11 vss 10f
+cwbl12 bl_12 vss 10f
+cwblb12 blb_12 vss 10f
+cwbl13 bl_13 vss 10f
+cwblb13 blb_13 vss 10f
+cwbl14 bl_14 vss 10f
+cwblb14 blb_14 vss 10f
+cwbl15 bl_15 vss 10f
+cwblb15 blb_15 vss 10f
+cwwl1_0 wl1_0 vss 9.6f
+cwwl1_1 wl1_1 vss 9.6f
+cwwl1_2 wl1_2 vss 9.6f
+cwwl1_3 wl1_3 vss 9.6f
+cwwl1_4 wl1_4 vss 9.6f
+cwwl1_5 wl1_5 vss 9.6f
+cwwl1_6 wl1_6 vss 9.6f
+cwwl1_7 wl1_7 vss 9.6f
+cwwl1_8 wl1_8 vss 9.6f
+cwwl1_9 wl1_9 vss 9.6f
+cwwl1_10 wl1_10 vss 9.6f
+cwwl1_11 wl1_11 vss 9.6f
+cwwl1_12 wl1_12 vss 9.6f
+cwwl1_13 wl1_13 vss 9.6f
+cwwl1_14 wl1_14 vss 9.6f
+cwwl1_15 wl1_15 vss 9.6f
+cwwl2_0 wl2_0 vss 9.6f
+cwwl2_1 wl2_1 vss 9.6f
+cwwl2_2 wl2_2 vss 9.6f
+cwwl2_3 wl2_3 vss 9.6f
+cwwl2_4 wl2_4 vss 9.6f
+cwwl2_5 wl2_5 vss 9.6f
+cwwl2_6 wl2_6 vss 9.6f
+cwwl2_7 wl2_7 vss 9.6f
+cwwl2_8 wl2_8 vss 9.6f
+cwwl2_9 wl2_9 vss 9.6f
+cwwl2_10 wl2_10 vss 9.6f
+cwwl2_11 wl2_11 vss 9.6f
+cwwl2_12 wl2_12 vss 9.6f
+cwwl2_13 wl2_13 vss 9.6f
+cwwl2_14 wl2_14 vss 9.6f
+cwwl2_15 wl2_15 vss 9.6f
+cwbr_0 br_0 vss 9.6f
+cwbr_1 br_1 vss 9.6f
+cwbr_2 br_2 vss 9.6f
+cwbr_3 br_3 vss 9.6f
+cwbr_4 br_4 vss 9.6f
+cwbr_5 br_5 vss 9.6f
+cwbr_6 br_6 vss 9.6f
+cwbr_7 br_7 vss 9.6f
+cwbr_8 br_8 vss 9.6f
+cwbr_9 br_9 vss 9.6f
+cwbr_10 br_10 vss 9.6f
+cwbr_11 br_11 vss 9.6f
+cwbr_12 br_12 vss 9.6f
+cwbr_13 br_13 vss 9.6f
+cwbr_14 br_14 vss 9.6f
+cwbr_15 br_15 vss 9.6f
 cwaddr0 addr_q0 vss 10f
 cwaddr1 addr_q1 vss 10f
 cwaddr2 addr_q2 vss 10f

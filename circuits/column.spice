@@ -29,56 +29,4 @@ xcell15 bl blb wl1_15 wl2_15 br_15 vdd vss bitcell
 
 * sense amplifier
 xsense bl blb sae dout vdd vss sense_amp
-
-* estimated wire
-cwbl bl vss 10f
-cwblb blb vss 10f
-cwwl1_0 wl1_0 vss 0.6f
-cwwl1_1 wl1_1 vss 0.6f
-cwwl1_2 wl1_2 vss 0.6f
-cwwl1_3 wl1_3 vss 0.6f
-cwwl1_4 wl1_4 vss 0.6f
-cwwl1_5 wl1_5 vss 0.6f
-cwwl1_6 wl1_6 vss 0.6f
-cwwl1_7 wl1_7 vss 0.6f
-cwwl1_8 wl1_8 vss 0.6f
-cwwl1_9 wl1_9 vss 0.6f
-cwwl1_10 wl1_10 vss 0.6f
-cwwl1_11 wl1_11 vss 0.6f
-cwwl1_12 wl1_12 vss 0.6f
-cwwl1_13 wl1_13 vss 0.6f
-cwwl1_14 wl1_14 vss 0.6f
-cwwl1_15 wl1_15 vss 0.6f
-cwwl2_0 wl2_0 vss 0.6f
-cwwl2_1 wl2_1 vss 0.6f
-cwwl2_2 wl2_2 vss 0.6f
-cwwl2_3 wl2_3 vss 0.6f
-cwwl2_4 wl2_4 vss 0.6f
-cwwl2_5 wl2_5 vss 0.6f
-cwwl2_6 wl2_6 vss 0.6f
-cwwl2_7 wl2_7 vss 0.6f
-cwwl2_8 wl2_8 vss 0.6f
-cwwl2_9 wl2_9 vss 0.6f
-cwwl2_10 wl2_10 vss 0.6f
-cwwl2_11 wl2_11 vss 0.6f
-cwwl2_12 wl2_12 vss 0.6f
-cwwl2_13 wl2_13 vss 0.6f
-cwwl2_14 wl2_14 vss 0.6f
-cwwl2_15 wl2_15 vss 0.6f
-cwbr_0 br_0 vss 0.6f
-cwbr_1 br_1 vss 0.6f
-cwbr_2 br_2 vss 0.6f
-cwbr_3 br_3 vss 0.6f
-cwbr_4 br_4 vss 0.6f
-cwbr_5 br_5 vss 0.6f
-cwbr_6 br_6 vss 0.6f
-cwbr_7 br_7 vss 0.6f
-cwbr_8 br_8 vss 0.6f
-cwbr_9 br_9 vss 0.6f
-cwbr_10 br_10 vss 0.6f
-cwbr_11 br_11 vss 0.6f
-cwbr_12 br_12 vss 0.6f
-cwbr_13 br_13 vss 0.6f
-cwbr_14 br_14 vss 0.6f
-cwbr_15 br_15 vss 0.6f
 .ends column

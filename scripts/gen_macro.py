@@ -9,7 +9,7 @@ COLUMNS = 16
 
 # estimated wire loads, in fF
 BITLINE_WIRE = 10.0      # 50 um of metal 1 beside its twin
-WORDLINE_WIRE = 0.6      # 6 um of column pitch, for each of wl1, wl2 and br
+WORDLINE_WIRE = 0.6      # 6 um of column pitch, for each of wl1, wl2 and br, a column
 ADDRESS_WIRE = 10.0      # controller to predecoder
 COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
 DATA_WIRE = 5.0          # din_q to its write driver
@@ -35,14 +35,7 @@ def column():
     ]
     for row in range(ROWS):
         lines.append(f"xcell{row} bl blb wl1_{row} wl2_{row} br_{row} vdd vss bitcell")
-    lines += ["", "* sense amplifier", "xsense bl blb sae dout vdd vss sense_amp", "",
-              "* estimated wire"]
-    lines.append(f"cwbl bl vss {BITLINE_WIRE:g}f")
-    lines.append(f"cwblb blb vss {BITLINE_WIRE:g}f")
-    for line in ("wl1", "wl2", "br"):
-        for row in range(ROWS):
-            lines.append(f"cw{line}_{row} {line}_{row} vss {WORDLINE_WIRE:g}f")
-    lines += [".ends column", ""]
+    lines += ["", "* sense amplifier", "xsense bl blb sae dout vdd vss sense_amp", ".ends column", ""]
     return "\n".join(lines)
 
 
@@ -70,7 +63,13 @@ def macro():
     for col in range(COLUMNS):
         lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {rows} pre_n sae dout{col} vdd vss column"))
         lines.append(f"xwd{col} din_q{col} wd_en bl_{col} blb_{col} vdd vss write_driver")
-    lines += ["", "* estimated wire"]
+    lines += ["", "* estimated wire", "* the column holds devices only, so its bit-line and row-line wire is added here"]
+    for col in range(COLUMNS):
+        lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
+        lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
+    for line in ("wl1", "wl2", "br"):
+        for row in range(ROWS):
+            lines.append(f"cw{line}_{row} {line}_{row} vss {WORDLINE_WIRE * COLUMNS:g}f")
     for i in range(4):
         lines.append(f"cwaddr{i} addr_q{i} vss {ADDRESS_WIRE:g}f")
     for name in ("rd", "wr", "acc"):
