@@ -15,7 +15,7 @@ SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are 
 STEP = "50p"
 
 FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_access_ns", "write_time_ns",
-           "bl_diff_mv", "settle_margin_ns", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
+           "bl_diff_mv", "settle_margin_ns", "wl_sae_lead_ns", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
            "stage_sae_dout_ns"]
 
 DECK_TOP = """\
@@ -30,14 +30,17 @@ def bits(word):
 
 def choose_data(seed=7):
     """Sixteen distinct words, and the rewrite of word 0, such that every dout bit rises and falls
-    at least four times over the read sequence of the pattern."""
+    at least four times over the read sequence of the pattern and the far bit changes in the last read."""
     rng = random.Random(seed)
     for _ in range(10000):
         words = [rng.getrandbits(BITS) for _ in range(ROWS)]
         if len(set(words)) < ROWS:
             continue
         cycles = pattern_cycles(words)
-        if toggles_ok(cycles, initial=0):
+        reads, _ = expected_reads(cycles)
+        # the read path is timed on the far column's dout in the last read, so that bit must change there
+        far_changes = (reads[-1] ^ reads[-2]) >> (BITS - 1) & 1
+        if toggles_ok(cycles, initial=0) and far_changes:
             return words
     raise RuntimeError("no data set met the toggle rule")
 
@@ -55,6 +58,11 @@ def pattern_cycles(words):
     order = [0, 15, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9, 7, 8, 12]
     for row in order:
         cycles.append(("read", row, None))
+    # a read right after a write of its complement, between rows that share no predecode line
+    memory = dict((row, data) for op, row, data in cycles if op == "write")
+    for written, read in ((5, 10), (9, 6)):
+        memory[written] = memory[read] ^ 0xFFFF
+        cycles += [("write", written, memory[written]), ("read", read, None)]
     cycles.append(("write", 0, words[0] ^ 0xFFFF))
     cycles.append(("read", 0, None))
     return cycles
@@ -188,22 +196,23 @@ def deck_head(title, cycles, end, start):
     return lines
 
 
-def pattern_deck():
-    words = choose_data()
-    cycles = pattern_cycles(words)
+def pattern_deck(cycles=None):
+    if cycles is None:
+        cycles = pattern_cycles(choose_data())
     end = edge(len(cycles))
     first = {}
     for op, row, data in cycles:
         if op == "write" and row not in first:
             first[row] = data
-    start = [first[row] ^ 0xFFFF for row in range(ROWS)]
+    start = [first.get(row, 0) ^ 0xFFFF for row in range(ROWS)]
 
     lines = deck_head("* bacsen pattern: sixteen words written and read, every bit compared", cycles, end, start)
     lines.append("")
 
-    saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)", "v(xmacro.sae)"]
+    saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)"]
+    saves += [f"v(xmacro.sae_c{c})" for c in range(BITS)]
     saves += [f"v(dout{i})" for i in range(BITS)]
-    saves += [f"v(xmacro.wl1_{r})" for r in range(ROWS)]
+    saves += [f"v(xmacro.wl1_{r}_c{c})" for r in range(ROWS) for c in range(BITS)]
     saves += [f"v(xmacro.{name})" for name in registered(cycles[0])]
     saves += [f"v(xmacro.bl_{c}) v(xmacro.blb_{c})" for c in range(BITS)]
     saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(ROWS) for c in range(BITS)]
@@ -221,6 +230,7 @@ def pattern_deck():
               "let write_time = 0",
               "let bl_diff = 10",
               "let settle = 10",
+              "let lead = 10",
               ""]
 
     memory = {}
@@ -233,6 +243,10 @@ def pattern_deck():
         if op == "read":
             word = memory[row]
             lines.append(f"meas tran clk_{k} when v(clk)=half rise=1 td={t0 - 1:g}n")
+            for col in (0, BITS - 1):
+                lines.append(f"meas tran wlr_{k}_{col} when v(xmacro.wl1_{row}_c{col})=half rise=1 td={t0:g}n")
+                lines.append(f"meas tran sae_{k}_{col} when v(xmacro.sae_c{col})=half rise=1 td={t0:g}n")
+                lines.append(f"let lead = min(lead, sae_{k}_{col} - wlr_{k}_{col})")
             for bit in range(BITS):
                 value = (word >> bit) & 1
                 lines.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
@@ -244,7 +258,7 @@ def pattern_deck():
                     direction = "rise" if value else "fall"
                     lines.append(f"meas tran a_{k}_{bit} when v(dout{bit})=half {direction}=1 td={t0:g}n")
                     lines.append(f"let access = max(access, a_{k}_{bit} - clk_{k})")
-                strobe = f"when v(xmacro.sae)=half rise=1 td={t0:g}n"
+                strobe = f"when v(xmacro.sae_c{bit})=half rise=1 td={t0:g}n"
                 lines.append(f"meas tran bl_{k}_{bit} find v(xmacro.bl_{bit}) {strobe}")
                 lines.append(f"meas tran blb_{k}_{bit} find v(xmacro.blb_{bit}) {strobe}")
                 sign = "" if value else "-"
@@ -263,21 +277,21 @@ def pattern_deck():
             if op == "write":
                 old = memory.get(row, start[row])
                 memory[row] = data
-                lines.append(f"meas tran wl_{k} when v(xmacro.wl1_{row})=half rise=1 td={t0:g}n")
                 for bit in range(BITS):
                     new = (data >> bit) & 1
                     if new == (old >> bit) & 1:
                         continue
                     node = "q" if new else "qb"
+                    lines.append(f"meas tran wl_{k}_{bit} when v(xmacro.wl1_{row}_c{bit})=half rise=1 td={t0:g}n")
                     lines.append(f"meas tran w_{k}_{bit} when {cell(bit, row, node)}=high rise=1 td={t0:g}n")
-                    lines.append(f"let write_time = max(write_time, w_{k}_{bit} - wl_{k})")
+                    lines.append(f"let write_time = max(write_time, w_{k}_{bit} - wl_{k}_{bit})")
         lines.append("")
 
     stop = end - PERIOD + SAMPLE
     lines.append("* every cell against the expected contents")
     for row in range(ROWS):
         for col in range(BITS):
-            value = (memory[row] >> col) & 1
+            value = (memory.get(row, start[row]) >> col) & 1
             lines.append(f"meas tran c_{row}_{col} find {cell(col, row, 'q')} at={stop:g}n")
             lines.append(f"meas tran cb_{row}_{col} find {cell(col, row, 'qb')} at={stop:g}n")
             if value:
@@ -288,13 +302,14 @@ def pattern_deck():
 
     last = len(cycles) - 1
     t0 = edge(last)
-    lines += ["* read path of the last read",
+    far = BITS - 1
+    lines += ["* read path of the last read, at the far column",
               f"meas tran s_clk when v(clk)=half rise=1 td={t0 - 1:g}n",
               f"meas tran s_acc when v(xmacro.acc)=half rise=1 td={t0 - 1:g}n",
               f"meas tran s_en when v(xmacro.xdec.en_s)=half rise=1 td={t0 - 1:g}n",
-              f"meas tran s_wl when v(xmacro.wl1_0)=half rise=1 td={t0 - 1:g}n",
-              f"meas tran s_sae when v(xmacro.sae)=half rise=1 td={t0 - 1:g}n",
-              f"meas tran s_dout when v(dout0)=half cross=1 td={t0 - 1:g}n",
+              f"meas tran s_wl when v(xmacro.wl1_{cycles[last][1]}_c{far})=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_sae when v(xmacro.sae_c{far})=half rise=1 td={t0 - 1:g}n",
+              f"meas tran s_dout when v(dout{far})=half cross=1 td={t0 - 1:g}n",
               "let stage_clk_acc_ns = (s_acc - s_clk) * 1e9",
               "let stage_acc_en_ns = (s_en - s_acc) * 1e9",
               "let stage_en_wl_ns = (s_wl - s_en) * 1e9",
@@ -306,6 +321,7 @@ def pattern_deck():
               "let write_time_ns = write_time * 1e9",
               "let bl_diff_mv = bl_diff * 1000",
               "let settle_margin_ns = settle * 1e9",
+              "let wl_sae_lead_ns = lead * 1e9",
               ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -7,13 +7,23 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
+# the column is drawn, so its bit lines carry their own wire in the extraction
+COLUMN_DRAWN = False
+
 # estimated wire loads, in fF
-BITLINE_WIRE = 10.0      # 50 um of metal 1 beside its twin
-WORDLINE_WIRE = 0.6      # 6 um of column pitch, for each of wl1, wl2 and br, a column
+BITLINE_WIRE = 10.0      # 50 um of bit line beside its twin, only while the column is a schematic
 ADDRESS_WIRE = 10.0      # controller to predecoder
 COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
 DATA_WIRE = 5.0          # din_q to its write driver
-STROBE_WIRE = 15.0       # pre_n, wd_en and sae across sixteen columns
+
+# row lines and strobes between columns, one resistance and capacitance a column pitch
+COLUMN_PITCH = 6.0       # um
+LINE_WIDTH = 0.14        # um, metal 1
+METAL1_SHEET = 0.125     # ohm a square, the kit's typical metal 1
+LINE_CAP = 0.1           # fF an um, metal 1 over the array, area and fringe
+NEIGHBOUR_COUPLING = 1.0 # fF between a bl and the next column's blb along the array
+ROW_LINES = ("wl1", "wl2", "br")
+STROBES = ("pre_n", "sae", "wd_en")
 
 
 def bus(name, count):
@@ -61,25 +71,43 @@ def macro():
         "* columns and write drivers",
     ]
     for col in range(COLUMNS):
-        lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {rows} pre_n sae dout{col} vdd vss column"))
-        lines.append(f"xwd{col} din_q{col} wd_en bl_{col} blb_{col} vdd vss write_driver")
-    lines += ["", "* estimated wire", "* the column holds devices only, so its bit-line and row-line wire is added here"]
-    for col in range(COLUMNS):
-        lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
-        lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
-    for line in ("wl1", "wl2", "br"):
-        for row in range(ROWS):
-            lines.append(f"cw{line}_{row} {line}_{row} vss {WORDLINE_WIRE * COLUMNS:g}f")
+        taps = " ".join(f"{name}_c{col}" for name in rows.split())
+        lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {taps} pre_n_c{col} sae_c{col} dout{col} vdd vss column"))
+        lines.append(f"xwd{col} din_q{col} wd_en_c{col} bl_{col} blb_{col} vdd vss write_driver")
+    lines += ["", "* row lines and strobes, a resistance and a capacitance a column pitch"]
+    lines += ladders(rows.split() + list(STROBES))
+    lines += ["", "* bit-line coupling to the next column"]
+    for col in range(COLUMNS - 1):
+        lines.append(f"ccbl{col} bl_{col} blb_{col + 1} {NEIGHBOUR_COUPLING:g}f")
+    lines += ["", "* estimated wire"]
+    if not COLUMN_DRAWN:
+        for col in range(COLUMNS):
+            lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
+            lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
     for i in range(4):
         lines.append(f"cwaddr{i} addr_q{i} vss {ADDRESS_WIRE:g}f")
     for name in ("rd", "wr", "acc"):
         lines.append(f"cw{name} {name} vss {COMMAND_WIRE:g}f")
     for col in range(COLUMNS):
         lines.append(f"cwdin{col} din_q{col} vss {DATA_WIRE:g}f")
-    for name in ("pre_n", "wd_en", "sae"):
-        lines.append(f"cw{name} {name} vss {STROBE_WIRE:g}f")
     lines += [".ends bacsen", ""]
     return "\n".join(lines)
+
+
+def ladders(names):
+    """Each line from its driver at the decoder's side to the far column; the first tap is half a pitch in."""
+    ohms = METAL1_SHEET * COLUMN_PITCH / LINE_WIDTH
+    farads = LINE_CAP * COLUMN_PITCH
+    lines = []
+    for name in names:
+        previous = name
+        for col in range(COLUMNS):
+            tap = f"{name}_c{col}"
+            share = 0.5 if col == 0 else 1.0
+            lines.append(f"r{tap} {previous} {tap} {ohms * share:.4g}")
+            lines.append(f"c{tap} {tap} vss {farads:.4g}f")
+            previous = tap
+    return lines
 
 
 def wrap(text, width=100):

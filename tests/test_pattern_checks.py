@@ -36,6 +36,7 @@ class Plan:
     write: float = WRITE
     registered: float = REGISTERED
     access_at: dict = field(default_factory=dict)
+    wl_at: dict = field(default_factory=dict)
     drop_at: dict = field(default_factory=dict)
     write_at: dict = field(default_factory=dict)
     settle_at: dict = field(default_factory=dict)
@@ -93,22 +94,26 @@ def stand_in(plan):
 
     # strobes of every access
     active = [k for k, (op, _, _) in enumerate(CYCLES) if op in ("read", "write")]
-    pulse = {"acc": (ACC, 5.2, active), "sae": (STROBE, 6.0, READS)}
-    for name, (rise, fall, cycles) in pulse.items():
+    pulse = {"acc": (ACC, 5.2, active, [""])}
+    pulse["sae"] = (STROBE, 6.0, READS, [f"_c{col}" for col in range(bench.BITS)])
+    for name, (rise, fall, cycles, taps) in pulse.items():
         if name == plan.missing:
             continue
         changes = []
         for k in cycles:
             changes += [(bench.edge(k) + rise, 0.5, VDD), (bench.edge(k) + fall, 0.5, 0.0)]
-        lines += source(f"v{name}", name, 0.0, changes)
+        for tap in taps:
+            lines += source(f"v{name}{tap}", f"{name}{tap}", 0.0, changes)
 
-    # word lines
+    # word lines at every column
     for row in range(bench.ROWS):
-        changes = []
-        for k in active:
-            if CYCLES[k][1] == row:
-                changes += [(bench.edge(k) + WORD_LINE, 0.5, VDD), (bench.edge(k) + 5.0, 0.5, 0.0)]
-        lines += source(f"vwl1_{row}", f"wl1_{row}", 0.0, changes)
+        for col in range(bench.BITS):
+            changes = []
+            for k in active:
+                if CYCLES[k][1] == row:
+                    rise = plan.wl_at.get((k, col), WORD_LINE)
+                    changes += [(bench.edge(k) + rise, 0.5, VDD), (bench.edge(k) + 5.0, 0.5, 0.0)]
+            lines += source(f"vwl1_{row}_c{col}", f"wl1_{row}_c{col}", 0.0, changes)
 
     # registered outputs outside the decoder
     registered = [bench.registered(cycle) for cycle in CYCLES]
@@ -269,7 +274,8 @@ def test_perfect_macro(tmp_path, access, drop, write, registered):
     assert figures["bl_diff_mv"] == pytest.approx(drop * 1000, rel=0.02)
     assert figures["settle_margin_ns"] == pytest.approx(ENABLE - registered, rel=0.02)
     stages = {"stage_clk_acc_ns": ACC, "stage_acc_en_ns": ENABLE - ACC, "stage_en_wl_ns": WORD_LINE - ENABLE,
-              "stage_wl_sae_ns": STROBE - WORD_LINE, "stage_sae_dout_ns": access - STROBE}
+              "stage_wl_sae_ns": STROBE - WORD_LINE, "stage_sae_dout_ns": access - STROBE,
+              "wl_sae_lead_ns": STROBE - WORD_LINE}
     for name, value in stages.items():
         assert figures[name] == pytest.approx(value, rel=0.02), name
 
@@ -307,11 +313,13 @@ def worst_cases():
         "bl_diff_mv": ("drop_at", [(first, one), (second, zero)], (0.12, 0.15), 120.0),
         "write_time_ns": ("write_at", [(early, flipped_bit(early)), (late, flipped_bit(late))], (0.9, 1.3), 1.3),
         "settle_margin_ns": ("settle_at", [(k, names[k]) for k in (early, late)], (0.7, 0.55), ENABLE - 0.7),
+        "wl_sae_lead_ns": ("wl_at", [(first, 0), (second, bench.BITS - 1)], (1.7, 2.1), STROBE - 2.1),
     }
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["in_order", "swapped"])
-@pytest.mark.parametrize("figure", ["read_access_ns", "bl_diff_mv", "write_time_ns", "settle_margin_ns"])
+@pytest.mark.parametrize("figure", ["read_access_ns", "bl_diff_mv", "write_time_ns", "settle_margin_ns",
+                                    "wl_sae_lead_ns"])
 def test_worst_of_two(tmp_path, figure, swap):
     key, places, values, worst = worst_cases()[figure]
     if swap:
@@ -323,7 +331,7 @@ def test_worst_of_two(tmp_path, figure, swap):
 
 def test_missing_node_voids_the_run(tmp_path):
     figures, faults = simulate(Plan(missing="sae"), tmp_path)
-    assert any("no such vector as 'v(xmacro.sae)'" in line for line in faults)
+    assert any("no such vector as 'v(xmacro.sae_c" in line for line in faults)
     # bl_diff_mv is still printed at its starting value, so only the errors void the run
     assert any("min(bl_diff" in line for line in faults)
     assert "stage_wl_sae_ns" not in figures
