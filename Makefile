@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset generated test signoff pytest clean
+.PHONY: all pattern ctrl ctrl_reset generated layout test signoff pytest clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -29,8 +29,21 @@ generated:
 	$(PYTHON) scripts/gen_macro.py
 	$(PYTHON) scripts/gen_benches.py
 
+# drawn column: magic runs the block scripts and writes the gds and .mag files
+PDK_ROOT ?= /opt/pdk
+LAYOUT_BUILD := build/layout
+
+layout: $(LAYOUT_BUILD)/column.gds
+
+$(LAYOUT_BUILD)/column.gds: $(wildcard layout/*.tcl)
+	mkdir -p $(LAYOUT_BUILD)
+	rm -f $@ $(LAYOUT_BUILD)/*.mag
+	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/column.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/magic.log; echo "magic wrote no $@"; exit 1; }
+
 # every test, then signoff on each configuration
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: ctrl
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,401 @@
+# strongarm sense amplifier, sr latch and output driver, pitch-matched to the bitcell
+
+# device sizes, kept here because the amplifier may still be resized; strips grow away
+# from fixed edges, so a much larger device also needs its neighbours moved
+
+# input pair and latch nfets: w and l of one finger; the common-centroid strip holds
+# exactly two fingers of each (A1 and A2 for inp and lnset, B for inn and lnreset)
+set pair_w 2.0
+set pair_l 0.5
+set latch_l 0.5
+set dummy_l 0.5
+
+# tail: two fingers of tail_w side by side
+set tail_w 2.0
+set tail_l 0.15
+
+# pfets
+set latch_p_w 1.0
+set precharge_p_w 0.5
+
+# buffers, sr latch and driver (n, p)
+set buf1_w {0.42 0.84}
+set buf2_w {0.84 1.0}
+set nand_w {0.84 0.64}
+set driver_w {1.0 2.0}
+
+set width 4.52
+
+# vertical tracks: set_n, reset_n, mid_set, tail, mid_reset, q, q_n in met2;
+# vss, sae, vdd in met3; bl and blb in met1 beside the pair
+set x_set 0.70
+set x_reset 3.82
+set x_mid_set 1.76
+set x_tail 2.26
+set x_mid_reset 2.76
+set x_q 1.22
+set x_qn 3.30
+set x_vss 0.30
+set x_sae 2.80
+set x_vdd 4.22
+
+new_cell bacsen_sense_amp
+
+proc track {layer x y1 y2 {half 0.10}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# taps under a met1 rail across the cell
+proc rail {tap cont y1 y2 x_power} {
+    global width
+    rect $tap 0.22 $y1 4.30 $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    for {set x 0.35} {$x < 4.1} {set x [expr {$x + 0.40}]} {
+        rect $cont $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        rect mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+    rect li 0.25 [expr {$y - 0.10}] 4.27 [expr {$y + 0.10}]
+    rect m1 0 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+    up $x_power $y
+}
+
+# poly contact on a vertical gate at x, level y, with its li pad
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.17}] [expr {$x + 0.085}] [expr {$y + 0.17}]
+}
+
+# logic: row z holds the drivers, row x the set side, row y is row x turned
+
+# vdd rail and row z pfets
+rail nsd nsc 0.20 0.60 $x_vdd
+rect nwell 0 0 $width 3.10
+lassign $driver_w wn wp
+set z_gap 2.87
+hstrip pdiff pdc [expr {$z_gap - $wp}] $z_gap 0.735 {c s0.12 g0.15 s0.12 c}
+hstrip pdiff pdc [expr {$z_gap - $wp}] $z_gap 2.815 {c s0.12 g0.15 s0.12 c}
+set z_n [expr {$z_gap + 0.80}]
+hstrip ndiff ndc $z_n [expr {$z_n + $wn}] 0.735 {c s0.12 g0.15 s0.12 c}
+hstrip ndiff ndc $z_n [expr {$z_n + $wn}] 2.815 {c s0.12 g0.15 s0.12 c}
+foreach x {1.22 3.30} {
+    rect poly [expr {$x - 0.075}] $z_gap [expr {$x + 0.075}] $z_n
+    gate_contact $x [expr {$z_gap + 0.40}]
+    stack $x [expr {$z_gap + 0.40}] m2
+}
+
+# outputs dummy and dout join n and p; supplies go to the rails
+foreach x {0.88 3.64} {
+    rect li [expr {$x - 0.085}] [expr {$z_gap - 0.2}] [expr {$x + 0.085}] [expr {$z_n + 0.2}]
+}
+rect mcon 3.555 1.80 3.725 1.97
+rect m1 3.495 1.72 3.785 2.05
+foreach x {1.56 2.96} {
+    rect li [expr {$x - 0.085}] 0.40 [expr {$x + 0.085}] [expr {$z_gap - 0.3}]
+    rect li [expr {$x - 0.085}] [expr {$z_n + 0.3}] [expr {$x + 0.085}] 5.14
+}
+
+# shared vss rail between row z and row x
+set vss_low 4.94
+rail psd psc $vss_low [expr {$vss_low + 0.40}] $x_vss
+
+proc row_x {} {
+    global buf1_w buf2_w nand_w
+    set g0 6.45
+    set g1 8.00
+
+    # n side hangs below the gap, p side stands above it
+    lassign $buf1_w n1 p1
+    lassign $buf2_w n2 p2
+    lassign $nand_w n3 p3
+    hstrip ndiff ndc [expr {$g0 - $n1}] $g0 0.215 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
+    rect ndiff 1.04 [expr {$g0 - $n2}] 1.865 $g0
+    rect poly 1.305 [expr {$g0 - $n2 - 0.13}] 1.455 $g0
+    hstrip pdiff pdc $g1 [expr {$g1 + $p1}] 0.215 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
+    rect pdiff 1.04 $g1 1.865 [expr {$g1 + $p2}]
+    rect poly 1.305 $g1 1.455 [expr {$g1 + $p2 + 0.13}]
+    hstrip ndiff ndc [expr {$g0 - $n3}] $g0 2.135 {c s0.12 g0.15 s0.53 g0.15 s0.12 c}
+    hstrip pdiff pdc $g1 [expr {$g1 + $p3}] 2.135 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
+    foreach x {0.70 1.38 2.62 3.30} {
+        rect poly [expr {$x - 0.075}] $g0 [expr {$x + 0.075}] $g1
+    }
+
+    # supplies: c1 and c5 on both sides
+    foreach x {1.04 3.64} {
+        rect li [expr {$x - 0.085}] 5.14 [expr {$x + 0.085}] [expr {$g0 - 0.1}]
+        rect li [expr {$x - 0.085}] [expr {$g1 + 0.1}] [expr {$x + 0.085}] 9.47
+    }
+    rect li 2.195 [expr {$g1 + 0.1}] 2.365 9.47
+
+    # set_n in at level a, q out at level a
+    set a [expr {$g0 + 0.30}]
+    set b [expr {$g0 + 0.76}]
+    set c [expr {$g0 + 1.22}]
+    gate_contact 0.70 $a
+    stack 0.70 $a m2
+    rect li 2.195 [expr {$g0 - 0.2}] 2.365 [expr {$a + 0.1}]
+    rect li 2.875 [expr {$a - 0.1}] 3.045 [expr {$g1 + 0.2}]
+    rect mcon 2.195 [expr {$a - 0.085}] 2.365 [expr {$a + 0.085}]
+    rect mcon 2.875 [expr {$a - 0.085}] 3.045 [expr {$a + 0.085}]
+    rect m1 1.09 [expr {$a - 0.115}] 3.105 [expr {$a + 0.115}]
+    rect via 1.09 [expr {$a - 0.13}] 1.35 [expr {$a + 0.13}]
+    rect m1 1.09 [expr {$a - 0.16}] 1.35 [expr {$a + 0.16}]
+    rect m2 1.09 [expr {$a - 0.16}] 1.35 [expr {$a + 0.16}]
+
+    # set_b to the nand at level b, q_n in at level b
+    rect li 1.635 [expr {$g0 - 0.2}] 1.805 [expr {$g1 + 0.2}]
+    gate_contact 2.62 $b
+    rect mcon 1.635 [expr {$b - 0.085}] 1.805 [expr {$b + 0.085}]
+    rect mcon 2.535 [expr {$b - 0.085}] 2.705 [expr {$b + 0.085}]
+    rect m1 1.575 [expr {$b - 0.115}] 2.765 [expr {$b + 0.115}]
+    gate_contact 3.30 $b
+    stack 3.30 $b m2
+
+    # set to the second buffer at level c
+    rect li 0.275 [expr {$g0 - 0.2}] 0.445 [expr {$g1 + 0.2}]
+    gate_contact 1.38 $c
+    rect li 0.275 [expr {$c - 0.085}] 1.465 [expr {$c + 0.085}]
+}
+
+row_x
+rect nwell 0 7.82 $width 11.12
+rail nsd nsc 9.27 9.67 $x_vdd
+set turn {2.26 9.47}
+row_x
+set turn {}
+rail psd psc 13.60 14.00 $x_vss
+
+# logic tracks
+track m2 $x_q 3.11 15.83
+track m2 $x_qn 3.11 15.83
+
+# tail
+set tail_y 15.0
+hstrip ndiff ndc $tail_y [expr {$tail_y + $tail_w}] 1.675 [list c g$tail_l c g$tail_l c]
+set gate_low [expr {$tail_y - 0.47}]
+rect poly 1.965 $gate_low 2.115 $tail_y
+rect poly 2.405 $gate_low 2.555 $tail_y
+rect poly 1.965 $gate_low 2.555 [expr {$tail_y - 0.17}]
+rect poly 2.095 $gate_low 2.425 [expr {$tail_y - 0.17}]
+set sae_y [expr {$tail_y - 0.335}]
+rect pc 2.175 [expr {$sae_y - 0.085}] 2.345 [expr {$sae_y + 0.085}]
+rect li 2.095 [expr {$sae_y - 0.085}] 2.425 [expr {$sae_y + 0.085}]
+rect mcon 2.175 [expr {$sae_y - 0.085}] 2.345 [expr {$sae_y + 0.085}]
+rect m1 0 [expr {$sae_y - 0.16}] $width [expr {$sae_y + 0.16}]
+up $x_sae $sae_y
+foreach x {1.82 2.70} {
+    rect li [expr {$x - 0.085}] 13.9 [expr {$x + 0.085}] [expr {$tail_y + 0.5}]
+}
+stack $x_tail [expr {$tail_y + 1.0}] m2
+
+# input pair and latch nfets
+# one strip, common centroid along it: A1 (inp, lnset) at the bottom, B (inn, lnreset) in
+# the middle, A2 at the top; the strip ends are dummies tied to tail, so they are shorted
+set x1 [expr {2.26 - $pair_w / 2.0}]
+set x2 [expr {2.26 + $pair_w / 2.0}]
+set x_left [expr {$x1 - 0.275}]
+set x_right [expr {$x2 + 0.275}]
+
+proc quad_gate {item side net} {
+    global x1 x2 x_left x_right x_set x_reset
+    lassign $item kind y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$side eq "left"} {
+        set x $x_left
+        rect poly [expr {$x - 0.165}] $y1 $x1 $y2
+    } else {
+        set x $x_right
+        rect poly $x2 $y1 [expr {$x + 0.165}] $y2
+    }
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.10}] [expr {$x + 0.165}] [expr {$y + 0.10}]
+    switch $net {
+        bl {
+            rect li 0.10 [expr {$y - 0.10}] $x [expr {$y + 0.10}]
+            rect mcon 0.145 [expr {$y - 0.085}] 0.315 [expr {$y + 0.085}]
+        }
+        blb {
+            rect li $x [expr {$y - 0.10}] 4.42 [expr {$y + 0.10}]
+            rect mcon 4.205 [expr {$y - 0.085}] 4.375 [expr {$y + 0.085}]
+        }
+        set_n {
+            rect li [expr {$x_set - 0.13}] [expr {$y - 0.10}] $x [expr {$y + 0.10}]
+            stack $x_set $y m2
+        }
+        reset_n {
+            rect li $x [expr {$y - 0.10}] [expr {$x_reset + 0.13}] [expr {$y + 0.10}]
+            stack $x_reset $y m2
+        }
+    }
+    return $y
+}
+
+proc quad_contact {item net} {
+    global x1 x2 x_set x_reset x_mid_set x_mid_reset x_tail
+    lassign $item kind y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    switch $net {
+        mid_set { stack $x_mid_set $y m2 }
+        mid_reset { stack $x_mid_reset $y m2 }
+        tail { stack $x_tail $y m2 }
+        set_n {
+            rect li [expr {$x_set - 0.13}] $y1 [expr {$x1 + 0.2}] $y2
+            stack $x_set $y m2
+        }
+        reset_n {
+            rect li [expr {$x2 - 0.2}] $y1 [expr {$x_reset + 0.13}] $y2
+            stack $x_reset $y m2
+        }
+    }
+    return $y
+}
+
+proc dummy_tie {outer gate inner} {
+    global x2 x_right
+    rect li [expr {$x2 - 0.1}] [lindex $outer 1] [expr {$x_right + 0.165}] [lindex $outer 2]
+    rect li [expr {$x2 - 0.1}] [lindex $inner 1] [expr {$x_right + 0.165}] [lindex $inner 2]
+    rect li [expr {$x_right - 0.165}] [lindex $outer 1] [expr {$x_right + 0.165}] [lindex $inner 2]
+    quad_gate $gate right tail
+}
+
+set quad_y 17.5
+set a1 [vstrip ndiff ndc $x1 $x2 $quad_y [list c g$dummy_l c g$pair_l c g$latch_l c]]
+set b_y [expr {[lindex $a1 end 2] + 0.06 + 0.27}]
+set b [vstrip ndiff ndc $x1 $x2 $b_y [list c g$latch_l c g$pair_l c g$pair_l c g$latch_l c]]
+set a2_y [expr {[lindex $b end 2] + 0.06 + 0.27}]
+set a2 [vstrip ndiff ndc $x1 $x2 $a2_y [list c g$latch_l c g$pair_l c g$dummy_l c]]
+set quad_top [expr {[lindex $a2 end 2] + 0.06}]
+
+dummy_tie [lindex $a1 0] [lindex $a1 1] [lindex $a1 2]
+set y_tail_low [quad_contact [lindex $a1 2] tail]
+set y_inp_low [quad_gate [lindex $a1 3] left bl]
+set y_ms_low [quad_contact [lindex $a1 4] mid_set]
+quad_gate [lindex $a1 5] right reset_n
+quad_contact [lindex $a1 6] set_n
+
+quad_contact [lindex $b 0] reset_n
+quad_gate [lindex $b 1] left set_n
+quad_contact [lindex $b 2] mid_reset
+quad_gate [lindex $b 3] right blb
+quad_contact [lindex $b 4] tail
+quad_gate [lindex $b 5] right blb
+set y_mr_high [quad_contact [lindex $b 6] mid_reset]
+quad_gate [lindex $b 7] left set_n
+quad_contact [lindex $b 8] reset_n
+
+quad_contact [lindex $a2 0] set_n
+quad_gate [lindex $a2 1] right reset_n
+quad_contact [lindex $a2 2] mid_set
+set y_inp_high [quad_gate [lindex $a2 3] left bl]
+set y_tail_high [quad_contact [lindex $a2 4] tail]
+dummy_tie [lindex $a2 6] [lindex $a2 5] [lindex $a2 4]
+
+# bl and blb beside the strip, equal in length, and their step up to met2
+set y_jump [expr {$quad_top + 0.15}]
+set y_low [expr {$y_inp_low - 0.15}]
+rect m1 0.10 $y_low 0.36 [expr {$y_jump + 0.16}]
+rect m1 4.16 $y_low 4.42 [expr {$y_jump + 0.16}]
+rect m1 0.10 [expr {$y_jump - 0.16}] 1.38 [expr {$y_jump + 0.16}]
+rect m1 3.14 [expr {$y_jump - 0.16}] 4.42 [expr {$y_jump + 0.16}]
+rect via 1.12 [expr {$y_jump - 0.13}] 1.38 [expr {$y_jump + 0.13}]
+rect via 3.14 [expr {$y_jump - 0.13}] 3.40 [expr {$y_jump + 0.13}]
+
+# pfets: latch pair (h2) and the precharge of the four inner nodes (h1)
+set h2_y [expr {$quad_top + 1.65}]
+set h2_top [expr {$h2_y + $latch_p_w}]
+set h2 [hstrip pdiff pdc $h2_y $h2_top 1.675 {c g0.15 c g0.15 c}]
+set y_b [expr {$h2_y - 0.90}]
+set y_a [expr {$h2_y - 0.40}]
+rect poly 1.965 [expr {$y_a - 0.165}] 2.115 $h2_y
+rect poly 2.405 [expr {$y_b - 0.165}] 2.555 $h2_y
+gate_contact 2.04 $y_a
+gate_contact 2.48 $y_b
+rect mcon 1.955 [expr {$y_a - 0.085}] 2.125 [expr {$y_a + 0.085}]
+rect mcon 2.395 [expr {$y_b - 0.085}] 2.565 [expr {$y_b + 0.085}]
+rect m1 1.895 [expr {$y_a - 0.115}] 3.95 [expr {$y_a + 0.115}]
+rect m1 0.57 [expr {$y_b - 0.115}] 2.625 [expr {$y_b + 0.115}]
+via12 $x_reset $y_a
+via12 $x_set $y_b
+set y_h2 [expr {($h2_y + $h2_top) / 2.0}]
+rect li 0.57 [expr {$y_h2 - 0.10}] 1.82 [expr {$y_h2 + 0.10}]
+rect li 2.70 [expr {$y_h2 - 0.10}] 3.95 [expr {$y_h2 + 0.10}]
+stack $x_set $y_h2 m2
+stack $x_reset $y_h2 m2
+stack 2.26 $y_h2 m2
+
+set h1_y [expr {$h2_top + 0.90}]
+set h1_top [expr {$h1_y + $precharge_p_w}]
+hstrip pdiff pdc $h1_y $h1_top 0.90 {c g0.15 c g0.15 c}
+hstrip pdiff pdc $h1_y $h1_top 2.45 {c g0.15 c g0.15 c}
+set y_h1 [expr {($h1_y + $h1_top) / 2.0}]
+rect li 0.57 [expr {$y_h1 - 0.085}] 1.13 [expr {$y_h1 + 0.085}]
+rect li 3.39 [expr {$y_h1 - 0.085}] 3.95 [expr {$y_h1 + 0.085}]
+stack $x_set $y_h1 m2
+stack $x_reset $y_h1 m2
+set y_mid [expr {$h1_y - 0.415}]
+rect li 1.84 [expr {$y_mid - 0.085}] 2.01 $y_h1
+rect li 1.675 [expr {$y_mid - 0.085}] 2.01 [expr {$y_mid + 0.085}]
+rect li 2.51 [expr {$y_mid - 0.085}] 2.68 $y_h1
+rect li 2.51 [expr {$y_mid - 0.085}] 2.845 [expr {$y_mid + 0.085}]
+stack $x_mid_set $y_mid m2
+stack $x_mid_reset $y_mid m2
+rect mcon 1.40 [expr {$y_h1 - 0.085}] 1.57 [expr {$y_h1 + 0.085}]
+rect mcon 2.95 [expr {$y_h1 - 0.085}] 3.12 [expr {$y_h1 + 0.085}]
+rect m1 1.34 [expr {$y_h1 - 0.16}] 3.18 [expr {$y_h1 + 0.16}]
+rect via 2.13 [expr {$y_h1 - 0.13}] 2.39 [expr {$y_h1 + 0.13}]
+
+# sae gates joined above h1
+set y_bar [expr {$h1_top + 0.35}]
+foreach x {1.19 1.63 2.74 3.18} {
+    rect poly $x $h1_top [expr {$x + 0.15}] [expr {$y_bar + 0.15}]
+}
+rect poly 1.19 [expr {$y_bar - 0.15}] 3.33 [expr {$y_bar + 0.15}]
+gate_contact $x_sae $y_bar
+stack $x_sae $y_bar
+
+# n-well tap
+set y_ntap [expr {$y_bar + 0.75}]
+rect nsd 0.88 [expr {$y_ntap - 0.20}] 3.69 [expr {$y_ntap + 0.20}]
+foreach x {1.00 1.40 1.80 2.20 2.60 3.00 3.40} {
+    rect nsc $x [expr {$y_ntap - 0.085}] [expr {$x + 0.17}] [expr {$y_ntap + 0.085}]
+    rect mcon $x [expr {$y_ntap - 0.085}] [expr {$x + 0.17}] [expr {$y_ntap + 0.085}]
+}
+rect li 0.92 [expr {$y_ntap - 0.10}] 3.65 [expr {$y_ntap + 0.10}]
+rect m1 0.92 [expr {$y_ntap - 0.16}] 4.37 [expr {$y_ntap + 0.16}]
+rect via 2.13 [expr {$y_ntap - 0.13}] 2.39 [expr {$y_ntap + 0.13}]
+up $x_vdd $y_ntap
+set nwell_top [expr {$y_ntap + 0.38}]
+rect nwell 0 [expr {$quad_top + 0.34}] $width $nwell_top
+
+# substrate taps under the cells, split around the well that holds the cells' pfets
+set y_ptap [expr {$nwell_top + 0.54}]
+set height [expr {$y_ptap + 0.63}]
+rect nwell 1.74 $nwell_top 2.78 $height
+rect psd 0.22 [expr {$y_ptap - 0.20}] 1.40 [expr {$y_ptap + 0.20}]
+rect psd 3.12 [expr {$y_ptap - 0.20}] 4.30 [expr {$y_ptap + 0.20}]
+foreach x {0.35 0.75 3.24 3.64 4.00} {
+    rect psc $x [expr {$y_ptap - 0.085}] [expr {$x + 0.17}] [expr {$y_ptap + 0.085}]
+    rect mcon $x [expr {$y_ptap - 0.085}] [expr {$x + 0.17}] [expr {$y_ptap + 0.085}]
+}
+rect li 0.27 [expr {$y_ptap - 0.10}] 1.00 [expr {$y_ptap + 0.10}]
+rect li 3.16 [expr {$y_ptap - 0.10}] 4.255 [expr {$y_ptap + 0.10}]
+rect m1 0 [expr {$y_ptap - 0.16}] $width [expr {$y_ptap + 0.16}]
+rect via 0.31 [expr {$y_ptap - 0.13}] 0.57 [expr {$y_ptap + 0.13}]
+rect via 3.95 [expr {$y_ptap - 0.13}] 4.21 [expr {$y_ptap + 0.13}]
+rect via2 0.30 [expr {$y_ptap - 0.14}] 0.58 [expr {$y_ptap + 0.14}]
+rect m2 0.26 [expr {$y_ptap - 0.225}] 0.62 [expr {$y_ptap + 0.225}]
+
+# long tracks
+track m2 $x_set 6.59 [expr {$y_h1 + 0.16}]
+track m2 $x_reset 12.03 [expr {$y_h1 + 0.16}]
+track m2 $x_tail [expr {$tail_y + 0.84}] [expr {$y_tail_high + 0.16}]
+track m2 $x_mid_set [expr {$y_ms_low - 0.16}] [expr {$y_mid + 0.16}]
+track m2 $x_mid_reset [expr {[lindex $b 2 1] - 0.1}] [expr {$y_mid + 0.16}]
+rect m2 1.10 [expr {$y_jump - 0.16}] 1.40 $height
+rect m2 3.12 [expr {$y_jump - 0.16}] 3.42 $height
+rect m2 2.11 [expr {$y_h2 - 0.16}] 2.41 $height
+rect m2 0.29 [expr {$y_ptap - 0.16}] 0.59 $height
+rect m2 3.93 [expr {$y_ptap - 0.16}] 4.23 $height
+rect m3 0.10 0.20 0.70 [expr {$y_ptap + 0.20}]
+rect m3 3.82 0.20 4.42 [expr {$y_ntap + 0.20}]
+rect m3 2.60 [expr {$sae_y - 0.20}] 3.00 [expr {$y_bar + 0.20}]
