@@ -171,11 +171,14 @@ track m2 $x_qn 3.11 15.83
 
 # tail
 set tail_y 15.0
-hstrip ndiff ndc $tail_y [expr {$tail_y + $tail_w}] 1.675 [list c g$tail_l c g$tail_l c]
+set tail_x0 [expr {2.26 - (0.87 + 2 * $tail_l) / 2.0}]
+set tail [hstrip ndiff ndc $tail_y [expr {$tail_y + $tail_w}] $tail_x0 [list c g$tail_l c g$tail_l c]]
+lassign [lindex $tail 1] kind gate1_x1 gate1_x2
+lassign [lindex $tail 3] kind gate2_x1 gate2_x2
 set gate_low [expr {$tail_y - 0.47}]
-rect poly 1.965 $gate_low 2.115 $tail_y
-rect poly 2.405 $gate_low 2.555 $tail_y
-rect poly 1.965 $gate_low 2.555 [expr {$tail_y - 0.17}]
+rect poly $gate1_x1 $gate_low $gate1_x2 $tail_y
+rect poly $gate2_x1 $gate_low $gate2_x2 $tail_y
+rect poly $gate1_x1 $gate_low $gate2_x2 [expr {$tail_y - 0.17}]
 rect poly 2.095 $gate_low 2.425 [expr {$tail_y - 0.17}]
 set sae_y [expr {$tail_y - 0.335}]
 rect pc 2.175 [expr {$sae_y - 0.085}] 2.345 [expr {$sae_y + 0.085}]
@@ -183,8 +186,9 @@ rect li 2.095 [expr {$sae_y - 0.085}] 2.425 [expr {$sae_y + 0.085}]
 rect mcon 2.175 [expr {$sae_y - 0.085}] 2.345 [expr {$sae_y + 0.085}]
 rect m1 0 [expr {$sae_y - 0.16}] $width [expr {$sae_y + 0.16}]
 up $x_sae $sae_y
-foreach x {1.82 2.70} {
-    rect li [expr {$x - 0.085}] 13.9 [expr {$x + 0.085}] [expr {$tail_y + 0.5}]
+foreach item [list [lindex $tail 0] [lindex $tail 4]] {
+    lassign $item kind contact_x1 contact_x2
+    rect li $contact_x1 13.9 $contact_x2 [expr {$tail_y + 0.5}]
 }
 stack $x_tail [expr {$tail_y + 1.0}] m2
 
