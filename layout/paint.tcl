@@ -13,10 +13,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.1um 0 0 0 c $layer
-}
 
 # mcon, met1 pad and via1 centred on one point, for a vertical met2 line
 proc via_stack {x y} {
@@ -35,19 +31,6 @@ proc new_cell {name} {
     box 0 0 0 0
 }
 
-proc drc_report {name} {
-    load $name
-    select top cell
-    drc check
-    drc catchup
-    set total 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc $name: $why ([llength $boxes])"
-        incr total [llength $boxes]
-    }
-    puts "drc $name: $total errors"
-    return $total
-}
 
 # contacts spread across a strip from x1 to x2, with their li bar
 proc contacts {cont x1 x2 y1 y2} {
@@ -86,7 +69,8 @@ proc vstrip {diff cont x1 x2 y0 items} {
     return $placed
 }
 
-# horizontal diffusion strip with vertical gates, items from the left, same kinds
+# horizontal diffusion strip with vertical gates, items from the left, the same kinds
+# and s<d> for d um more
 proc hstrip {diff cont y1 y2 x0 items} {
     set x $x0
     set placed {}

@@ -124,3 +124,73 @@ tt, where the row is judged.
 The crossings that the specification asks for before the corners count as closed (each block's
 shortest bench at slow and cold, and at fast and hot with low supply) have not been run. They are
 listed in signoff/pending.
+
+## Column layout
+
+The column is drawn by the Magic scripts in layout/, one for each block (bitcell.tcl, precharge.tcl,
+sense_amp.tcl) and column.tcl, which places them. `make layout` runs them in one Magic session and
+writes build/layout/column.gds with the .mag files beside it. From the bottom up the column holds the
+sense amplifier, cells 0 to 7, a row of well and substrate taps, cells 8 to 15 and the precharge.
+Every shape is painted under the logic rules, and no PDK cell is read. doc/bitcell.png and
+doc/column.png are made from the GDS by layout/plot.py.
+
+The bitcell is point symmetric. Each half holds a vertical n-diffusion strip (pull-down, bridge and
+access in series) on its outer side, and the two pull-ups share an n-well stripe down the middle of
+the column, where the vdd ends of neighbouring cells meet. The bridge gate runs across the cell in
+poly and is contacted once in the middle. In the sense amplifier the input pair and the latch nFETs
+share one diffusion strip in the order A B B A (inp and lnset, then both inn and lnreset fingers,
+then inp and lnset), with a dummy gate at each end whose gate and diffusions are tied to tail. The
+bl and blb lines beside the strip are drawn to equal length.
+
+| Item | Drawn |
+|---|---|
+| Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
+| Column pitch | 4.52 um |
+| Column | 4.52 um by 85.70 um, 387.3 um2 (sense amplifier 33.51 um, tap row 1.40 um, precharge 5.35 um) |
+| wl1, wl2, br | met1, 0.23 um wide, one contact a cell, 19.7 squares a pitch |
+| pre_n, sae | met1, 0.23 um and 0.32 um wide |
+| bl, blb | met2, 0.30 um wide on 2.02 um centres, with vdd between and vss outside them, 9.5 squares a cell |
+
+The extracted netlist (build/extracted/column.spice, capacitance only) gives these wire
+capacitances. Device junctions are not included, since the models take them from ad, as, pd and ps.
+
+| Net | Wire capacitance |
+|---|---|
+| bl | 15.43 fF |
+| blb | 15.45 fF |
+| bl to blb | 0.14 fF |
+| wl1_0, wl2_0, br_0 | 1.16 fF, 1.16 fF, 1.39 fF |
+| pre_n, sae | 1.22 fF, 5.08 fF |
+
+`signoff run signoff/column.toml -j 2` on commit 0743785 gave DRC with no errors (the PDK's KLayout
+deck and Magic's full rules, antennas and density not run), an LVS match, the pex netlist, and the
+layout fault missing_tail_via caught by LVS. The verdict was SIGNOFF OPEN, because the row
+column_write_read has no bench yet. The column is not yet simulated in the macro, and the
+architecture's budget of 80 um height is exceeded by 5.7 um.
+
+**A block named after a PDK cell.** The sense amplifier was first called sense_amp, and Magic loaded
+the cell of that name from the PDK's SRAM library on its search path, then wrote its extraction into
+the PDK. Every block is now named bacsen_*, the search path holds only the build folder, and each
+cell is created empty in memory.
+
+**Stale cells from the last build.** Loading column read the column.mag of the previous build, so the
+old instances stayed under the new ones and the bit lines were shorted. make layout now removes the
+.mag files first.
+
+**Cells placed by their bounding box.** getcell put the tap row's bounding box, not its origin, at
+the given point, which moved it 0.29 um to the right. Cells are now placed by their origin.
+
+**Latch-up distance in the middle of the array.** With taps only in the sense amplifier and the
+precharge, Magic's LU.2 and LU.3 found diffusion of cells 5 to 11 more than 15 um from a tap. The tap
+row between cells 7 and 8 was added.
+
+**Implant sliver at the tap row.** The first tap row put its substrate taps 0.34 um from the n-well
+tap, which left psdm narrower than 0.38 um (psdm.2). The substrate taps were shortened to leave
+0.52 um.
+
+**NAND output tied to vdd.** The first extraction of the sense amplifier showed q and q_n on vdd,
+because a supply strap had been drawn on the NAND's output contact rather than its pull-up source.
+
+**Poly contact to p-diffusion.** The PDK needs 0.235 um from a poly contact to p-diffusion (licon.9
+with psdm.5a), not the 0.19 um of n-diffusion, so the bridge contact between the pull-ups set the
+cell height to 2.84 um.
