@@ -165,8 +165,8 @@ capacitances. Device junctions are not included, since the models take them from
 `signoff run signoff/column.toml -j 2` on commit 0743785 gave DRC with no errors (the PDK's KLayout
 deck and Magic's full rules, antennas and density not run), an LVS match, the pex netlist, and the
 layout fault missing_tail_via caught by LVS. The verdict was SIGNOFF OPEN, because the row
-column_write_read has no bench yet. The column is not yet simulated in the macro, and the
-architecture's budget of 80 um height is exceeded by 5.7 um.
+column_write_read has no bench yet. The column is not yet simulated in the macro, and it is 5.7 um
+taller than the 80 um of the architecture, Budgets.
 
 **A block named after a PDK cell.** The sense amplifier was first called sense_amp, and Magic loaded
 the cell of that name from the PDK's SRAM library on its search path, then wrote its extraction into
@@ -181,8 +181,8 @@ old instances stayed under the new ones and the bit lines were shorted. make lay
 the given point, which moved it 0.29 um to the right. Cells are now placed by their origin.
 
 **Latch-up distance in the middle of the array.** With taps only in the sense amplifier and the
-precharge, Magic's LU.2 and LU.3 found diffusion of cells 5 to 11 more than 15 um from a tap. The tap
-row between cells 7 and 8 was added.
+precharge, Magic's LU.2 and LU.3 found diffusion in the upper half of the array more than 15 um from
+a tap. The tap row between cells 7 and 8 was added.
 
 **Implant sliver at the tap row.** The first tap row put its substrate taps 0.34 um from the n-well
 tap, which left psdm narrower than 0.38 um (psdm.2). The substrate taps were shortened to leave
