@@ -162,7 +162,7 @@ capacitances. Device junctions are not included, since the models take them from
 | wl1_0, wl2_0, br_0 | 1.16 fF, 1.16 fF, 1.39 fF |
 | pre_n, sae | 1.22 fF, 5.08 fF |
 
-`signoff run signoff/column.toml -j 2` on commit 0743785 gave DRC with no errors (the PDK's KLayout
+`signoff run signoff/column.toml -j 2` on commit ac159c7 gave DRC with no errors (the PDK's KLayout
 deck and Magic's full rules, antennas and density not run), an LVS match, the pex netlist, and the
 layout fault missing_tail_via caught by LVS. The verdict was SIGNOFF OPEN, because the row
 column_write_read has no bench yet. The column is not yet simulated in the macro, and it is 5.7 um
