@@ -19,7 +19,6 @@ FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_acce
            "stage_sae_dout_ns"]
 
 DECK_TOP = """\
-.include ../circuits/column.spice
 .include ../circuits/bacsen.spice
 """
 
@@ -168,7 +167,8 @@ def wrap(card, width=100):
 
 
 def cell(col, row, node):
-    return f"v(xmacro.xcol{col}.xcell{row}.{node})"
+    # the extracted column is flat, so a cell's node x/n is named x_n
+    return f"v(xmacro.xcol{col}.xcell{row}_{node})"
 
 
 def initial_conditions(values):
@@ -192,7 +192,7 @@ def deck_head(title, cycles, end, start):
     lines += initial_conditions(start)
     lines += ["* sense latches start with dout low"]
     for col in range(BITS):
-        lines.append(f".ic v(xmacro.xcol{col}.xsense.q)=0 v(xmacro.xcol{col}.xsense.q_n)={{vdd}}")
+        lines.append(f".ic v(xmacro.xcol{col}.xsense_q)=0 v(xmacro.xcol{col}.xsense_q_n)={{vdd}}")
     return lines
 
 

@@ -7,21 +7,24 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# the column is drawn, so its bit lines carry their own wire in the extraction
-COLUMN_DRAWN = False
+# the column is drawn, so its bit lines and its share of every row line and strobe carry their own
+# wire capacitance in the extraction
+COLUMN_DRAWN = True
 
 # estimated wire loads, in fF
 BITLINE_WIRE = 10.0      # 50 um of bit line beside its twin, only while the column is a schematic
+ROW_WIRE = 0.6           # fF a column pitch on each row line and strobe, only while the column is a schematic
 ADDRESS_WIRE = 10.0      # controller to predecoder
 COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
 DATA_WIRE = 5.0          # din_q to its write driver
 
-# row lines and strobes between columns, one resistance and capacitance a column pitch
-COLUMN_PITCH = 6.0       # um
-LINE_WIDTH = 0.14        # um, metal 1
+# row lines and strobes between columns, one resistance a column pitch, from the drawn column
+COLUMN_PITCH = 4.52      # um, the bitcell's width
+LINE_WIDTH = 0.23        # um, metal 1 row lines and pre_n; sae is wider, so this is its upper bound
 METAL1_SHEET = 0.125     # ohm a square, the kit's typical metal 1
-LINE_CAP = 0.1           # fF an um, metal 1 over the array, area and fringe
-NEIGHBOUR_COUPLING = 1.0 # fF between a bl and the next column's blb along the array
+# bl of one column and blb of the next are 3.27 um apart with vss between them, as bl and blb are
+# with vdd between them, where the extraction gives 0.14 fF
+NEIGHBOUR_COUPLING = 0.14
 ROW_LINES = ("wl1", "wl2", "br")
 STROBES = ("pre_n", "sae", "wd_en")
 
@@ -74,12 +77,12 @@ def macro():
         taps = " ".join(f"{name}_c{col}" for name in rows.split())
         lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {taps} pre_n_c{col} sae_c{col} dout{col} vdd vss column"))
         lines.append(f"xwd{col} din_q{col} wd_en_c{col} bl_{col} blb_{col} vdd vss write_driver")
-    lines += ["", "* row lines and strobes, a resistance and a capacitance a column pitch"]
+    lines += ["", "* row lines and strobes, a resistance a column pitch"]
     lines += ladders(rows.split() + list(STROBES))
     lines += ["", "* bit-line coupling to the next column"]
     for col in range(COLUMNS - 1):
         lines.append(f"ccbl{col} bl_{col} blb_{col + 1} {NEIGHBOUR_COUPLING:g}f")
-    lines += ["", "* estimated wire"]
+    lines += ["", "* estimated wire outside the columns"]
     if not COLUMN_DRAWN:
         for col in range(COLUMNS):
             lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
@@ -97,7 +100,6 @@ def macro():
 def ladders(names):
     """Each line from its driver at the decoder's side to the far column; the first tap is half a pitch in."""
     ohms = METAL1_SHEET * COLUMN_PITCH / LINE_WIDTH
-    farads = LINE_CAP * COLUMN_PITCH
     lines = []
     for name in names:
         previous = name
@@ -105,7 +107,8 @@ def ladders(names):
             tap = f"{name}_c{col}"
             share = 0.5 if col == 0 else 1.0
             lines.append(f"r{tap} {previous} {tap} {ohms * share:.4g}")
-            lines.append(f"c{tap} {tap} vss {farads:.4g}f")
+            if not COLUMN_DRAWN:
+                lines.append(f"c{tap} {tap} vss {ROW_WIRE:g}f")
             previous = tap
     return lines
 
