@@ -1,141 +1,240 @@
-* sense amplifier input offset by bisection
+* sense amplifier input offset by bisection after either previous result
 .param vdd=1.8
 .param dv=0
+.param previous=0
+.param first=0.1
 
 * supplies and bit lines
 * each bit line is 24 fF plus the input gates, fed through 10 kohm so that it floats during the decision
+* a first read of 100 mV leaves the previous result, the bit lines are restored, then dv is applied
 vdd vdd 0 {vdd}
-vbl bl_source 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(-dv, 0)})
-vblb blb_source 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(dv, 0)})
+vbl bl_source 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - first * (1 - previous)} 4.5n {vdd - first * (1 - previous)} 5n {vdd} 7n {vdd} 7.5n {vdd - max(-dv, 0)}) ac 1
+vblb blb_source 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - first * previous} 4.5n {vdd - first * previous} 5n {vdd} 7n {vdd} 7.5n {vdd - max(dv, 0)})
 rbl bl_source bl 10k
 rblb blb_source blb 10k
 cbl bl 0 24f
 cblb blb 0 24f
 
-* sense enable
+* sense enable, one strobe for each read
 * the 60 fF stands for the other fifteen columns on sae
-vsae sae_in 0 pwl(0 0 4n 0 4.1n {vdd})
+vsae sae_in 0 pwl(0 0 2.5n 0 2.6n {vdd} 4n {vdd} 4.1n 0 10n 0 10.1n {vdd})
 xsaebuf sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 csae sae 0 60f
 
 * device and its load
-xdut bl blb sae dout vdd 0 sense_amp
+* vin carries the current into the bl input for its capacitance
+vin bl bl_in 0
+xdut bl_in blb sae dout vdd 0 sense_amp
 xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 10f
 
-.save v(dout) v(vdd) v(xdut.set_n) v(xdut.reset_n)
+.save v(dout) v(vdd) v(sae) v(xdut.set_n) v(xdut.reset_n) v(bl) i(vin)
 
 .control
-let low = -0.08
-let high = 0.08
-let steps = 12
-let trials = steps + 4
 let failed = 0
 
-* vectors made after the first tran live in its plot and vanish at the next, so every one is made here
+* vectors made after the first analysis live in its plot and vanish at the next, so every one is made here
 * the control language reads > and < as redirection, so comparisons are spelled gt, lt and eq
+let low = 0
+let high = 0
+let steps = 12
+let trials = steps + 4
 let value = 0
 let offset = 0
+let state = 0
+let trial = 0
 let decided_high = 0
 let resolved = 0
 let dout_end = -1
+let dout_first = -1
 let set_end = -1
 let reset_end = -1
 let supply = -1
+let half = 0
+let after_low = 0
+let after_high = 0
+let worst = 0
+let sae_edge = -1
+let dout_edge = -1
+let rise_delay = 0
+let fall_delay = 0
+let cin = 0
 
-* trial order
-* 0 and 1 are the ends of the range, then the bisection, then 0.5 mV either side of the result
-let trial = 0
-while trial lt trials
-  if trial eq 0
-    let value = low
-  end
-  if trial eq 1
-    let value = high
-  end
-  if trial gt 1
-    let value = (low + high) / 2
-  end
-  if trial eq (steps + 2)
-    let value = offset - 0.5e-3
-  end
-  if trial eq (steps + 3)
-    let value = offset + 0.5e-3
+* input capacitance
+* taken at the operating point with sae low, where the bit lines develop their differential
+ac lin 1 10meg 10meg
+let cin = imag(i(vin) / v(bl)) / (2 * pi * 1e7)
+if (cin lt 1e-16) | (cin gt 1e-12)
+  echo "Error: the input capacitance $&cin F is out of range"
+  let failed = 1
+end
+
+* offset after a previous result of 0, then of 1
+let state = 0
+while state lt 2
+  alterparam previous=$&state
+  let low = -0.08
+  let high = 0.08
+
+  * trial order
+  * 0 and 1 are the ends of the range, then the bisection, then 0.5 mV either side of the result
+  let trial = 0
+  while trial lt trials
+    if trial eq 0
+      let value = low
+    end
+    if trial eq 1
+      let value = high
+    end
+    if trial gt 1
+      let value = (low + high) / 2
+    end
+    if trial eq (steps + 2)
+      let value = offset - 0.5e-3
+    end
+    if trial eq (steps + 3)
+      let value = offset + 0.5e-3
+    end
+
+    alterparam dv=$&value
+    reset
+    tran 20p 13n
+
+    * a failed meas keeps its old value, so each one starts from a value it cannot give
+    let dout_first = -1
+    let dout_end = -1
+    let set_end = -1
+    let reset_end = -1
+    let supply = -1
+    meas tran dout_first find v(dout) at=4n
+    meas tran dout_end find v(dout) at=12.9n
+    meas tran set_end find v(xdut.set_n) at=12.9n
+    meas tran reset_end find v(xdut.reset_n) at=12.9n
+    meas tran supply find v(vdd) at=12.9n
+    if (dout_first lt -0.5) | (dout_end lt -0.5) | (set_end lt -0.5) | (reset_end lt -0.5) | (supply lt 1)
+      echo "Error: a measurement failed at dv = $&value"
+      let failed = 1
+    end
+    if (dout_first gt (supply / 2)) ne state
+      echo "Error: the first read did not leave dout at $&state"
+      let failed = 1
+    end
+
+    * a bisection step close to the offset may still be metastable, so it follows the sign of the split
+    * the ends of the range and the bracket must resolve fully and agree with dout
+    let resolved = abs(set_end - reset_end) gt (supply / 2)
+    let decided_high = dout_end gt (supply / 2)
+    if (trial gt 1) & (trial lt (steps + 2))
+      let decided_high = set_end lt reset_end
+    else
+      if resolved eq 0
+        echo "Error: the latch did not resolve at dv = $&value"
+        let failed = 1
+      end
+      if (resolved eq 1) & (decided_high ne (set_end lt reset_end))
+        echo "Error: dout disagrees with the latch at dv = $&value"
+        let failed = 1
+      end
+    end
+
+    * both ends of the range must decide their own way
+    if (trial eq 0) & (decided_high eq 1)
+      echo "Error: dout is high with bl 80 mV below blb"
+      let failed = 1
+    end
+    if (trial eq 1) & (decided_high eq 0)
+      echo "Error: dout is low with bl 80 mV above blb"
+      let failed = 1
+    end
+
+    if (trial gt 1) & (trial lt (steps + 2))
+      if decided_high eq 1
+        let high = value
+      else
+        let low = value
+      end
+    end
+    if trial eq (steps + 1)
+      let offset = (low + high) / 2
+    end
+
+    * the bracket holds only if a reset kept the mismatch draw
+    if (trial eq (steps + 2)) & (decided_high eq 1)
+      echo "Error: dout is high 0.5 mV below the offset"
+      let failed = 1
+    end
+    if (trial eq (steps + 3)) & (decided_high eq 0)
+      echo "Error: dout is low 0.5 mV above the offset"
+      let failed = 1
+    end
+
+    let trial = trial + 1
   end
 
+  if state eq 0
+    let after_low = offset
+  else
+    let after_high = offset
+  end
+  let state = state + 1
+end
+
+* the row takes the state with the larger offset, sign kept
+let worst = after_low
+if abs(after_high) gt abs(after_low)
+  let worst = after_high
+end
+
+* decision delay, sae at 50% to dout at 50%
+* 200 mV against the opposite previous result, as in a read whose sense enable is tapped early
+let half = supply / 2
+let state = 0
+while state lt 2
+  let value = 0.2 - 0.4 * state
+  alterparam previous=$&state
   alterparam dv=$&value
   reset
-  tran 20p 8n
-
-  * a failed meas keeps its old value, so each one starts from a value it cannot give
-  let dout_end = -1
-  let set_end = -1
-  let reset_end = -1
-  let supply = -1
-  meas tran dout_end find v(dout) at=7.9n
-  meas tran set_end find v(xdut.set_n) at=7.9n
-  meas tran reset_end find v(xdut.reset_n) at=7.9n
-  meas tran supply find v(vdd) at=7.9n
-  if (dout_end lt -0.5) | (set_end lt -0.5) | (reset_end lt -0.5) | (supply lt 1)
-    echo "Error: a measurement failed at dv = $&value"
-    let failed = 1
-  end
-
-  * a bisection step close to the offset may still be metastable, so it follows the sign of the split
-  * the ends of the range and the bracket must resolve fully and agree with dout
-  let resolved = abs(set_end - reset_end) gt (supply / 2)
-  let decided_high = dout_end gt (supply / 2)
-  if (trial gt 1) & (trial lt (steps + 2))
-    let decided_high = set_end lt reset_end
+  tran 20p 13n
+  let dout_first = -1
+  let sae_edge = -1
+  let dout_edge = -1
+  meas tran dout_first find v(dout) at=4n
+  meas tran sae_edge when v(sae)=$&half rise=2
+  if state eq 0
+    meas tran dout_edge when v(dout)=$&half rise=1 td=9n
   else
-    if resolved eq 0
-      echo "Error: the latch did not resolve at dv = $&value"
-      let failed = 1
-    end
-    if (resolved eq 1) & (decided_high ne (set_end lt reset_end))
-      echo "Error: dout disagrees with the latch at dv = $&value"
-      let failed = 1
-    end
+    meas tran dout_edge when v(dout)=$&half fall=1 td=9n
   end
-
-  * both ends of the range must decide their own way
-  if (trial eq 0) & (decided_high eq 1)
-    echo "Error: dout is high with bl 80 mV below blb"
+  if (dout_first lt -0.5) | ((dout_first gt half) ne state)
+    echo "Error: the first read did not leave dout at $&state"
     let failed = 1
   end
-  if (trial eq 1) & (decided_high eq 0)
-    echo "Error: dout is low with bl 80 mV above blb"
+  if (sae_edge lt 9e-9) | (dout_edge lt sae_edge)
+    echo "Error: no dout edge after the second sense enable with previous result $&state"
     let failed = 1
   end
-
-  if (trial gt 1) & (trial lt (steps + 2))
-    if decided_high eq 1
-      let high = value
-    else
-      let low = value
-    end
+  if state eq 0
+    let rise_delay = dout_edge - sae_edge
+  else
+    let fall_delay = dout_edge - sae_edge
   end
-  if trial eq (steps + 1)
-    let offset = (low + high) / 2
-  end
-
-  * the bracket holds only if a reset kept the mismatch draw
-  if (trial eq (steps + 2)) & (decided_high eq 1)
-    echo "Error: dout is high 0.5 mV below the offset"
-    let failed = 1
-  end
-  if (trial eq (steps + 3)) & (decided_high eq 0)
-    echo "Error: dout is low 0.5 mV above the offset"
-    let failed = 1
-  end
-
-  let trial = trial + 1
+  let state = state + 1
 end
 
 * a run that could not decide prints no figure
 if failed eq 0
-  let offset_mv = offset * 1000
+  let offset_after_low_mv = after_low * 1000
+  let offset_after_high_mv = after_high * 1000
+  let offset_mv = worst * 1000
+  let sae_dout_rise_ns = rise_delay * 1e9
+  let sae_dout_fall_ns = fall_delay * 1e9
+  let cin_bl_ff = cin * 1e15
+  print offset_after_low_mv
+  print offset_after_high_mv
   print offset_mv
+  print sae_dout_rise_ns
+  print sae_dout_fall_ns
+  print cin_bl_ff
 end
 .endc
 .end
