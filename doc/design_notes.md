@@ -124,3 +124,87 @@ tt, where the row is judged.
 The crossings that the specification asks for before the corners count as closed (each block's
 shortest bench at slow and cold, and at fast and hot with low supply) have not been run. They are
 listed in signoff/pending.
+
+## Sense amplifier offset and decision delay
+
+The offset bench makes one read of 100 mV before each trial, so the trial starts from the state that
+a previous read of 0 or 1 leaves, and it runs the whole bisection once for each. It prints both
+offsets (offset_after_low_mv, offset_after_high_mv), and the sa_offset_sigma row takes the one of
+larger magnitude with its sign (offset_mv). It also prints the delay from sae at 50% to dout at 50%
+for a read of 200 mV against the opposite previous result (sae_dout_rise_ns, sae_dout_fall_ns),
+with sae from a sky130_fd_sc_hd__buf_4 loaded by 60 fF and dout by 10 fF and a
+sky130_fd_sc_hd__dfxtp_1 D input, and the small-signal capacitance into bl at the operating point
+with sae low (cin_bl_ff).
+
+**Bench start moved the sigma.** The first bench started every trial from the operating point,
+where the tail sat at 1.41 V and both SR latch outputs at 0.82 V at tt, a state that no read leaves
+behind. On the sizes of commit 6c34da3 the new bench (commit 82d6538) gives 9.14 mV at tt with the
+same 30 seeds, against 10.09 mV from the first bench. The difference between the two previous-result
+states is at most 0.04 mV in any of those samples, and the mean over the samples is 1.95 mV in both.
+
+**Offset sigma above the 9 mV budget.** A 10 mV threshold shift on one device at a time (a source in
+series with its gate, nominal tt runs of the bench) gave each device's weight at the input. With the
+kit's mismatch constants this put the latch pFETs (W = 1, L = 0.15) at 6.1 mV of the sigma, the latch
+nFETs at 5.2 mV and the input pair at 4.0 mV. The attempts below were run that way, outside the
+tree, with the kit's corner files included directly, so their estimates are not signoff figures.
+The rows marked with a signoff sigma were then run with
+`signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2`.
+
+| Attempt | Change from commit 6c34da3 | Estimated sigma, tt (mV) | Signoff sigma, tt (mV) | sae to dout at ss, rise / fall (ns) | Result |
+|---|---|---|---|---|---|
+| 0 | none | 8.9 | 9.14 | 0.666 / 0.578 | budget missed |
+| 1 | latch pFETs W = 2 | 7.9 | | 0.668 / 0.580 | pFETs still lead |
+| 2 | latch pFETs W = 2, L = 0.25 | 6.7 | | 0.675 / 0.587 | slower |
+| 3 | input pair W = 6, L = 0.35 | 10.1 | | 0.653 / 0.562 | latch nFET weight rose to 1.6, and 5.4 fF on bl |
+| 4 | attempt 2 with a tail of W = 6 | 7.4 | | 0.649 / 0.561 | |
+| 5 | attempt 4 with latch nFETs W = 8, L = 0.3 | 5.5 | | 0.619 / 0.531 | |
+| 6 | attempt 5 with a stronger isolation, SR latch and NAND path | 5.5 | 6.18 | 0.557 / 0.472 | no decision at ss, -40 C |
+| 7 | attempt 6 with latch pFETs back at L = 0.15 | 5.6 | 6.33 | 0.553 / 0.469 | kept (commit eb57046) |
+
+**Latch stall at ss and -40 C.** With latch pFETs at L = 0.2 or 0.25 (W = 2 or 3) beside the larger
+latch nFETs, set_n and reset_n stopped near 0.55 and 0.67 V for an input of 0.5 mV at ss, 1.62 V,
+-40 C, and the bench failed on an unresolved bracket. Returning the tail to W = 4 or the latch nFETs to
+W = 4, L = 0.5 did not help. At L = 0.15 the pFET weight at the input is 0.12 next to the larger latch
+nFETs, against 0.29 before, so the short pFETs were kept. L = 0.18 also resolved.
+
+The kept sizes are listed below. The input pair is unchanged, so the bit-line load is too.
+
+| Device | Before (W / L, um) | After (W / L, um) |
+|---|---|---|
+| tail | 4 / 0.15 | 6 / 0.15 |
+| input pair | 4 / 0.5 | 4 / 0.5 |
+| latch nFETs | 4 / 0.5 | 8 / 0.3 |
+| latch pFETs | 1 / 0.15 | 2 / 0.15 |
+| first isolation inverters, n / p | 0.42 / 0.84 | 0.64 / 1.26 |
+| SR latch NAND, n / p | 0.84 / 0.64 | 1.2 / 1.5 |
+
+The figures of commit eb57046 from `signoff sim signoff/bacsen.toml offset --corner CORNER --samples 0`
+(no mismatch) are below, with commit 82d6538 (the sizes of commit 6c34da3) for comparison. The slow
+and cold case is `--corner ss --at temp=-40`, and the fast, hot and low case is
+`--corner ff --at vdd=1.62 --at temp=125`. Every case decided both ways.
+
+| Case | sae to dout, rise / fall, before (ns) | sae to dout, rise / fall, after (ns) | Input capacitance, before / after (fF) |
+|---|---|---|---|
+| tt | 0.449 / 0.386 | 0.366 / 0.306 | 4.10 / 4.12 |
+| ss (1.62 V, 125 C) | 0.666 / 0.578 | 0.553 / 0.469 | 4.43 / 4.48 |
+| ff | | 0.250 / 0.204 | 4.11 |
+| sf | | 0.453 / 0.378 | 4.58 |
+| fs | | 0.465 / 0.395 | 4.26 |
+| ss, -40 C | | 0.568 / 0.477 | 4.20 |
+| ff, 1.62 V, 125 C | | 0.407 / 0.344 | 4.58 |
+
+With 30 samples the new sizes give the figures below (`signoff sim signoff/bacsen.toml offset
+--corner CORNER --samples 30`, commit eb57046). Only tt is judged by the row. The first bench gives
+6.75 mV at tt on the same sizes. The means were taken from the offsets that each sample's run prints,
+and the two previous-result states differ by less than one bisection step (0.04 mV) in every sample.
+
+| Corner | Sigma (mV) | Mean after a 0 (mV) | Mean after a 1 (mV) | Largest magnitude (mV) |
+|---|---|---|---|---|
+| tt | 6.33 | 1.02 | 1.02 | 14.4 |
+| ss | 6.53 | 1.19 | 1.19 | 14.6 |
+| fs | 5.92 | 0.71 | 0.71 | 13.8 |
+
+**Planted fault.** The fault sense_amp_short_input_pair draws the input pair at W = 2, L = 0.15,
+which the threshold-shift weights put near 17 mV of sigma. In the patched copy the row gave
+20.96 mV at tt over the same 30 seeds, with every sample inside the bisection range (largest
+magnitude 42.8 mV).
