@@ -148,7 +148,8 @@ kit's mismatch constants this put the latch pFETs (W = 1, L = 0.15) at 6.1 mV of
 nFETs at 5.2 mV and the input pair at 4.0 mV. The attempts below were run that way, outside the
 tree, with the kit's corner files included directly, so their estimates are not signoff figures.
 The rows marked with a signoff sigma were then run with
-`signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2`.
+`signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2`, attempt 6 on a working tree that
+was not committed.
 
 | Attempt | Change from commit 6c34da3 | Estimated sigma, tt (mV) | Signoff sigma, tt (mV) | sae to dout at ss, rise / fall (ns) | Result |
 |---|---|---|---|---|---|
@@ -158,7 +159,7 @@ The rows marked with a signoff sigma were then run with
 | 3 | input pair W = 6, L = 0.35 | 10.1 | | 0.653 / 0.562 | latch nFET weight rose to 1.6, and 5.4 fF on bl |
 | 4 | attempt 2 with a tail of W = 6 | 7.4 | | 0.649 / 0.561 | |
 | 5 | attempt 4 with latch nFETs W = 8, L = 0.3 | 5.5 | | 0.619 / 0.531 | |
-| 6 | attempt 5 with a stronger isolation, SR latch and NAND path | 5.5 | 6.18 | 0.557 / 0.472 | no decision at ss, -40 C |
+| 6 | attempt 5 with larger first isolation inverters and SR latch NAND gates | 5.5 | 6.18 | 0.557 / 0.472 | no decision at ss, -40 C |
 | 7 | attempt 6 with latch pFETs back at L = 0.15 | 5.6 | 6.33 | 0.553 / 0.469 | kept (commit eb57046) |
 
 **Latch stall at ss and -40 C.** With latch pFETs at L = 0.2 or 0.25 (W = 2 or 3) beside the larger
@@ -187,16 +188,21 @@ and cold case is `--corner ss --at temp=-40`, and the fast, hot and low case is
 |---|---|---|---|
 | tt | 0.449 / 0.386 | 0.366 / 0.306 | 4.10 / 4.12 |
 | ss (1.62 V, 125 C) | 0.666 / 0.578 | 0.553 / 0.469 | 4.43 / 4.48 |
-| ff | | 0.250 / 0.204 | 4.11 |
-| sf | | 0.453 / 0.378 | 4.58 |
-| fs | | 0.465 / 0.395 | 4.26 |
-| ss, -40 C | | 0.568 / 0.477 | 4.20 |
-| ff, 1.62 V, 125 C | | 0.407 / 0.344 | 4.58 |
+| ff | 0.303 / 0.255 | 0.250 / 0.204 | 4.08 / 4.11 |
+| sf | 0.560 / 0.484 | 0.453 / 0.378 | 4.58 / 4.58 |
+| fs | 0.569 / 0.492 | 0.465 / 0.395 | 4.24 / 4.26 |
+| ss, -40 C | 0.725 / 0.626 | 0.568 / 0.477 | 4.18 / 4.20 |
+| ff, 1.62 V, 125 C | 0.473 / 0.409 | 0.407 / 0.344 | 4.69 / 4.58 |
+
+The wider tail adds about 2.6 fF to sae in each column when it conducts, about 40 fF over the other
+fifteen columns, which the bench's 60 fF does not include. With 100 fF on sae in place of 60 fF the
+delay at ss rose by 14 ps on each edge (a run outside the tree), and the sae edge of the macro will
+be later by the same load.
 
 With 30 samples the new sizes give the figures below (`signoff sim signoff/bacsen.toml offset
 --corner CORNER --samples 30`, commit eb57046). Only tt is judged by the row. The first bench gives
 6.75 mV at tt on the same sizes. The means were taken from the offsets that each sample's run prints,
-and the two previous-result states differ by less than one bisection step (0.04 mV) in every sample.
+and the two previous-result states differ by at most one bisection step (0.04 mV) in any sample.
 
 | Corner | Sigma (mV) | Mean after a 0 (mV) | Mean after a 1 (mV) | Largest magnitude (mV) |
 |---|---|---|---|---|
