@@ -38,6 +38,18 @@ x1 in mid vdd vss dec_inv wn=0.42 wp=1 nl=1.0
 x2 mid out vdd vss dec_inv wn=0.42 wp=1
 .ends dec_track
 
+* sense-enable delay that follows the cell's read current
+* the pull-down is the cell's read stack (access, bridge and pull-down sizes) and the load a gate
+* capacitance, so the bit-line differential at sae stays alike over process and temperature
+.subckt dec_cell_track in out vdd vss cw=2
+xp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid in s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xn2 s1 in s2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=1.5 ps=1.5
+xn3 s2 in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.348 pd=1.5 ps=2.98
+xc vss mid vss vss sky130_fd_pr__nfet_01v8 w={cw} l=1 ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58} ps={2*cw+0.58}
+x2 mid out vdd vss dec_inv wn=0.42 wp=2
+.ends dec_cell_track
+
 * about 0.23 ns at tt and 0.32 ns at ss on either edge
 .subckt dec_delay in out vdd vss
 x1 in mid vdd vss dec_inv wn=0.42 wp=0.84 nl=0.5 pl=0.5
@@ -136,7 +148,9 @@ xt12 t11 t12 vdd vss dec_track
 * word-line enable
 * rd_win is settled before en_s rises, so en_s alone sets the read edge
 xrdn rd rd_n vdd vss dec_inv wn=0.5 wp=1
-xrw rd_n t5 rd_win vdd vss dec_nor2 wn=0.5 wp=2
+* a read word line closes at the second tracking stage, soon after sae, so the low bit line stops
+* short of a full discharge
+xrw rd_n t2 rd_win vdd vss dec_nor2 wn=0.5 wp=2
 * writes wait for the driven bit line to fall
 xwrn wr wr_n vdd vss dec_inv wn=0.5 wp=1
 xt2n t2 t2n vdd vss dec_inv wn=0.5 wp=1
@@ -152,7 +166,10 @@ xbe1 bre_0 bre_1 vdd vss dec_inv wn=1 wp=2
 xbe2 bre_1 bre_n vdd vss dec_inv wn=4 wp=8
 
 * sense enable, reads only, until clk falls
-xae en_s rd t2 sae_n vdd vss dec_nand3 wn=2 wp=2
+* 1.4 um of gate gives about 0.2 ns from word line to sae at fs and 0.29 ns at ss, where the read
+* margin over mismatch reaches 6 sigma
+xts en_s tsae vdd vss dec_cell_track cw=1.4
+xae en_s rd tsae sae_n vdd vss dec_nand3 wn=2 wp=2
 xad1 sae_n sae_1 vdd vss dec_inv wn=1 wp=2
 xad2 sae_1 sae_2 vdd vss dec_inv wn=3 wp=6
 * sixteen tails and wire, about 110 fF

@@ -186,13 +186,25 @@ def initial_conditions(values):
 
 
 def deck_head(title, cycles, end, start):
-    """Title, macro, pin drivers and the starting state of the cells and sense latches."""
+    """Title, macro, pin drivers and the starting state of the cells and sense latches.
+
+    The runs start from these initial conditions (uic). An operating point with every storage node held
+    by .ic spent 15 minutes in gmin stepping at -40 C, and as long at every corner once the column was
+    extracted, and the other nodes settle in the reset cycle before the first clock edge."""
     lines = [title, "", DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
     lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
     lines += initial_conditions(start)
-    lines += ["* sense latches start with dout low"]
+    lines += ["* sense amplifiers start precharged, with dout low"]
     for col in range(BITS):
-        lines.append(f".ic v(xmacro.xcol{col}.xsense_q)=0 v(xmacro.xcol{col}.xsense_q_n)={{vdd}}")
+        sense = f"xmacro.xcol{col}.xsense"
+        high = [f"v({sense}_{node})={{vdd}}" for node in ("set_n", "reset_n", "mid_set", "mid_reset", "set_b", "reset_b", "q_n", "dummy")]
+        low = [f"v({sense}_{node})=0" for node in ("set", "reset", "q")]
+        cards = high + low
+        for i in range(0, len(cards), 4):
+            lines.append(".ic " + " ".join(cards[i:i + 4]))
+    lines += ["* bit lines start precharged"]
+    for col in range(BITS):
+        lines.append(f".ic v(xmacro.bl_{col})={{vdd}} v(xmacro.blb_{col})={{vdd}}")
     return lines
 
 
@@ -218,7 +230,7 @@ def pattern_deck(cycles=None):
     saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(ROWS) for c in range(BITS)]
     for i in range(0, len(saves), 6):
         lines.append(".save " + " ".join(saves[i:i + 6]))
-    lines += ["", f".tran {STEP} {end:g}n", "", ".control", "run",
+    lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run",
               "meas tran supply find v(vdd) at=1n",
               "let half = supply / 2",
               "let high = supply * 0.9",
@@ -345,7 +357,7 @@ def power_deck():
 
     lines = deck_head("* bacsen supply power: one word written and read with opposite data in turn", cycles, end, start)
     lines += ["", ".save v(vdd) i(vmacro) " + " ".join(f"v(dout{i})" for i in range(BITS)), "",
-              f".tran {STEP} {end:g}n", "", ".control", "run",
+              f".tran {STEP} {end:g}n uic", "", ".control", "run",
               "meas tran supply find v(vdd) at=1n",
               "let high = supply * 0.9",
               "let low = supply * 0.1",

@@ -82,6 +82,15 @@ bqb15 xcell15_qb 0 v=1.8-v(xcell15_q)
 ra15 xcell15_q xcell15_a 1
 rb15 xcell15_qb xcell15_b 1
 * latch nodes exist only for the testbench's initial conditions
-rsq xsense_q 0 1meg
-rsqn xsense_q_n 0 1meg
+rs_set_n xsense_set_n 0 1meg
+rs_reset_n xsense_reset_n 0 1meg
+rs_mid_set xsense_mid_set 0 1meg
+rs_mid_reset xsense_mid_reset 0 1meg
+rs_set_b xsense_set_b 0 1meg
+rs_reset_b xsense_reset_b 0 1meg
+rs_q_n xsense_q_n 0 1meg
+rs_dummy xsense_dummy 0 1meg
+rs_set xsense_set 0 1meg
+rs_reset xsense_reset 0 1meg
+rs_q xsense_q 0 1meg
 .ends column

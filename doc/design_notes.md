@@ -109,6 +109,21 @@ now saved with the other measured nodes.
 most of it in device loads, and the 100 ns slice at ss took 355 s in all (175 s of transient). A
 full pattern run at tt took 12.6 minutes.
 
+**Operating point of 15 minutes at ff.** At ff (1.98 V, -40 C) the whole-macro operating point fell
+into dynamic gmin stepping for about 15 minutes, against about 2.5 minutes at the hot corners, and
+once the column was extracted it did so at ss as well. Operating points of the ff deck alone, each
+from a deck that differed only in its starting cards, located the cause in the 1,024 storage-node
+initial conditions of the cells: with none of them (the cells then settle at their metastable point,
+0.71 V on all four nodes) or with only the sense-latch conditions, the operating point took 65 s and
+115 s; with the cells' conditions, or only q and qb of each cell, it was still in gmin stepping after
+5 minutes. The cells were then given as .nodeset (302 s, and every cell came out metastable), and
+the solver options itl1 = 1000, rshunt = 1e12, pivrel = 0.1 and the Sparse solver in place of KLU
+were each left running for 4 to 12 minutes without an answer. ngspice's transient operating point
+(optran) failed with a time step too small. The pattern and power benches now start the transient
+from their initial conditions (uic): the cells, the sense latches and the bit lines are given, and
+every other node settles from 0 V in the reset cycle, 5 ns before the first clock edge. The ff deck
+then starts in 77 s, most of it loading the models.
+
 **Whole-macro runs killed for memory.** Each device of the kit's continuous models carries its own
 model copy, about 1.6 MB, so one whole-macro run holds about 3.5 GB. A CI run with five pattern
 corners and the power bench beside two more pattern runs was killed by the kernel at sf. `make test`
