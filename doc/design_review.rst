@@ -134,3 +134,73 @@ Second review
      - If the fallback is taken, the command and data are latched with the address, and the
        latches open only after every word line is below 10% of vdd and wd_en is low.
      - Not built: the fallback has not been needed so far.
+
+Review after the first landing
+------------------------------
+
+The schematic macro was read again after it first wrote and read at every corner, with runs at
+the crossings of the supply and temperature ranges and a waveform of one read at ss and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The slow corner was cold, but the read path is slower hot (2.80 ns at ss, 1.62 V, 125 C
+       against 2.71 ns at -40 C), so the read access row was not held where it is worst.
+     - Serious
+     - ss is 1.62 V and 125 C; fs keeps the slow-nFET cold case, and the read SNM is still run at
+       both temperature ends.
+     - pattern bench, read_access row at ss.
+   * - L2
+     - The settle margin is smallest at ff, 1.98 V, -40 C (0.097 ns), where nothing ran, and a
+       read right after a write would return old data if it shrank further. The operating point
+       there took 15 minutes.
+     - Serious
+     - ff is 1.98 V and -40 C and the leakage row keeps 125 C. The pattern reads row 10 right after
+       writing its complement into row 5, and row 6 after row 9, pairs that share no predecode
+       line. The settle margin must stay above two inverter delays (0.041 ns at ff). The benches
+       start from their initial conditions, which removed the slow operating point.
+     - pattern bench, write_read row at ff and settle_margin_ns at every corner.
+   * - L3
+     - The sense enable fired 7 to 18 times later than needed and the read word line stayed open
+       1.2 ns after it, which cost access time and bit-line power.
+     - Serious
+     - sae has a delay stage of its own whose pull-down is the cell's read stack, set for about
+       0.2 ns of lead at fs and ss, where the read margin of L5 reaches 6 sigma. The read word line
+       closes at the second tracking stage. The differential is 300 to 670 mV, above the 150 to
+       250 mV first planned, because the L5 margin needs that lead.
+     - pattern bench, bitline_differential row and wl_sae_lead_ns at every corner.
+   * - L4
+     - Row lines and strobes had no resistance, and every column shared one node per line.
+     - Serious
+     - The drawn column runs wl1, wl2, br, pre_n and sae in metal 1 with one contact a cell.
+       scripts/gen_macro.py puts a metal-1 resistance of one 4.52 um pitch between columns on every
+       row line and strobe, and the coupling between neighbouring bit lines. The pattern bench
+       takes the lead at the near and the far column, the differential at every column's own sae,
+       and the read-path stages at the far column.
+     - pattern bench on the extracted column (wl_sae_lead_ns, bl_diff_mv, stage_*).
+   * - L5
+     - Counting errors in 100 samples sees only the 2.5 sigma point of a read path whose cell
+       current spreads by about 20%.
+     - Serious
+     - The read path is judged by mean over sigma of the differential at sae less the sample's own
+       offset, at least 6, at fs and ss on the far cell.
+     - make readpath_mismatch, recorded in the design notes.
+   * - L6
+     - The offset row takes the sigma of the schematic amplifier, which hides a mean from the
+       drawn wiring.
+     - Serious
+     - The offset is also measured on the amplifier inside the extracted column, in both
+       previous-result states, and a mean above 3 mV is mended in the layout.
+     - offset_column bench.
+   * - L7
+     - The offset sigma was 10.1 mV at tt against the 12 mV limit, one draw away.
+     - Serious
+     - Offset budget 9 mV: larger latch nFETs and a wider tail give 6.33 mV at tt.
+     - offset bench, sa_offset_sigma row.

@@ -47,6 +47,33 @@ delay. In the whole macro (the CI run of commit ff10b2a) the word line led sae b
 0.15 ns of read access, but the decoder-only bench showed it too close at ff, so it was left for the
 drawn column, whose wiring will move both paths.
 
+**Read access of 2.80 ns at ss, 1.62 V, 125 C.** With ss moved to 125 C the read took 0.41 ns from
+clk to acc, 0.81 ns to en_s, 0.38 ns to the word line, 0.51 ns to sae and 0.57 ns to dout, and the
+read word line stayed open 1.2 ns after sae, so the low bit line discharged fully on every read.
+The sense enable now has a delay stage of its own, and the read word line closes at the second
+tracking stage instead of the fifth. Each attempt below was run with `signoff sim` on a six-cycle
+cut of the pattern (reset, writes of rows 3 and 12 with complementary words, reads of rows 3 and
+12, a write of row 5 and a read of row 12), typed out by scripts/gen_benches.py from that cycle
+list, with the decoder of the attempt in place of circuits/row_decoder.spice.
+
+| Attempt | Sense-enable stage | Column | ss access | ss lead, differential | fs lead, differential | ff lead, differential |
+|---|---|---|---|---|---|---|
+| 1 | inverter pair, 0.5 um nFET | schematic, estimated wire | 2.42 ns | 0.12 ns, 204 mV | 0.068 ns, 91 mV | not run |
+| 2 | inverter pair, 0.75 um nFET | schematic, estimated wire | 2.46 ns | 0.15 ns, 253 mV | 0.086 ns, 123 mV | not run |
+| 3 | cell read stack into 2 um of gate | extracted | not read | 0.35 ns, 554 mV | 0.28 ns, 402 mV | not run |
+| 4 | cell read stack into 1.4 um of gate | extracted | 2.81 ns | 0.29 ns, 431 mV | 0.22 ns, 303 mV | 0.12 ns, 666 mV |
+
+Attempts 1 and 2 ran on commit 6c34da3 with the sense amplifier of that commit, attempts 3 and 4 on
+commit 144e0eb with the column drawn before the sense amplifier was resized, so their ss access
+carries the old amplifier's sae to dout. The inverter pair ran fastest against the cell at fs (cold),
+where the long nFET gains more from the low temperature than the cell's stack of short devices. A
+stage whose pull-down is the cell's own read stack (access, bridge and pull-down sizes in series)
+into a gate capacitance follows the cell much better (fs lead 0.8 of ss against 0.56 for the pair).
+The read-path mismatch runs under Column bench and read path showed that a lead of about 0.2 ns is
+needed for 6 sigma at fs and ss, because the differential's spread is set by the access device while
+the word line is still rising, so the tap was set for that and not for 150 to 250 mV. The
+differential at sae is then 300 to 670 mV over the corners.
+
 ## Controller
 
 **Slow flop clock.** clkbuf_8 driving 22 flops and the clock gate gave a 0.119 ns edge at ss. A
