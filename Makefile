@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset generated test signoff pytest clean
+.PHONY: all pattern ctrl ctrl_reset generated test signoff pytest readpath_mismatch clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -44,6 +44,19 @@ signoff: ctrl
 		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# read-path margin of the far cell over 100 seeded samples, outside CI
+READPATH_OUT ?= build/readpath
+READPATH_SAMPLES ?= 100
+
+readpath_mismatch:
+	@status=0; for corner in fs ss; do \
+		signoff sim signoff/column.toml readpath --corner $$corner --samples $(READPATH_SAMPLES) -j 2 \
+			--out $(READPATH_OUT)/$$corner > $(READPATH_OUT)-$$corner.log 2>&1 || status=1; \
+		echo "$$corner:"; \
+		$(PYTHON) benches/readpath_stats.py $(READPATH_OUT)/$$corner/spec/readpath --samples $(READPATH_SAMPLES) || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -1,0 +1,240 @@
+* read-path margin of the far cell against the sample's own sense-amplifier offset
+
+.include ../circuits/write_driver.spice
+
+.param vdd=1.8
+.param edge=0.1n
+.param bitline_wire=10f
+
+* value is the far cell's content, the other fifteen cells hold its complement
+* mode 0 reads the far cell, mode 1 holds the word lines low and feeds the bit lines through 10 kohm
+.param value=1
+.param mode=0
+.param dv=0
+.param lead=0.16n
+
+.param t_pre_off=0.4n
+.param t_read_wl=1.6n
+.param t_sae={(1 - mode) * (t_read_wl + lead) + mode * 4n}
+.param t_read_wl_off={t_read_wl + lead + 0.5n}
+.param wl_high={(1 - mode) * vdd}
+.param r_source={10k + (1 - mode) * 1e12}
+
+* device
+vsupply vdd 0 {vdd}
+xcol bl blb
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl1_15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl2_15
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd br_15
++ pre_n sae dout vdd 0 column
+xwrite data wd_en bl blb vdd 0 write_driver
+cwire_bl bl 0 {bitline_wire}
+cwire_blb blb 0 {bitline_wire}
+xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
+cdout dout 0 10f
+
+* offset source
+* 1e12 ohm in mode 0 leaves the bit lines to the cell
+vsrc_bl src_bl 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(-dv, 0)})
+vsrc_blb src_blb 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(dv, 0)})
+rsource_bl src_bl bl {r_source}
+rsource_blb src_blb blb {r_source}
+
+* row lines and strobes, driven and loaded as in the column bench
+vsrc_wl src_wl 0 pwl(0 0 {t_read_wl} 0 {t_read_wl+edge} {wl_high} {t_read_wl_off} {wl_high} {t_read_wl_off+edge} 0)
+xbuf_wl1 src_wl 0 0 vdd vdd wl1_15 sky130_fd_sc_hd__buf_2
+xbuf_wl2 src_wl 0 0 vdd vdd wl2_15 sky130_fd_sc_hd__buf_2
+xbuf_br vdd 0 0 vdd vdd br_15 sky130_fd_sc_hd__buf_4
+cload_wl1 wl1_15 0 15f
+cload_wl2 wl2_15 0 16f
+cload_br br_15 0 40f
+vsrc_pre src_pre 0 pwl(0 0 {t_pre_off} 0 {t_pre_off+edge} {vdd})
+vsrc_sae src_sae 0 pwl(0 0 {t_sae} 0 {t_sae+edge} {vdd})
+xbuf_pre src_pre 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_12
+xbuf_sae src_sae 0 0 vdd vdd sae sky130_fd_sc_hd__buf_16
+xbuf_wd 0 0 0 vdd vdd wd_en sky130_fd_sc_hd__buf_12
+xbuf_data 0 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
+cload_pre pre_n 0 80f
+cload_sae sae 0 135f
+cload_wd wd_en 0 90f
+cload_data data 0 5f
+
+* far cell at value, the rest at its complement, dout at the complement of the read
+.ic v(xcol.xcell15.q)={value*vdd} v(xcol.xcell15.a)={value*vdd} v(xcol.xcell15.qb)={(1-value)*vdd} v(xcol.xcell15.b)={(1-value)*vdd}
+.ic v(xcol.xcell0.q)={(1-value)*vdd} v(xcol.xcell0.a)={(1-value)*vdd} v(xcol.xcell0.qb)={value*vdd} v(xcol.xcell0.b)={value*vdd}
+.ic v(xcol.xcell1.q)={(1-value)*vdd} v(xcol.xcell1.a)={(1-value)*vdd} v(xcol.xcell1.qb)={value*vdd} v(xcol.xcell1.b)={value*vdd}
+.ic v(xcol.xcell2.q)={(1-value)*vdd} v(xcol.xcell2.a)={(1-value)*vdd} v(xcol.xcell2.qb)={value*vdd} v(xcol.xcell2.b)={value*vdd}
+.ic v(xcol.xcell3.q)={(1-value)*vdd} v(xcol.xcell3.a)={(1-value)*vdd} v(xcol.xcell3.qb)={value*vdd} v(xcol.xcell3.b)={value*vdd}
+.ic v(xcol.xcell4.q)={(1-value)*vdd} v(xcol.xcell4.a)={(1-value)*vdd} v(xcol.xcell4.qb)={value*vdd} v(xcol.xcell4.b)={value*vdd}
+.ic v(xcol.xcell5.q)={(1-value)*vdd} v(xcol.xcell5.a)={(1-value)*vdd} v(xcol.xcell5.qb)={value*vdd} v(xcol.xcell5.b)={value*vdd}
+.ic v(xcol.xcell6.q)={(1-value)*vdd} v(xcol.xcell6.a)={(1-value)*vdd} v(xcol.xcell6.qb)={value*vdd} v(xcol.xcell6.b)={value*vdd}
+.ic v(xcol.xcell7.q)={(1-value)*vdd} v(xcol.xcell7.a)={(1-value)*vdd} v(xcol.xcell7.qb)={value*vdd} v(xcol.xcell7.b)={value*vdd}
+.ic v(xcol.xcell8.q)={(1-value)*vdd} v(xcol.xcell8.a)={(1-value)*vdd} v(xcol.xcell8.qb)={value*vdd} v(xcol.xcell8.b)={value*vdd}
+.ic v(xcol.xcell9.q)={(1-value)*vdd} v(xcol.xcell9.a)={(1-value)*vdd} v(xcol.xcell9.qb)={value*vdd} v(xcol.xcell9.b)={value*vdd}
+.ic v(xcol.xcell10.q)={(1-value)*vdd} v(xcol.xcell10.a)={(1-value)*vdd} v(xcol.xcell10.qb)={value*vdd} v(xcol.xcell10.b)={value*vdd}
+.ic v(xcol.xcell11.q)={(1-value)*vdd} v(xcol.xcell11.a)={(1-value)*vdd} v(xcol.xcell11.qb)={value*vdd} v(xcol.xcell11.b)={value*vdd}
+.ic v(xcol.xcell12.q)={(1-value)*vdd} v(xcol.xcell12.a)={(1-value)*vdd} v(xcol.xcell12.qb)={value*vdd} v(xcol.xcell12.b)={value*vdd}
+.ic v(xcol.xcell13.q)={(1-value)*vdd} v(xcol.xcell13.a)={(1-value)*vdd} v(xcol.xcell13.qb)={value*vdd} v(xcol.xcell13.b)={value*vdd}
+.ic v(xcol.xcell14.q)={(1-value)*vdd} v(xcol.xcell14.a)={(1-value)*vdd} v(xcol.xcell14.qb)={value*vdd} v(xcol.xcell14.b)={value*vdd}
+.ic v(xcol.xsense.q)={(1-value)*vdd} v(xcol.xsense.q_n)={value*vdd}
+
+.save v(dout) v(vdd) v(bl) v(blb) v(sae) v(wl1_15) v(xcol.xsense.set_n) v(xcol.xsense.reset_n)
+
+.control
+let failed = 0
+
+* vectors made after the first tran vanish at the next, so every one is made here
+* the control language reads > and < as redirection, so comparisons are spelled gt and lt
+compose leads values 80p 120p 160p 240p
+let lead_count = 4
+let index = 0
+let which = 0
+let lead_ps = 0
+let supply = -1
+let half = -1
+let dout_end = -1
+let t_wl = -1
+let t_sae = -1
+let diff = 10
+let diffs_high = vector(4)
+let diffs_low = vector(4)
+let wrong_high = vector(4)
+let wrong_low = vector(4)
+let leads_ps_high = vector(4)
+let leads_ps_low = vector(4)
+let low = -0.08
+let high = 0.08
+let steps = 12
+let trial = 0
+let trial_value = 0
+let offset = 0
+let set_end = -1
+let reset_end = -1
+let decided_high = 0
+
+* reads of the far cell at each lead, high then low
+while index lt lead_count
+  let which = 0
+  while which lt 2
+    let lead_value = leads[index]
+    let cell_value = 1 - which
+    alterparam mode=0
+    alterparam lead=$&lead_value
+    alterparam value=$&cell_value
+    reset
+    tran 20p 4n
+
+    let supply = -1
+    let dout_end = -1
+    let t_wl = -1
+    let t_sae = -1
+    let diff = 10
+    meas tran supply find v(vdd) at=3.9n
+    let half = supply / 2
+    let bl_diff = v(bl) - v(blb)
+    meas tran dout_end find v(dout) at=3.9n
+    meas tran t_wl when v(wl1_15)=$&half rise=1
+    meas tran t_sae when v(sae)=$&half rise=1
+    meas tran diff find bl_diff when v(sae)=$&half rise=1
+    if (supply lt 1) | (dout_end lt -0.5) | (t_wl lt 0) | (t_sae lt 0) | (diff gt 5)
+      echo "Error: a read measure failed at lead $&lead_value"
+      let failed = 1
+    end
+
+    if which eq 0
+      let diffs_high[index] = diff
+      let wrong_high[index] = dout_end lt half
+      let leads_ps_high[index] = (t_sae - t_wl) * 1e12
+    else
+      let diffs_low[index] = diff
+      let wrong_low[index] = dout_end gt half
+      let leads_ps_low[index] = (t_sae - t_wl) * 1e12
+    end
+    let which = which + 1
+  end
+  let index = index + 1
+end
+
+* offset of this sample's amplifier by bisection, word lines low
+* a step close to the offset may still be metastable, so it follows the sign of the split
+* the ends of the range must resolve fully and decide their own way
+alterparam mode=1
+alterparam value=1
+let trial = 0
+while trial lt (steps + 2)
+  if trial eq 0
+    let trial_value = low
+  end
+  if trial eq 1
+    let trial_value = high
+  end
+  if trial gt 1
+    let trial_value = (low + high) / 2
+  end
+  alterparam dv=$&trial_value
+  reset
+  tran 20p 6n
+
+  let set_end = -1
+  let reset_end = -1
+  let supply = -1
+  meas tran set_end find v(xcol.xsense.set_n) at=5.9n
+  meas tran reset_end find v(xcol.xsense.reset_n) at=5.9n
+  meas tran supply find v(vdd) at=5.9n
+  if (set_end lt -0.5) | (reset_end lt -0.5) | (supply lt 1)
+    echo "Error: an offset measure failed at dv = $&trial_value"
+    let failed = 1
+  end
+  let decided_high = set_end lt reset_end
+  if (trial lt 2) & (abs(set_end - reset_end) lt (supply / 2))
+    echo "Error: the latch did not resolve at dv = $&trial_value"
+    let failed = 1
+  end
+  if (trial eq 0) & (decided_high eq 1)
+    echo "Error: the amplifier decided high with bl 80 mV below blb"
+    let failed = 1
+  end
+  if (trial eq 1) & (decided_high eq 0)
+    echo "Error: the amplifier decided low with bl 80 mV above blb"
+    let failed = 1
+  end
+  if trial gt 1
+    if decided_high eq 1
+      let high = trial_value
+    else
+      let low = trial_value
+    end
+  end
+  let trial = trial + 1
+end
+let offset = (low + high) / 2
+
+* margins, positive where the read has room
+* a high read needs bl - blb above the offset, a low read below it
+if failed eq 0
+  let offset_mv = offset * 1000
+  echo "offset_mv = $&offset_mv"
+  let index = 0
+  while index lt lead_count
+    let lead_name = leads[index] * 1e12
+    let margin_high = (diffs_high[index] - offset) * 1000
+    let margin_low = (offset - diffs_low[index]) * 1000
+    let diff_high = diffs_high[index] * 1000
+    let diff_low = diffs_low[index] * 1000
+    let wrong_h = wrong_high[index]
+    let wrong_l = wrong_low[index]
+    let lead_h = leads_ps_high[index]
+    let lead_l = leads_ps_low[index]
+    echo "wl_sae_high_ps_lead$&lead_name = $&lead_h"
+    echo "wl_sae_low_ps_lead$&lead_name = $&lead_l"
+    echo "diff_high_mv_lead$&lead_name = $&diff_high"
+    echo "diff_low_mv_lead$&lead_name = $&diff_low"
+    echo "margin_high_mv_lead$&lead_name = $&margin_high"
+    echo "margin_low_mv_lead$&lead_name = $&margin_low"
+    echo "wrong_high_lead$&lead_name = $&wrong_h"
+    echo "wrong_low_lead$&lead_name = $&wrong_l"
+    let index = index + 1
+  end
+end
+.endc
+.end

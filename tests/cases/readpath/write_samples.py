@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Writes sample1.log to sample3.log, run logs of the readpath bench with margins chosen by hand,
+and two broken copies of sample3.log."""
+
+from pathlib import Path
+
+# offset in mV, then for each lead in ps: high margin, low margin, wrong high, wrong low
+SAMPLES = [
+    (1.5, {80: (40.0, 90.0, 0, 0), 160: (200.0, 260.0, 0, 0)}),
+    (-2.0, {80: (60.0, 110.0, 0, 1), 160: (220.0, 280.0, 0, 0)}),
+    (0.25, {80: (80.0, 130.0, 1, 0), 160: (240.0, 300.0, 0, 0)}),
+]
+
+
+def main():
+    here = Path(__file__).resolve().parent
+    for number, (offset, leads) in enumerate(SAMPLES, 1):
+        lines = ["Circuit: * read-path margin of the far cell against the sample's own sense-amplifier offset",
+                 "supply              =  1.620000e+00 at=  3.900000e-09",
+                 f"offset_mv = {offset}"]
+        for lead, (high, low, wrong_high, wrong_low) in leads.items():
+            lines += [f"wl_sae_high_ps_lead{lead} = {lead - 3}", f"wl_sae_low_ps_lead{lead} = {lead - 2}",
+                      f"diff_high_mv_lead{lead} = {high + offset}", f"diff_low_mv_lead{lead} = {offset - low}",
+                      f"margin_high_mv_lead{lead} = {high}", f"margin_low_mv_lead{lead} = {low}",
+                      f"wrong_high_lead{lead} = {wrong_high}", f"wrong_low_lead{lead} = {wrong_low}"]
+        (here / f"sample{number}.log").write_text("\n".join(lines) + "\n")
+
+    # a letter in a number, and a margin left out
+    text = (here / "sample3.log").read_text()
+    (here / "garbled.log").write_text(text.replace("margin_low_mv_lead160 = 300.0", "margin_low_mv_lead160 = 3O0.0"))
+    (here / "missing.log").write_text("".join(line for line in text.splitlines(True)
+                                              if not line.startswith("margin_high_mv_lead80")))
+
+
+if __name__ == "__main__":
+    main()
