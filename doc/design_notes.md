@@ -121,6 +121,111 @@ The offset bench was run with 30 seeded mismatch samples at ss and fs as well as
 sense amplifier of commit 4b45774. The sigma was 7.23 mV at ss and 8.04 mV at fs, against 10.09 mV at
 tt, where the row is judged.
 
-The crossings that the specification asks for before the corners count as closed (each block's
-shortest bench at slow and cold, and at fast and hot with low supply) have not been run. They are
-listed in signoff/pending.
+The crossings are in the table under Column bench and read path.
+
+## Column bench and read path
+
+The column bench (benches/column.sp, bench `column` of signoff/column.toml) holds one column with a
+write driver on its bit lines. The word lines and bridge lines of rows 0 and 15, pre_n, sae, wd_en and
+the write data each come from a kit buffer fed by a source with 0.1 ns edges. buf_2 stands for the
+decoder's word-line drivers and the data flop, buf_4 for the br driver, buf_12 for the pre_n and wd_en
+drivers and buf_16 for the sae driver. Each line is loaded with the gates of the other fifteen
+columns or write drivers and its estimated wire. The gate load of one column was taken from a tt
+transient of the column that is not kept: 0.31 fF on wl1, 0.41 fF on wl2, 2.1 fF on br, 4.3 fF on
+pre_n and 8.1 fF on sae, and 5.2 fF on wd_en for one write driver. Rows 1 to 14 are held off. Eight
+10 ns cycles write both values into cells 0 and 15, each from its complement, and read each value
+back. dout is sampled 9.5 ns into each read cycle. The bench prints bits_wrong, and for the far cell
+the lead from wl1 to sae at 50% (far_lead_ps) and the smaller differential at sae (far_diff_mv).
+
+The estimated bit-line wire (10 fF a line, as in the macro) is the deck parameter bitline_wire in
+column.sp and readpath.sp. It must be set to 0 in the commit that gives the column its layout, because
+the extracted netlist carries its own wire.
+
+The bench was run on the schematic at the five corners with
+`signoff sim signoff/column.toml column --corner tt,ss,ff,sf,fs --schematic -j 2` on the tree of
+commit e217d59. The sae source lead is 0.25 ns.
+
+| Corner | bits_wrong | far_lead_ps | far_diff_mv |
+|---|---|---|---|
+| tt | 0 | 252.5 | 1009 |
+| ss | 0 | 246.8 | 431 |
+| ff | 0 | 255.1 | 1639 |
+| sf | 0 | 258.4 | 846 |
+| fs | 0 | 247.6 | 349 |
+
+### Read-path margin
+
+`make readpath_mismatch` runs the bench `readpath` of signoff/column.toml with 100 seeded mismatch
+samples at fs and at ss and passes the run logs to benches/readpath_stats.py. Each sample reads cell 15
+holding 1 and holding 0, with the other fifteen cells at the complement, at sae source leads of 80, 120,
+160 and 240 ps. The same run then holds the word lines low, feeds the bit lines through 10 kohm and
+finds the amplifier's own offset by bisection. The margin of a high read is the differential at the
+sae midpoint less the offset, and that of a low read is the offset less the differential. The worse
+of the two stored values sets mean over sigma, which must be at least 6.
+
+The table comes from `make readpath_mismatch READPATH_OUT=build/colbench-helper/readpath` on the
+tree of commit 7f6a26a, schematic column. The lead is the mean lead at the lines from wl1 to sae at
+50%, and the differential is the mean of the high read, which is the worse value at every lead. No
+read failed in any sample.
+
+| Corner | Lead, ps | Differential, mV | Margin sigma, mV | Mean over sigma | Read errors |
+|---|---|---|---|---|---|
+| fs | 72 | 69 | 28.1 | 2.47 | 0 |
+| fs | 112 | 179 | 47.5 | 3.78 | 0 |
+| fs | 152 | 318 | 63.6 | 5.01 | 0 |
+| fs | 232 | 611 | 90.6 | 6.75 | 0 |
+| ss | 69 | 55 | 21.8 | 2.54 | 0 |
+| ss | 109 | 126 | 33.6 | 3.77 | 0 |
+| ss | 149 | 219 | 44.9 | 4.89 | 0 |
+| ss | 229 | 428 | 64.0 | 6.70 | 0 |
+
+The amplifier's own offset had a sigma of 7.3 mV at fs and 9.7 mV at ss in these runs (means of -0.6
+and -0.5 mV), so the margin's spread comes mostly from the cell. The differential's relative sigma
+falls from about 40% at the shortest lead to 15% at the longest, which fits a cell current that is
+set by the access device's threshold while the word line is still rising.
+
+**Read margin below 6 sigma at the intended tap.** A tap chosen for 150 to 250 mV at ss (about 150 ps
+from word line to sae) gives a mean over sigma of 4.9 at ss and 5.0 at fs. Only the 240 ps source lead
+(about 230 ps at the lines, 430 mV at ss and 610 mV at fs) reaches 6. No circuit was changed here. The
+remedy is either that lead, at the cost of access time and bit-line power, or a cell whose read
+current varies less (larger access, bridge and pull-down devices).
+
+### Crossings
+
+Each block's shortest bench was run once on the schematic at the crossings of the specification's
+ranges, on the tree of commit e217d59, with
+`signoff sim signoff/bacsen.toml snm offset leakage -j 2` and
+`signoff sim signoff/column.toml column --schematic -j 2`, each with the corner and `--at` options
+of the row (for example `--corner ff --at vdd=1.62 --at temp=125`). The offset bench took its 30
+seeded samples, the snm row keeps its own two temperatures where only the supply is moved, and the
+leakage row takes the crossing's temperature in place of its own 125 C.
+
+| Crossing | Options | Read SNM, mV | Offset sigma, mV | Array leakage, uA | Column bits_wrong | Far diff at sae, mV |
+|---|---|---|---|---|---|---|
+| Slow, cold | `--corner ss --at temp=-40` | 183.7 | 7.23 | 0.126 | 0 | 357 |
+| Fast, hot, low supply | `--corner ff --at vdd=1.62 --at temp=125` | 332.1 | 13.49 | 0.560 | 0 | 894 |
+| Slow, high supply, hot | `--corner ss --at vdd=1.98` | 423.3 | 12.31 | 0.918 | 0 | 852 |
+| sf, cold | `--corner sf --at temp=-40` | 327.0 | 7.78 | 0.092 | 0 | 903 |
+| fs, hot | `--corner fs --at temp=125` | 386.4 | 11.98 | 4.44 | 0 | 487 |
+
+Every block works at every crossing. The sense amplifier misses the specification's 12 mV offset
+sigma at fast, hot and low supply (13.49 mV) and at slow, hot and high supply (12.31 mV), and is at
+11.98 mV at fs and 125 C, against 10.09 mV at tt where the row is judged. The offset means were
+3.3 to 3.9 mV in the hot crossings and under 1 mV in the cold ones. The array leakage at fs and 125 C
+(4.44 uA) is above the 1 uA of the stretch row, which is held at ff and 125 C (0.45 uA). These cases
+are not mended here.
+
+The design has no resistors, so the crossing of passives against transistors has nothing to cross.
+
+### Bench failures
+
+**No column bench could run.** signoff/column.toml named only circuits/column.spice as the column's
+schematic, so signoff found no bitcell, precharge or sense_amp below it and voided the run. The
+configuration now lists the three child schematics. The write driver is not part of the column and
+is included by the decks themselves.
+
+**Differential measure.** ngspice's meas inside .control rejects v(bl,blb), so the decks make the
+difference as a vector after each transient and measure that vector.
+
+**Figure names.** echo cannot join a variable to the text after it, so the per-lead figures of the
+read-path bench end with the lead (margin_high_mv_lead80).
