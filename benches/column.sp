@@ -10,7 +10,7 @@
 * set to 0 once the column is drawn, because the extracted netlist carries its own wire
 .param bitline_wire=10f
 
-* cycle timing from the clock edge, as the row decoder places its strobes at ss
+* cycle timing from the clock edge, close to where the row decoder places its strobes at ss
 .param t_pre_off=0.4n
 .param t_pre_on=6.6n
 .param t_write_on=1.2n

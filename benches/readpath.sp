@@ -83,10 +83,10 @@ cload_data data 0 5f
 .control
 let failed = 0
 
-* vectors made after the first tran vanish at the next, so every one is made here
+* a vector made after the first tran vanishes at the next, so those that outlive a transient are made here
 * the control language reads > and < as redirection, so comparisons are spelled gt and lt
-compose leads values 80p 120p 160p 240p
-let lead_count = 4
+compose leads values 80p 120p 160p 200p 240p
+let lead_count = 5
 let index = 0
 let which = 0
 let lead_ps = 0
@@ -96,12 +96,12 @@ let dout_end = -1
 let t_wl = -1
 let t_sae = -1
 let diff = 10
-let diffs_high = vector(4)
-let diffs_low = vector(4)
-let wrong_high = vector(4)
-let wrong_low = vector(4)
-let leads_ps_high = vector(4)
-let leads_ps_low = vector(4)
+let diffs_high = vector(5)
+let diffs_low = vector(5)
+let wrong_high = vector(5)
+let wrong_low = vector(5)
+let leads_ps_high = vector(5)
+let leads_ps_low = vector(5)
 let low = -0.08
 let high = 0.08
 let steps = 12

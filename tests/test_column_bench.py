@@ -104,7 +104,7 @@ def test_readpath_margin_follows_a_planted_offset(tmp_path, readpath_reference):
     assert code == 0, output[-2000:]
     figures = readpath_figures(output)
     assert figures["offset_mv"] - readpath_reference["offset_mv"] == pytest.approx(20, abs=1)
-    for lead in (80, 120, 160, 240):
+    for lead in (80, 120, 160, 200, 240):
         high, low = f"margin_high_mv_lead{lead}", f"margin_low_mv_lead{lead}"
         assert figures[high] - readpath_reference[high] == pytest.approx(-20, abs=1.5)
         assert figures[low] - readpath_reference[low] == pytest.approx(20, abs=1.5)
@@ -113,7 +113,7 @@ def test_readpath_margin_follows_a_planted_offset(tmp_path, readpath_reference):
 
 
 def test_readpath_margin_grows_with_the_lead(readpath_reference):
-    margins = [readpath_reference[f"margin_high_mv_lead{lead}"] for lead in (80, 120, 160, 240)]
+    margins = [readpath_reference[f"margin_high_mv_lead{lead}"] for lead in (80, 120, 160, 200, 240)]
     assert margins == sorted(margins)
     assert margins[0] > 10
 
