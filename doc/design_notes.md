@@ -158,25 +158,28 @@ commit e217d59. The sae source lead is 0.25 ns.
 `make readpath_mismatch` runs the bench `readpath` of signoff/column.toml with 100 seeded mismatch
 samples at fs and at ss and passes the run logs to benches/readpath_stats.py. Each sample reads cell 15
 holding 1 and holding 0, with the other fifteen cells at the complement, at sae source leads of 80, 120,
-160 and 240 ps. The same run then holds the word lines low, feeds the bit lines through 10 kohm and
+160, 200 and 240 ps. The same run then holds the word lines low, feeds the bit lines through 10 kohm and
 finds the amplifier's own offset by bisection. The margin of a high read is the differential at the
 sae midpoint less the offset, and that of a low read is the offset less the differential. The worse
 of the two stored values sets mean over sigma, which must be at least 6.
 
-The table comes from `make readpath_mismatch READPATH_OUT=build/colbench-helper/readpath` on the
-tree of commit 7f6a26a, schematic column. The lead is the mean lead at the lines from wl1 to sae at
-50%, and the differential is the mean of the high read, which is the worse value at every lead. No
-read failed in any sample.
+The table comes from `make readpath_mismatch READPATH_OUT=build/colbench-helper/readpath5` on the tree
+of commit 5cded86, schematic column. The four leads that commit 7f6a26a already had gave the same
+figures with the same seeds. The lead is the mean lead at the lines from wl1 to sae at 50%, and the
+differential is the mean of the high read, which is the worse value at every lead. No read failed in
+any sample.
 
-| Corner | Lead, ps | Differential, mV | Margin sigma, mV | Mean over sigma | Read errors |
+| Corner | Lead at lines, ps | Differential, mV | Margin sigma, mV | Mean over sigma | Read errors |
 |---|---|---|---|---|---|
 | fs | 72 | 69 | 28.1 | 2.47 | 0 |
 | fs | 112 | 179 | 47.5 | 3.78 | 0 |
 | fs | 152 | 318 | 63.6 | 5.01 | 0 |
+| fs | 192 | 464 | 77.3 | 6.01 | 0 |
 | fs | 232 | 611 | 90.6 | 6.75 | 0 |
 | ss | 69 | 55 | 21.8 | 2.54 | 0 |
 | ss | 109 | 126 | 33.6 | 3.77 | 0 |
 | ss | 149 | 219 | 44.9 | 4.89 | 0 |
+| ss | 189 | 322 | 54.8 | 5.88 | 0 |
 | ss | 229 | 428 | 64.0 | 6.70 | 0 |
 
 The amplifier's own offset had a sigma of 7.3 mV at fs and 9.7 mV at ss in these runs (means of -0.6
@@ -185,10 +188,11 @@ falls from about 40% at the shortest lead to 15% at the longest, which fits a ce
 set by the access device's threshold while the word line is still rising.
 
 **Read margin below 6 sigma at the intended tap.** A tap chosen for 150 to 250 mV at ss (about 150 ps
-from word line to sae) gives a mean over sigma of 4.9 at ss and 5.0 at fs. Only the 240 ps source lead
-(about 230 ps at the lines, 430 mV at ss and 610 mV at fs) reaches 6. No circuit was changed here. The
-remedy is either that lead, at the cost of access time and bit-line power, or a cell whose read
-current varies less (larger access, bridge and pull-down devices).
+from word line to sae) gives a mean over sigma of 4.9 at ss and 5.0 at fs. The 200 ps source lead
+reaches 6 at fs but gives 5.88 at ss, and the 240 ps source lead (about 230 ps at the lines, 430 mV at
+ss and 610 mV at fs) reaches 6 at both corners. No circuit was changed here. The remedy is either that
+lead, at the cost of access time and bit-line power, or a cell whose read current varies less (larger
+access, bridge and pull-down devices).
 
 ### Crossings
 
