@@ -6,9 +6,9 @@
 .param edge=0.1n
 .param period=10n
 
-* estimated bit-line wire of the schematic column
-* set to 0 once the column is drawn, because the extracted netlist carries its own wire
-.param bitline_wire=10f
+* the extracted column carries its own bit-line wire; a run on the schematic (--schematic) takes
+* the schematic macro's estimate with --at bitline_wire=10e-15
+.param bitline_wire=0
 
 * cycle timing from the clock edge, close to where the row decoder places its strobes at ss
 .param t_pre_off=0.4n

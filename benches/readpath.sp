@@ -4,7 +4,8 @@
 
 .param vdd=1.8
 .param edge=0.1n
-.param bitline_wire=10f
+* the extracted column carries its own bit-line wire; 10f stands for it on the schematic
+.param bitline_wire=0
 
 * value is the far cell's content, the other fifteen cells hold its complement
 * mode 0 reads the far cell, mode 1 holds the word lines low and feeds the bit lines through 10 kohm
