@@ -424,6 +424,13 @@ are not mended here.
 
 The design has no resistors, so the crossing of passives against transistors has nothing to cross.
 
+The offset misses were mended by the resize of the sense amplifier under Sense amplifier offset and
+decision delay. The offset bench was run again at the three hot crossings on commit 4fd7df7, with 30
+samples each (`signoff sim signoff/bacsen.toml offset --corner ff --at vdd=1.62 --at temp=125
+--samples 30`, `--corner ss --at vdd=1.98` and `--corner fs --at temp=125` likewise), and gave 6.92 mV,
+7.01 mV and 6.74 mV. The array leakage at fs and 125 C is not mended, and the case is listed in
+signoff/pending, because the stretch row holds ff and 125 C only.
+
 ### Bench failures
 
 **No column bench could run.** signoff/column.toml named only circuits/column.spice as the column's
