@@ -3,25 +3,24 @@
 # device sizes, kept here because the amplifier may still be resized; strips grow away
 # from fixed edges, so a much larger device also needs its neighbours moved
 
-# input pair and latch nfets: w and l of one finger; the common-centroid strip holds
-# exactly two fingers of each (A1 and A2 for inp and lnset, B for inn and lnreset)
-set pair_w 2.0
+# input pair and latch nfets: w and l of one finger; the pair strip holds two fingers
+# of inp and two of inn, the latch strip four of lnset and four of lnreset
+set finger_w 2.0
 set pair_l 0.5
-set latch_l 0.5
-set dummy_l 0.5
+set latch_l 0.3
 
 # tail: two fingers of tail_w side by side
-set tail_w 2.0
+set tail_w 3.0
 set tail_l 0.15
 
 # pfets
-set latch_p_w 1.0
+set latch_p_w 2.0
 set precharge_p_w 0.5
 
 # buffers, sr latch and driver (n, p)
-set buf1_w {0.42 0.84}
+set buf1_w {0.64 1.26}
 set buf2_w {0.84 1.0}
-set nand_w {0.84 0.64}
+set nand_w {1.2 1.5}
 set driver_w {1.0 2.0}
 
 set width 4.52
@@ -99,21 +98,41 @@ foreach x {1.56 2.96} {
 set vss_low 4.94
 rail psd psc $vss_low [expr {$vss_low + 0.40}] $x_vss
 
+# rows x and y are as tall as their widest n and p devices need
+set rail_low [expr {$vss_low + 0.20}]
+set n_max [tcl::mathfunc::max [lindex $buf1_w 0] [lindex $buf2_w 0] [lindex $nand_w 0]]
+set p_max [tcl::mathfunc::max [lindex $buf1_w 1] [lindex $buf2_w 1] [lindex $nand_w 1]]
+set g0 [expr {$rail_low + 0.47 + $n_max}]
+set g1 [expr {$g0 + 1.55}]
+set rail_high [expr {$g1 + $p_max + 0.47}]
+set rail_top [expr {2 * $rail_high - $rail_low}]
+
 proc row_x {} {
-    global buf1_w buf2_w nand_w
-    set g0 6.45
-    set g1 8.00
+    global buf1_w buf2_w nand_w g0 g1 rail_low rail_high
 
     # n side hangs below the gap, p side stands above it
     lassign $buf1_w n1 p1
     lassign $buf2_w n2 p2
     lassign $nand_w n3 p3
-    hstrip ndiff ndc [expr {$g0 - $n1}] $g0 0.215 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
-    rect ndiff 1.04 [expr {$g0 - $n2}] 1.865 $g0
-    rect poly 1.305 [expr {$g0 - $n2 - 0.13}] 1.455 $g0
-    hstrip pdiff pdc $g1 [expr {$g1 + $p1}] 0.215 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
-    rect pdiff 1.04 $g1 1.865 [expr {$g1 + $p2}]
-    rect poly 1.305 $g1 1.455 [expr {$g1 + $p2 + 0.13}]
+    # both buffers share one strip, drawn at the narrower width; the wider half is then
+    # grown from the shared supply contact
+    set buffers {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
+    hstrip ndiff ndc [expr {$g0 - min($n1, $n2)}] $g0 0.215 $buffers
+    hstrip pdiff pdc $g1 [expr {$g1 + min($p1, $p2)}] 0.215 $buffers
+    if {$n1 > $n2} {
+        rect ndiff 0.215 [expr {$g0 - $n1}] 1.04 $g0
+        rect poly 0.625 [expr {$g0 - $n1 - 0.13}] 0.775 $g0
+    } else {
+        rect ndiff 1.04 [expr {$g0 - $n2}] 1.865 $g0
+        rect poly 1.305 [expr {$g0 - $n2 - 0.13}] 1.455 $g0
+    }
+    if {$p1 > $p2} {
+        rect pdiff 0.215 $g1 1.04 [expr {$g1 + $p1}]
+        rect poly 0.625 $g1 0.775 [expr {$g1 + $p1 + 0.13}]
+    } else {
+        rect pdiff 1.04 $g1 1.865 [expr {$g1 + $p2}]
+        rect poly 1.305 $g1 1.455 [expr {$g1 + $p2 + 0.13}]
+    }
     hstrip ndiff ndc [expr {$g0 - $n3}] $g0 2.135 {c s0.12 g0.15 s0.53 g0.15 s0.12 c}
     hstrip pdiff pdc $g1 [expr {$g1 + $p3}] 2.135 {c s0.12 g0.15 s0.12 c s0.12 g0.15 s0.12 c}
     foreach x {0.70 1.38 2.62 3.30} {
@@ -122,10 +141,10 @@ proc row_x {} {
 
     # supplies: c1 and c5 on both sides
     foreach x {1.04 3.64} {
-        rect li [expr {$x - 0.085}] 5.14 [expr {$x + 0.085}] [expr {$g0 - 0.1}]
-        rect li [expr {$x - 0.085}] [expr {$g1 + 0.1}] [expr {$x + 0.085}] 9.47
+        rect li [expr {$x - 0.085}] $rail_low [expr {$x + 0.085}] [expr {$g0 - 0.1}]
+        rect li [expr {$x - 0.085}] [expr {$g1 + 0.1}] [expr {$x + 0.085}] $rail_high
     }
-    rect li 2.195 [expr {$g1 + 0.1}] 2.365 9.47
+    rect li 2.195 [expr {$g1 + 0.1}] 2.365 $rail_high
 
     # set_n in at level a, q out at level a
     set a [expr {$g0 + 0.30}]
@@ -158,19 +177,19 @@ proc row_x {} {
 }
 
 row_x
-rect nwell 0 7.82 $width 11.12
-rail nsd nsc 9.27 9.67 $x_vdd
-set turn {2.26 9.47}
+rect nwell 0 [expr {$g1 - 0.18}] $width [expr {2 * $rail_high - $g1 + 0.18}]
+rail nsd nsc [expr {$rail_high - 0.20}] [expr {$rail_high + 0.20}] $x_vdd
+set turn [list 2.26 $rail_high]
 row_x
 set turn {}
-rail psd psc 13.60 14.00 $x_vss
+rail psd psc [expr {$rail_top - 0.20}] [expr {$rail_top + 0.20}] $x_vss
 
-# logic tracks
-track m2 $x_q 3.11 15.83
-track m2 $x_qn 3.11 15.83
+# logic tracks, q and q_n equal in length
+track m2 $x_q 3.11 [expr {$rail_top + 2.03}]
+track m2 $x_qn 3.11 [expr {$rail_top + 2.03}]
 
 # tail
-set tail_y 15.0
+set tail_y [expr {$rail_top + 1.20}]
 set tail_x0 [expr {2.26 - (0.87 + 2 * $tail_l) / 2.0}]
 set tail [hstrip ndiff ndc $tail_y [expr {$tail_y + $tail_w}] $tail_x0 [list c g$tail_l c g$tail_l c]]
 lassign [lindex $tail 1] kind gate1_x1 gate1_x2
@@ -188,17 +207,22 @@ rect m1 0 [expr {$sae_y - 0.16}] $width [expr {$sae_y + 0.16}]
 up $x_sae $sae_y
 foreach item [list [lindex $tail 0] [lindex $tail 4]] {
     lassign $item kind contact_x1 contact_x2
-    rect li $contact_x1 13.9 $contact_x2 [expr {$tail_y + 0.5}]
+    rect li $contact_x1 [expr {$rail_top + 0.10}] $contact_x2 [expr {$tail_y + 0.5}]
 }
 stack $x_tail [expr {$tail_y + 1.0}] m2
 
 # input pair and latch nfets
-# one strip, common centroid along it: A1 (inp, lnset) at the bottom, B (inn, lnreset) in
-# the middle, A2 at the top; the strip ends are dummies tied to tail, so they are shorted
-set x1 [expr {2.26 - $pair_w / 2.0}]
-set x2 [expr {2.26 + $pair_w / 2.0}]
-set x_left [expr {$x1 - 0.275}]
-set x_right [expr {$x2 + 0.275}]
+# each pair has a strip of its own, common centroid along it (A1, B, A2 for the input pair;
+# A1, B1, B2, A2 for the latch); strip ends are dummies shorted to their inner contact
+set x1 [expr {2.26 - $finger_w / 2.0}]
+set x2 [expr {2.26 + $finger_w / 2.0}]
+
+# the short latch gates need their contacts further out, clear of the contact rows' li
+proc reach {distance} {
+    global x1 x2 x_left x_right
+    set x_left [expr {$x1 - $distance}]
+    set x_right [expr {$x2 + $distance}]
+}
 
 proc quad_gate {item side net} {
     global x1 x2 x_left x_right x_set x_reset
@@ -254,48 +278,57 @@ proc quad_contact {item net} {
     return $y
 }
 
-proc dummy_tie {outer gate inner} {
-    global x2 x_right
-    rect li [expr {$x2 - 0.1}] [lindex $outer 1] [expr {$x_right + 0.165}] [lindex $outer 2]
-    rect li [expr {$x2 - 0.1}] [lindex $inner 1] [expr {$x_right + 0.165}] [lindex $inner 2]
-    rect li [expr {$x_right - 0.165}] [lindex $outer 1] [expr {$x_right + 0.165}] [lindex $inner 2]
-    quad_gate $gate right tail
+# outer contact, dummy gate and inner contact joined in li on one side
+proc dummy_tie {outer gate inner side net} {
+    global x1 x2 x_left x_right
+    if {$side eq "left"} {
+        set x $x_left
+        set from [expr {$x_left - 0.165}]
+        set to [expr {$x1 + 0.1}]
+    } else {
+        set x $x_right
+        set from [expr {$x2 - 0.1}]
+        set to [expr {$x_right + 0.165}]
+    }
+    rect li $from [lindex $outer 1] $to [lindex $outer 2]
+    rect li $from [lindex $inner 1] $to [lindex $inner 2]
+    set low [expr {min([lindex $outer 1], [lindex $inner 1])}]
+    set high [expr {max([lindex $outer 2], [lindex $inner 2])}]
+    rect li [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
+    quad_gate $gate $side $net
 }
 
-set quad_y 17.5
-set a1 [vstrip ndiff ndc $x1 $x2 $quad_y [list c g$dummy_l c g$pair_l c g$latch_l c]]
-set b_y [expr {[lindex $a1 end 2] + 0.06 + 0.27}]
-set b [vstrip ndiff ndc $x1 $x2 $b_y [list c g$latch_l c g$pair_l c g$pair_l c g$latch_l c]]
-set a2_y [expr {[lindex $b end 2] + 0.06 + 0.27}]
-set a2 [vstrip ndiff ndc $x1 $x2 $a2_y [list c g$latch_l c g$pair_l c g$dummy_l c]]
-set quad_top [expr {[lindex $a2 end 2] + 0.06}]
+proc next_strip {strip} {
+    expr {[lindex $strip end 2] + 0.06 + 0.27}
+}
 
-dummy_tie [lindex $a1 0] [lindex $a1 1] [lindex $a1 2]
-set y_tail_low [quad_contact [lindex $a1 2] tail]
+# input pair: dummy tied to tail at each end, bl gates contacted on the left, blb on the right
+reach 0.275
+set pair_y [expr {$tail_y + $tail_w + 0.5}]
+set pair_unit [list c g$pair_l c g$pair_l c]
+set a1 [vstrip ndiff ndc $x1 $x2 $pair_y $pair_unit]
+set b [vstrip ndiff ndc $x1 $x2 [next_strip $a1] $pair_unit]
+set a2 [vstrip ndiff ndc $x1 $x2 [next_strip $b] $pair_unit]
+set pair_top [expr {[lindex $a2 end 2] + 0.06}]
+
+dummy_tie [lindex $a1 0] [lindex $a1 1] [lindex $a1 2] right tail
+quad_contact [lindex $a1 2] tail
 set y_inp_low [quad_gate [lindex $a1 3] left bl]
 set y_ms_low [quad_contact [lindex $a1 4] mid_set]
-quad_gate [lindex $a1 5] right reset_n
-quad_contact [lindex $a1 6] set_n
 
-quad_contact [lindex $b 0] reset_n
-quad_gate [lindex $b 1] left set_n
-quad_contact [lindex $b 2] mid_reset
+quad_contact [lindex $b 0] mid_reset
+quad_gate [lindex $b 1] right blb
+quad_contact [lindex $b 2] tail
 quad_gate [lindex $b 3] right blb
-quad_contact [lindex $b 4] tail
-quad_gate [lindex $b 5] right blb
-set y_mr_high [quad_contact [lindex $b 6] mid_reset]
-quad_gate [lindex $b 7] left set_n
-quad_contact [lindex $b 8] reset_n
+quad_contact [lindex $b 4] mid_reset
 
-quad_contact [lindex $a2 0] set_n
-quad_gate [lindex $a2 1] right reset_n
-quad_contact [lindex $a2 2] mid_set
-set y_inp_high [quad_gate [lindex $a2 3] left bl]
-set y_tail_high [quad_contact [lindex $a2 4] tail]
-dummy_tie [lindex $a2 6] [lindex $a2 5] [lindex $a2 4]
+quad_contact [lindex $a2 0] mid_set
+quad_gate [lindex $a2 1] left bl
+set y_tail_high [quad_contact [lindex $a2 2] tail]
+dummy_tie [lindex $a2 4] [lindex $a2 3] [lindex $a2 2] right tail
 
 # bl and blb beside the strip, equal in length, and their step up to met2
-set y_jump [expr {$quad_top + 0.15}]
+set y_jump [expr {$pair_top + 0.15}]
 set y_low [expr {$y_inp_low - 0.15}]
 rect m1 0.10 $y_low 0.36 [expr {$y_jump + 0.16}]
 rect m1 4.16 $y_low 4.42 [expr {$y_jump + 0.16}]
@@ -303,6 +336,44 @@ rect m1 0.10 [expr {$y_jump - 0.16}] 1.38 [expr {$y_jump + 0.16}]
 rect m1 3.14 [expr {$y_jump - 0.16}] 4.42 [expr {$y_jump + 0.16}]
 rect via 1.12 [expr {$y_jump - 0.13}] 1.38 [expr {$y_jump + 0.13}]
 rect via 3.14 [expr {$y_jump - 0.13}] 3.40 [expr {$y_jump + 0.13}]
+
+# latch: every quarter has one dummy, shorted to its mid node, so mid_set and mid_reset
+# carry the same diffusion and gate overlap; lnset gates contacted on the right, lnreset on the left
+reach 0.40
+set latch_unit [list c g$latch_l c g$latch_l c g$latch_l c]
+set la1 [vstrip ndiff ndc $x1 $x2 [expr {$pair_top + 0.60}] $latch_unit]
+set lb1 [vstrip ndiff ndc $x1 $x2 [next_strip $la1] $latch_unit]
+set lb2 [vstrip ndiff ndc $x1 $x2 [next_strip $lb1] $latch_unit]
+set la2 [vstrip ndiff ndc $x1 $x2 [next_strip $lb2] $latch_unit]
+set quad_top [expr {[lindex $la2 end 2] + 0.06}]
+
+dummy_tie [lindex $la1 0] [lindex $la1 1] [lindex $la1 2] left mid_set
+quad_contact [lindex $la1 2] mid_set
+quad_gate [lindex $la1 3] right reset_n
+quad_contact [lindex $la1 4] set_n
+quad_gate [lindex $la1 5] right reset_n
+quad_contact [lindex $la1 6] mid_set
+
+quad_contact [lindex $lb1 0] mid_reset
+quad_gate [lindex $lb1 1] left set_n
+quad_contact [lindex $lb1 2] reset_n
+quad_gate [lindex $lb1 3] left set_n
+quad_contact [lindex $lb1 4] mid_reset
+dummy_tie [lindex $lb1 6] [lindex $lb1 5] [lindex $lb1 4] right mid_reset
+
+dummy_tie [lindex $lb2 0] [lindex $lb2 1] [lindex $lb2 2] right mid_reset
+quad_contact [lindex $lb2 2] mid_reset
+quad_gate [lindex $lb2 3] left set_n
+quad_contact [lindex $lb2 4] reset_n
+quad_gate [lindex $lb2 5] left set_n
+quad_contact [lindex $lb2 6] mid_reset
+
+quad_contact [lindex $la2 0] mid_set
+quad_gate [lindex $la2 1] right reset_n
+quad_contact [lindex $la2 2] set_n
+quad_gate [lindex $la2 3] right reset_n
+quad_contact [lindex $la2 4] mid_set
+dummy_tie [lindex $la2 6] [lindex $la2 5] [lindex $la2 4] left mid_set
 
 # pfets: latch pair (h2) and the precharge of the four inner nodes (h1)
 set h2_y [expr {$quad_top + 1.65}]
@@ -390,11 +461,16 @@ rect via2 0.30 [expr {$y_ptap - 0.14}] 0.58 [expr {$y_ptap + 0.14}]
 rect m2 0.26 [expr {$y_ptap - 0.225}] 0.62 [expr {$y_ptap + 0.225}]
 
 # long tracks
-track m2 $x_set 6.59 [expr {$y_h1 + 0.16}]
-track m2 $x_reset 12.03 [expr {$y_h1 + 0.16}]
+track m2 $x_set [expr {$g0 + 0.14}] [expr {$y_h1 + 0.16}]
+track m2 $x_reset [expr {$g0 + 0.14}] [expr {$y_h1 + 0.16}]
 track m2 $x_tail [expr {$tail_y + 0.84}] [expr {$y_tail_high + 0.16}]
 track m2 $x_mid_set [expr {$y_ms_low - 0.16}] [expr {$y_mid + 0.16}]
-track m2 $x_mid_reset [expr {[lindex $b 2 1] - 0.1}] [expr {$y_mid + 0.16}]
+
+# the lnset quarters sit at the strip ends, beside the tail and the pfets, and left the
+# extracted column with a 4 mV offset at tt; mid_reset's track runs on down over the tail
+# to cancel it, and its length was set on that offset, not on the capacitance alone
+set mid_reset_stub 4.0
+track m2 $x_mid_reset [expr {$y_ms_low - 0.16 - $mid_reset_stub}] [expr {$y_mid + 0.16}]
 rect m2 1.10 [expr {$y_jump - 0.16}] 1.40 $height
 rect m2 3.12 [expr {$y_jump - 0.16}] 3.42 $height
 rect m2 2.11 [expr {$y_h2 - 0.16}] 2.41 $height
@@ -402,4 +478,9 @@ rect m2 0.29 [expr {$y_ptap - 0.16}] 0.59 $height
 rect m2 3.93 [expr {$y_ptap - 0.16}] 4.23 $height
 rect m3 0.10 0.20 0.70 [expr {$y_ptap + 0.20}]
 rect m3 3.82 0.20 4.42 [expr {$y_ntap + 0.20}]
-rect m3 2.60 [expr {$sae_y - 0.20}] 3.00 [expr {$y_bar + 0.20}]
+
+# sae runs up the middle and steps over to its contacts at both ends; a track at x_sae
+# lies beside blb and mid_reset only, and its kick on them shifted the offset by about 4 mV
+rect m3 2.06 [expr {$sae_y - 0.20}] 2.46 [expr {$y_bar + 0.20}]
+rect m3 2.06 [expr {$sae_y - 0.22}] 3.01 [expr {$sae_y + 0.22}]
+rect m3 2.06 [expr {$y_bar - 0.22}] 3.01 [expr {$y_bar + 0.22}]
