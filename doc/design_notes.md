@@ -284,3 +284,104 @@ and the two previous-result states differ by at most one bisection step (0.04 mV
 which the threshold-shift weights put near 17 mV of sigma. In the patched copy the row gave
 20.96 mV at tt over the same 30 seeds, with every sample inside the bisection range (largest
 magnitude 42.8 mV).
+
+## Sense amplifier drawn at the new sizes
+
+The sense amplifier of layout/sense_amp.tcl is drawn at the sizes of circuits/sense_amp.spice and
+keeps the 4.52 um column pitch. It has grown by 10.21 um in height, because the logic rows are
+taller and the input pair and the latch nFETs now have a strip each. From the bottom up it holds
+the driver row, the two logic rows (now 5.19 um each), the tail, the input pair, the latch nFETs,
+the latch pFETs and the precharge of the four inner nodes, and the taps.
+
+The input pair strip holds three pieces in the order A1, B, A2, with two fingers of 2 um by 0.5 um
+for inp (A) and for inn (B). Each end is a dummy gate whose gate and diffusions are tied to tail.
+The latch strip holds four quarters in the order A1, B1, B2, A2, each of two fingers of 2 um by 0.3 um
+and one dummy gate shorted to its own mid node, so mid_set and mid_reset carry the same diffusion
+and dummy overlap. The lnset gates are contacted on the right and the lnreset gates on the left,
+and the set_n, reset_n, mid_set and mid_reset tracks lie in mirror image about the middle of the
+cell. The gate contacts of the 0.3 um gates are placed 0.40 um out from the strip, against 0.275 um
+beside the 0.5 um gates, to clear the li of the contact rows. sae runs up the middle of the cell in
+met3.
+
+| Device | Drawn (W / L, um) | Fingers |
+|---|---|---|
+| tail | 6 / 0.15 | 2 of 3 um |
+| input pair, each | 4 / 0.5 | 2 of 2 um, common centroid |
+| latch nFETs, each | 8 / 0.3 | 4 of 2 um, common centroid |
+| latch pFETs, each | 2 / 0.15 | 1 |
+| first isolation inverters, n / p | 0.64 / 1.26 | 1 |
+| second isolation inverters, n / p | 0.84 / 1.0 | 1 |
+| SR latch NAND, n / p | 1.2 / 1.5 | 1 |
+| output driver and dummy inverter, n / p | 1.0 / 2.0 | 1 |
+| precharge pFETs | 0.5 / 0.15 | 1 |
+
+| Item | Drawn |
+|---|---|
+| Sense amplifier | 4.52 um by 43.72 um |
+| Column | 4.52 um by 95.905 um, 433.49 um2 (column.area_um2) |
+
+`signoff run signoff/column.toml --only drc,lvs,pex,faults` on commit bf01e55 gave DRC with no
+errors (the PDK's KLayout deck on one thread and Magic's full rules, antennas and density not run),
+an LVS match, the pex netlist, and the layout fault missing_tail_via caught by LVS. The extracted
+wire capacitance of bl and blb is 17.25 fF and 17.20 fF.
+
+### Offset inside the extracted column
+
+benches/offset_column.sp is the offset bench of benches/offset.sp with the amplifier inside the
+column. Every word line is tied low, every bridge line and pre_n high, and the sixteen cells hold
+alternate data, set by .nodeset (from the operating point alone they sit metastable). The column's
+own bit lines take the place of the 24 fF, and they are fed at the precharge end through 10 kohm.
+The bench prints the same offsets and decision delays as the offset bench, and the small-signal
+capacitance into bl at the column's port (bl_cap_ff). The rows sa_offset_mean_after_low and
+sa_offset_mean_after_high of signoff/bacsen.toml hold the mean of each state within 3 mV over
+30 samples at tt. The tests in tests/test_offset_column.py run the bench on the schematic column.
+
+`signoff sim signoff/bacsen.toml offset_column --corner tt --samples 30 -j 2` on commit bf01e55 gave
+the figures below. The two states differ by at most 0.27 mV in any sample. Each sample takes about
+26 s of one core, so the 30 samples took 6 min 39 s on two cores.
+
+| State | Mean (mV) | Sigma (mV) |
+|---|---|---|
+| after a 0 | -0.11 | 6.16 |
+| after a 1 | -0.34 | 6.16 |
+
+The runs without mismatch (`--samples 0`, same commit) are below. They are outside CI.
+
+| Corner | After a 0 (mV) | After a 1 (mV) | sae to dout, rise / fall (ns) | bl_cap_ff |
+|---|---|---|---|---|
+| tt | -0.25 | -0.49 | 0.522 / 0.442 | 29.0 |
+| ss | -0.10 | -0.25 | 0.795 / 0.680 | 30.7 |
+| ff | -0.45 | -0.76 | 0.359 / 0.299 | 28.2 |
+| sf | -0.37 | -0.57 | 0.643 / 0.542 | 29.7 |
+| fs | 3.26 | -3.34 | 0.669 / 0.573 | 29.4 |
+
+**Buffer p-diffusion at the wrong width.** The two buffers of each logic row share one strip, which
+was drawn at the first buffer's width and grown to the second's. With the first buffer now the wider,
+LVS found xpsbuf2 and xprbuf2 at W = 1.26. The strip is now drawn at the narrower width and the wider
+half is grown from the shared supply contact.
+
+**sae beside blb and mid_reset.** The first redraw kept sae in met3 at x = 2.80 um, over mid_reset and
+next to blb. The extraction gave sae 0.48 fF to blb against 0.10 fF to bl, and 0.66 fF to mid_reset
+against 0.20 fF to mid_set, and the column's offset without mismatch was -3.69 mV and -3.93 mV at tt
+(after a 0 and a 1). The track was moved to the middle of the cell, which gave 4.08 mV and 3.85 mV.
+
+**mid_set heavier than mid_reset.** The lnset quarters sit at the ends of the latch strip, beside the
+tail and the pFETs, while the lnreset quarters face each other, and mid_set had 0.27 fF more than
+mid_reset. In runs outside the tree on the extracted netlist, 0.265 fF from mid_reset to vss moved the
+offset by -4.3 mV and 0.065 fF on reset_n by -1.0 mV. mid_reset's met2 track was then run on
+down over the tail. At 1.55 um of extra track the capacitances matched but the offset was still
+2.52 mV and 2.29 mV, because the extra track couples mostly to tail and reset_n. At 4.0 um it
+was -0.14 mV and -0.37 mV, and the length was kept.
+
+**One bit line loaded alone.** In the schematic column, whose bit lines have no wire capacitance,
+10 fF on bl alone unbalanced the kickback of the input pair so far that every trial decided high.
+The test plants 10 fF on both bit lines.
+
+**State-dependent offset at fs.** At fs (1.62 V, -40 C) the column's offset without mismatch is
+3.26 mV after a 0 and -3.34 mV after a 1, against under 0.8 mV elsewhere. In runs outside the tree
+on that extracted netlist, the split stayed with reltol = 1e-4 and with the couplings of the SR
+latch and output nodes moved to ground, and it went (0.14 mV and 0.02 mV) when the couplings of bl
+and blb to the cells' nodes were moved to ground. The cause is not settled. A likely one is the
+cell node on the high side of each bridge, which sits near vdd less a threshold and settles slowly
+at fs and -40 C, so that it keeps part of the previous read's bit-line swing. The rows judge tt only,
+and no sample run was made at fs.
