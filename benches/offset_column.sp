@@ -30,22 +30,22 @@ cdout dout 0 10f
 
 * cells hold alternate data, so each bit line has eight leaking cells; from the operating
 * point alone they sit metastable
-.nodeset v(xcol.xcell0_q)={0} v(xcol.xcell0_a)={0} v(xcol.xcell0_qb)={vdd} v(xcol.xcell0_b)={vdd}
-.nodeset v(xcol.xcell1_q)={vdd} v(xcol.xcell1_a)={vdd} v(xcol.xcell1_qb)={0} v(xcol.xcell1_b)={0}
-.nodeset v(xcol.xcell2_q)={0} v(xcol.xcell2_a)={0} v(xcol.xcell2_qb)={vdd} v(xcol.xcell2_b)={vdd}
-.nodeset v(xcol.xcell3_q)={vdd} v(xcol.xcell3_a)={vdd} v(xcol.xcell3_qb)={0} v(xcol.xcell3_b)={0}
-.nodeset v(xcol.xcell4_q)={0} v(xcol.xcell4_a)={0} v(xcol.xcell4_qb)={vdd} v(xcol.xcell4_b)={vdd}
-.nodeset v(xcol.xcell5_q)={vdd} v(xcol.xcell5_a)={vdd} v(xcol.xcell5_qb)={0} v(xcol.xcell5_b)={0}
-.nodeset v(xcol.xcell6_q)={0} v(xcol.xcell6_a)={0} v(xcol.xcell6_qb)={vdd} v(xcol.xcell6_b)={vdd}
-.nodeset v(xcol.xcell7_q)={vdd} v(xcol.xcell7_a)={vdd} v(xcol.xcell7_qb)={0} v(xcol.xcell7_b)={0}
-.nodeset v(xcol.xcell8_q)={0} v(xcol.xcell8_a)={0} v(xcol.xcell8_qb)={vdd} v(xcol.xcell8_b)={vdd}
-.nodeset v(xcol.xcell9_q)={vdd} v(xcol.xcell9_a)={vdd} v(xcol.xcell9_qb)={0} v(xcol.xcell9_b)={0}
-.nodeset v(xcol.xcell10_q)={0} v(xcol.xcell10_a)={0} v(xcol.xcell10_qb)={vdd} v(xcol.xcell10_b)={vdd}
-.nodeset v(xcol.xcell11_q)={vdd} v(xcol.xcell11_a)={vdd} v(xcol.xcell11_qb)={0} v(xcol.xcell11_b)={0}
-.nodeset v(xcol.xcell12_q)={0} v(xcol.xcell12_a)={0} v(xcol.xcell12_qb)={vdd} v(xcol.xcell12_b)={vdd}
-.nodeset v(xcol.xcell13_q)={vdd} v(xcol.xcell13_a)={vdd} v(xcol.xcell13_qb)={0} v(xcol.xcell13_b)={0}
-.nodeset v(xcol.xcell14_q)={0} v(xcol.xcell14_a)={0} v(xcol.xcell14_qb)={vdd} v(xcol.xcell14_b)={vdd}
-.nodeset v(xcol.xcell15_q)={vdd} v(xcol.xcell15_a)={vdd} v(xcol.xcell15_qb)={0} v(xcol.xcell15_b)={0}
+.ic v(xcol.xcell0_q)={0} v(xcol.xcell0_a)={0} v(xcol.xcell0_qb)={vdd} v(xcol.xcell0_b)={vdd}
+.ic v(xcol.xcell1_q)={vdd} v(xcol.xcell1_a)={vdd} v(xcol.xcell1_qb)={0} v(xcol.xcell1_b)={0}
+.ic v(xcol.xcell2_q)={0} v(xcol.xcell2_a)={0} v(xcol.xcell2_qb)={vdd} v(xcol.xcell2_b)={vdd}
+.ic v(xcol.xcell3_q)={vdd} v(xcol.xcell3_a)={vdd} v(xcol.xcell3_qb)={0} v(xcol.xcell3_b)={0}
+.ic v(xcol.xcell4_q)={0} v(xcol.xcell4_a)={0} v(xcol.xcell4_qb)={vdd} v(xcol.xcell4_b)={vdd}
+.ic v(xcol.xcell5_q)={vdd} v(xcol.xcell5_a)={vdd} v(xcol.xcell5_qb)={0} v(xcol.xcell5_b)={0}
+.ic v(xcol.xcell6_q)={0} v(xcol.xcell6_a)={0} v(xcol.xcell6_qb)={vdd} v(xcol.xcell6_b)={vdd}
+.ic v(xcol.xcell7_q)={vdd} v(xcol.xcell7_a)={vdd} v(xcol.xcell7_qb)={0} v(xcol.xcell7_b)={0}
+.ic v(xcol.xcell8_q)={0} v(xcol.xcell8_a)={0} v(xcol.xcell8_qb)={vdd} v(xcol.xcell8_b)={vdd}
+.ic v(xcol.xcell9_q)={vdd} v(xcol.xcell9_a)={vdd} v(xcol.xcell9_qb)={0} v(xcol.xcell9_b)={0}
+.ic v(xcol.xcell10_q)={0} v(xcol.xcell10_a)={0} v(xcol.xcell10_qb)={vdd} v(xcol.xcell10_b)={vdd}
+.ic v(xcol.xcell11_q)={vdd} v(xcol.xcell11_a)={vdd} v(xcol.xcell11_qb)={0} v(xcol.xcell11_b)={0}
+.ic v(xcol.xcell12_q)={0} v(xcol.xcell12_a)={0} v(xcol.xcell12_qb)={vdd} v(xcol.xcell12_b)={vdd}
+.ic v(xcol.xcell13_q)={vdd} v(xcol.xcell13_a)={vdd} v(xcol.xcell13_qb)={0} v(xcol.xcell13_b)={0}
+.ic v(xcol.xcell14_q)={0} v(xcol.xcell14_a)={0} v(xcol.xcell14_qb)={vdd} v(xcol.xcell14_b)={vdd}
+.ic v(xcol.xcell15_q)={vdd} v(xcol.xcell15_a)={vdd} v(xcol.xcell15_qb)={0} v(xcol.xcell15_b)={0}
 
 .save v(dout) v(vdd) v(sae) v(xcol.xsense_set_n) v(xcol.xsense_reset_n) v(bl) i(vin)
 
