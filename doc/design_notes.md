@@ -328,32 +328,34 @@ wire capacitance of bl and blb is 17.25 fF and 17.20 fF.
 ### Offset inside the extracted column
 
 benches/offset_column.sp is the offset bench of benches/offset.sp with the amplifier inside the
-column. Every word line is tied low, every bridge line and pre_n high, and the sixteen cells hold
-alternate data, set by .nodeset (from the operating point alone they sit metastable). The column's
-own bit lines take the place of the 24 fF, and they are fed at the precharge end through 10 kohm.
-The bench prints the same offsets and decision delays as the offset bench, and the small-signal
-capacitance into bl at the column's port (bl_cap_ff). The rows sa_offset_mean_after_low and
+column. Every word line is tied low, every bridge line and pre_n high, and the sixteen cells start
+each transient from alternate data set by .ic. The column's own bit lines take the place of the
+24 fF, and they are fed at the precharge end through 10 kohm. The bench prints the same offsets and
+decision delays as the offset bench, and the small-signal capacitance into bl at the column's port
+(bl_cap_ff), which is taken at the operating point, where the cells are not set. The rows sa_offset_mean_after_low and
 sa_offset_mean_after_high of signoff/bacsen.toml hold the mean of each state within 3 mV over
 30 samples at tt. The tests in tests/test_offset_column.py run the bench on the schematic column.
 
-`signoff sim signoff/bacsen.toml offset_column --corner tt --samples 30 -j 2` on commit bf01e55 gave
-the figures below. The two states differ by at most 0.27 mV in any sample. Each sample takes about
-26 s of one core, so the 30 samples took 6 min 39 s on two cores.
+`signoff sim signoff/bacsen.toml offset_column --corner tt --samples 30 -j 2` on commit 9a6dcc9 gave
+the figures below. The two states differ by at most 0.27 mV in any sample, and offset_mv (the larger
+of the two) has a sigma of 6.26 mV. Each sample takes about 25 s of one core, so the 30 samples took
+6 min 26 s on two cores.
 
 | State | Mean (mV) | Sigma (mV) |
 |---|---|---|
 | after a 0 | -0.11 | 6.16 |
 | after a 1 | -0.34 | 6.16 |
 
-The runs without mismatch (`--samples 0`, same commit) are below. They are outside CI.
+The runs without mismatch (`signoff sim signoff/bacsen.toml offset_column --corner tt,ss,ff,sf,fs
+--samples 0 -j 1`, commit 9a6dcc9) are below. They are outside CI.
 
 | Corner | After a 0 (mV) | After a 1 (mV) | sae to dout, rise / fall (ns) | bl_cap_ff |
 |---|---|---|---|---|
 | tt | -0.25 | -0.49 | 0.522 / 0.442 | 29.0 |
-| ss | -0.10 | -0.25 | 0.795 / 0.680 | 30.7 |
+| ss | -0.06 | -0.21 | 0.795 / 0.680 | 30.4 |
 | ff | -0.45 | -0.76 | 0.359 / 0.299 | 28.2 |
-| sf | -0.37 | -0.57 | 0.643 / 0.542 | 29.7 |
-| fs | 3.26 | -3.34 | 0.669 / 0.573 | 29.4 |
+| sf | -0.37 | -0.57 | 0.643 / 0.542 | 29.9 |
+| fs | 0.18 | 0.02 | 0.668 / 0.573 | 29.4 |
 
 **Buffer p-diffusion at the wrong width.** The two buffers of each logic row share one strip, which
 was drawn at the first buffer's width and grown to the second's. With the first buffer now the wider,
@@ -377,11 +379,10 @@ was -0.14 mV and -0.37 mV, and the length was kept.
 10 fF on bl alone unbalanced the kickback of the input pair so far that every trial decided high.
 The test plants 10 fF on both bit lines.
 
-**State-dependent offset at fs.** At fs (1.62 V, -40 C) the column's offset without mismatch is
-3.26 mV after a 0 and -3.34 mV after a 1, against under 0.8 mV elsewhere. In runs outside the tree
-on that extracted netlist, the split stayed with reltol = 1e-4 and with the couplings of the SR
-latch and output nodes moved to ground, and it went (0.14 mV and 0.02 mV) when the couplings of bl
-and blb to the cells' nodes were moved to ground. The cause is not settled. A likely one is the
-cell node on the high side of each bridge, which sits near vdd less a threshold and settles slowly
-at fs and -40 C, so that it keeps part of the previous read's bit-line swing. The rows judge tt only,
-and no sample run was made at fs.
+**Cells metastable at fs.** The first bench set the cells with .nodeset, which held them in a plain
+op at tt. At fs (1.62 V, -40 C) the bench's transients started with the cells near 0.68 V, and the
+cells settled during the run in a direction set by the first read, so the offset was 3.26 mV after
+a 0 and -3.34 mV after a 1 (commit bf01e55, no mismatch).
+In runs outside the tree on that extracted netlist the split stayed with reltol = 1e-4, and went
+when the couplings of bl and blb to the cells' nodes were moved to ground. With .ic the cells start
+at their data, and the offset at fs is 0.18 mV and 0.02 mV.
