@@ -176,22 +176,23 @@ doc/column.png are made from the GDS by layout/plot.py.
 The bitcell is point symmetric. Each half holds a vertical n-diffusion strip (pull-down, bridge and
 access in series) on its outer side, and the two pull-ups share an n-well stripe down the middle of
 the column, where the vdd ends of neighbouring cells meet. The bridge gate runs across the cell in
-poly and is contacted once in the middle. In the sense amplifier the input pair and the latch nFETs
-share one diffusion strip in the order A B B A (inp and lnset, then both inn and lnreset fingers,
-then inp and lnset), with a dummy gate at each end whose gate and diffusions are tied to tail. The
-bl and blb lines beside the strip are drawn to equal length.
+poly and is contacted once in the middle. The sense amplifier of the first drawing, at the sizes
+before the resize, shared one diffusion strip between the input pair and the latch nFETs. It is now
+drawn as under Sense amplifier drawn at the new sizes, and the figures below that depend on it are
+those of the first drawing.
 
 | Item | Drawn |
 |---|---|
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
 | Column pitch | 4.52 um |
-| Column | 4.52 um by 85.70 um, 387.3 um2 (sense amplifier 33.51 um, tap row 1.40 um, precharge 5.35 um) |
+| Column, first drawing | 4.52 um by 85.70 um, 387.3 um2 (sense amplifier 33.51 um, tap row 1.40 um, precharge 5.35 um) |
+| Column, now | 4.52 um by 95.905 um, 433.49 um2 (sense amplifier 43.72 um) |
 | wl1, wl2, br | met1, 0.23 um wide, one contact a cell, 19.7 squares a pitch |
 | pre_n, sae | met1, 0.23 um and 0.32 um wide |
 | bl, blb | met2, 0.30 um wide on 2.02 um centres, with vdd between and vss outside them, 9.5 squares a cell |
 
-The extracted netlist (build/extracted/column.spice, capacitance only) gives these wire
-capacitances. Device junctions are not included, since the models take them from ad, as, pd and ps.
+The extracted netlist of the first drawing (build/extracted/column.spice, capacitance only) gave
+these wire capacitances; with the redrawn sense amplifier bl and blb carry 17.25 fF and 17.20 fF. Device junctions are not included, since the models take them from ad, as, pd and ps.
 
 | Net | Wire capacitance |
 |---|---|
@@ -204,8 +205,8 @@ capacitances. Device junctions are not included, since the models take them from
 `signoff run signoff/column.toml -j 2` on commit ac159c7 gave DRC with no errors (the PDK's KLayout
 deck and Magic's full rules, antennas and density not run), an LVS match, the pex netlist, and the
 layout fault missing_tail_via caught by LVS. The verdict was SIGNOFF OPEN, because the row
-column_write_read has no bench yet. The column is not yet simulated in the macro, and it is 5.7 um
-taller than the 80 um of the architecture, Budgets.
+column_write_read had no bench yet. The column as now drawn is 15.9 um taller than the 80 um of the
+architecture, Budgets, because the resized sense amplifier is 10.21 um taller.
 
 **A block named after a PDK cell.** The sense amplifier was first called sense_amp, and Magic loaded
 the cell of that name from the PDK's SRAM library on its search path, then wrote its extraction into
