@@ -6,7 +6,8 @@ cell: two bridging nFETs on a row line of their own cut the inverter feedback du
 bit lines drive two gate capacitances and never fight a pull-up. One word is one row, so every access
 reads or writes all 16 columns. The circuits are hand-written SPICE, the controller is synthesizable
 SystemVerilog mapped onto sky130_fd_sc_hd, and every figure below comes from transistor-level
-simulation in ngspice.
+simulation in ngspice. The bit-line column (sixteen cells, precharge and sense amplifier) is drawn in
+Magic, and every whole-macro bench simulates its extraction in all sixteen places.
 
 ## Block diagram
 
@@ -17,7 +18,7 @@ simulation in ngspice.
  | bacsen_ctrl  |-------------------->| row_decoder                              |
  | input flops, |                     | NAND2 predecode, settle delay -> en_s,    |
  | clock gate   |                     | row NOR3 gates, wl1/wl2/br drivers,       |
- +--------------+                     | inverter chain -> sae, pre_n, wd_en       |
+ +--------------+                     | delay chains -> sae, pre_n, wd_en         |
         | din_q[15:0]                 +------------------------------------------+
         |                               | wl1[15:0] wl2[15:0] br[15:0]  | pre_n sae wd_en
         v                               v                               v
@@ -87,10 +88,28 @@ run kept its core busy. The operating point of the whole macro accounts for abou
 The power bench took 6.4 minutes at tt, and the whole `.ci/run` 26 minutes of wall time. Each
 whole-macro run holds about 3.5 GB, which is why `make test` runs signoff with five jobs.
 
+## Layout
+
+The column is drawn by one Magic script a block in layout/ (bitcell, precharge, sense amplifier, and
+the column that places them), under the kit's logic rules. `make layout` writes
+build/layout/column.gds. The bitcell is drawn once and placed sixteen times with shared bit lines in
+metal 2, and wl1, wl2, br, pre_n and sae run across in metal 1 with one contact a cell. In the sense
+amplifier the input pair and the latch nFETs each sit in a common-centroid strip with dummies at
+both ends.
+
+| Item | Size |
+|---|---|
+| Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
+| Column pitch | 4.52 um |
+| Column | 4.52 um by 95.905 um, 433.49 um2 |
+| Sense amplifier | 4.52 um by 43.72 um |
+
+![column layout](doc/column.png)
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with pytest, and the sky130A kit under
+ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pytest, and the sky130A kit under
 `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -99,6 +118,9 @@ ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with pytest, and the 
 | `make` | synthesizes the controller and runs the pattern bench at tt, printing its figures |
 | `make test` | runs every pytest test, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make generated` | types out the regular netlists and benches again from their scripts |
+| `make layout` | draws the column in Magic and writes build/layout/column.gds |
+| `make readpath_mismatch` | samples the far cell's read against each sample's own amplifier offset, 100 seeds at fs and ss, outside CI |
+| `$PYTHON_EXE layout/plot.py` | draws doc/column.png and doc/bitcell.png from the GDS |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -111,6 +133,9 @@ ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with pytest, and the 
 | rtl/bacsen_ctrl.sv | controller |
 | scripts/synth_ctrl.tcl, scripts/ctrl_spice.py | Yosys synthesis and the SPICE view of its gate netlist |
 | benches/pattern.sp, power.sp, leakage.sp | typed out by scripts/gen_benches.py |
-| benches/snm.py, offset.sp, periphery.sp, ctrl_reset.* | hand-written benches |
+| benches/snm.py, offset.sp, offset_column.sp, column.sp, readpath.sp, periphery.sp, ctrl_reset.* | hand-written benches |
+| benches/readpath_stats.py | statistics of the read-path mismatch run |
+| layout/ | Magic scripts of the column's blocks, and plot.py for the layout pictures |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/design_review.rst, doc/design_notes.md | review findings and design failures met |
