@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,32 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from test_offset import kit, model_header
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "column.sp"
 READPATH = ROOT / "benches" / "readpath.sp"
 CIRCUITS = [ROOT / "circuits" / f"{name}.spice"
             for name in ("bitcell", "precharge", "sense_amp", "column", "write_driver")]
 FIGURE = re.compile(r"^bits_wrong\s*=\s*(\S+)\s*$", re.MULTILINE)
-
-
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    return Path(root) / "sky130A"
-
-
-def model_header():
-    combined = kit() / "libs.tech" / "combined"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    includes = [f"continuous/parameters_{name}.spice" for name in ("fet_tt", "res_nom", "cap_nom")]
-    includes += [f"continuous/models_{name}.spice"
-                 for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    includes += ["corners/tt.spice", "corners/tt/specialized_cells.spice",
-                 "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
-    lines += [f".include {combined / name}" for name in includes]
-    lines += [".option reltol=1e-3 klu", ".temp 27"]
-    return lines
 
 
 def build_deck(edits=(), bench=BENCH):
