@@ -74,6 +74,16 @@ needed for 6 sigma at fs and ss, because the differential's spread is set by the
 the word line is still rising, so the tap was set for that and not for 150 to 250 mV. The
 differential at sae is then 300 to 670 mV over the corners.
 
+On the schematic, with the resized sense amplifier and the macro's estimated bit-line wire, attempt 4
+gave 2.50 ns at ss on the same six-cycle cut (`signoff sim ... pattern --corner ss --schematic`,
+commit 4fd7df7), within the 2.5 ns planned for the schematic. The whole pattern on the extracted
+column (`signoff sim signoff/bacsen.toml pattern --corner ss`) gave 2.82 ns with the first drawing of
+the amplifier on commit 4fd7df7, where sae to dout took 0.86 ns, and 2.78 ns with the redrawn
+amplifier on commit 7c0ba7b (sae to dout 0.80 ns, lead 0.31 ns, 454 mV), against 2.8 ns planned
+for the extracted column. The drawn amplifier's wiring costs about 0.25 ns of sae to dout at ss
+against its schematic, and the settle delay is kept, since at ff its margin of 0.100 ns is the
+only one that the routed controller will shrink.
+
 ## Controller
 
 **Slow flop clock.** clkbuf_8 driving 22 flops and the clock gate gave a 0.119 ns edge at ss. A
