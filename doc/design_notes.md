@@ -76,7 +76,7 @@ differential at sae is then 300 to 670 mV over the corners.
 
 On the schematic, with the resized sense amplifier and the macro's estimated bit-line wire, attempt 4
 gave 2.50 ns at ss on the same six-cycle cut (`signoff sim ... pattern --corner ss --schematic`,
-commit 4fd7df7), within the 2.5 ns planned for the schematic. The whole pattern on the extracted
+commit 8229792), within the 2.5 ns planned for the schematic. The whole pattern on the extracted
 column (`signoff sim signoff/bacsen.toml pattern --corner ss`) gave 2.82 ns with the first drawing of
 the amplifier on commit 4fd7df7, where sae to dout took 0.86 ns, and 2.78 ns with the redrawn
 amplifier on commit 7c0ba7b (sae to dout 0.80 ns, lead 0.31 ns, 454 mV), against 2.8 ns planned
