@@ -433,7 +433,9 @@ sigma at fast, hot and low supply (13.49 mV) and at slow, hot and high supply (1
 (4.44 uA) is above the 1 uA of the stretch row, which is held at ff and 125 C (0.45 uA). These cases
 are not mended here.
 
-The design has no resistors, so the crossing of passives against transistors has nothing to cross.
+The design has no resistor or capacitor devices (the only resistances and capacitances are the
+estimated wire between columns and the extraction), so the crossing of passives against
+transistors has nothing to cross.
 
 The offset misses were mended by the resize of the sense amplifier under Sense amplifier offset and
 decision delay. The offset bench was run again at the three hot crossings on commit 4fd7df7, with 30
