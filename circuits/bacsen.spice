@@ -933,21 +933,37 @@ rsae_c13 sae_c12 sae_c13 2.457
 rsae_c14 sae_c13 sae_c14 2.457
 rsae_c15 sae_c14 sae_c15 2.457
 rwd_en_c0 wd_en wd_en_c0 1.228
+cwd_en_c0 wd_en_c0 vss 0.6f
 rwd_en_c1 wd_en_c0 wd_en_c1 2.457
+cwd_en_c1 wd_en_c1 vss 0.6f
 rwd_en_c2 wd_en_c1 wd_en_c2 2.457
+cwd_en_c2 wd_en_c2 vss 0.6f
 rwd_en_c3 wd_en_c2 wd_en_c3 2.457
+cwd_en_c3 wd_en_c3 vss 0.6f
 rwd_en_c4 wd_en_c3 wd_en_c4 2.457
+cwd_en_c4 wd_en_c4 vss 0.6f
 rwd_en_c5 wd_en_c4 wd_en_c5 2.457
+cwd_en_c5 wd_en_c5 vss 0.6f
 rwd_en_c6 wd_en_c5 wd_en_c6 2.457
+cwd_en_c6 wd_en_c6 vss 0.6f
 rwd_en_c7 wd_en_c6 wd_en_c7 2.457
+cwd_en_c7 wd_en_c7 vss 0.6f
 rwd_en_c8 wd_en_c7 wd_en_c8 2.457
+cwd_en_c8 wd_en_c8 vss 0.6f
 rwd_en_c9 wd_en_c8 wd_en_c9 2.457
+cwd_en_c9 wd_en_c9 vss 0.6f
 rwd_en_c10 wd_en_c9 wd_en_c10 2.457
+cwd_en_c10 wd_en_c10 vss 0.6f
 rwd_en_c11 wd_en_c10 wd_en_c11 2.457
+cwd_en_c11 wd_en_c11 vss 0.6f
 rwd_en_c12 wd_en_c11 wd_en_c12 2.457
+cwd_en_c12 wd_en_c12 vss 0.6f
 rwd_en_c13 wd_en_c12 wd_en_c13 2.457
+cwd_en_c13 wd_en_c13 vss 0.6f
 rwd_en_c14 wd_en_c13 wd_en_c14 2.457
+cwd_en_c14 wd_en_c14 vss 0.6f
 rwd_en_c15 wd_en_c14 wd_en_c15 2.457
+cwd_en_c15 wd_en_c15 vss 0.6f
 
 * bit-line coupling to the next column
 ccbl0 bl_0 blb_1 0.14f

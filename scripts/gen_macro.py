@@ -13,7 +13,7 @@ COLUMN_DRAWN = True
 
 # estimated wire loads, in fF
 BITLINE_WIRE = 10.0      # 50 um of bit line beside its twin, only while the column is a schematic
-ROW_WIRE = 0.6           # fF a column pitch on each row line and strobe, only while the column is a schematic
+ROW_WIRE = 0.6           # a column pitch of row line or strobe, where no drawn column carries it
 ADDRESS_WIRE = 10.0      # controller to predecoder
 COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
 DATA_WIRE = 5.0          # din_q to its write driver
@@ -25,8 +25,9 @@ METAL1_SHEET = 0.125     # ohm a square, the kit's typical metal 1
 # bl of one column and blb of the next are 3.27 um apart with vss between them, as bl and blb are
 # with vdd between them, where the extraction gives 0.14 fF
 NEIGHBOUR_COUPLING = 0.14
-ROW_LINES = ("wl1", "wl2", "br")
 STROBES = ("pre_n", "sae", "wd_en")
+# wd_en runs along the write drivers, which are not drawn
+UNDRAWN_LINES = ("wd_en",)
 
 
 def bus(name, count):
@@ -107,7 +108,7 @@ def ladders(names):
             tap = f"{name}_c{col}"
             share = 0.5 if col == 0 else 1.0
             lines.append(f"r{tap} {previous} {tap} {ohms * share:.4g}")
-            if not COLUMN_DRAWN:
+            if not COLUMN_DRAWN or name in UNDRAWN_LINES:
                 lines.append(f"c{tap} {tap} vss {ROW_WIRE:g}f")
             previous = tap
     return lines
