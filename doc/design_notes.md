@@ -408,6 +408,19 @@ ss and 610 mV at fs) reaches 6 at both corners. No circuit was changed here. The
 lead, at the cost of access time and bit-line power, or a cell whose read current varies less (larger
 access, bridge and pull-down devices).
 
+On the extracted column, with the redrawn sense amplifier, `make readpath_mismatch
+READPATH_OUT=build/readpath_x` on commit 319583a gave the table below (100 samples a corner, no read
+error in any sample). The amplifier's offset is now the smaller part of the spread, and 6 sigma
+needs about 190 ps from word line to sae at both corners.
+
+| Lead at source, ps | fs lead at lines, ps | fs mean over sigma | ss lead at lines, ps | ss mean over sigma |
+|---|---|---|---|---|
+| 80 | 70 | 2.51 | 66 | 2.64 |
+| 120 | 110 | 3.90 | 106 | 4.00 |
+| 160 | 150 | 5.18 | 146 | 5.16 |
+| 200 | 190 | 6.19 | 186 | 6.16 |
+| 240 | 230 | 6.95 | 226 | 7.00 |
+
 ### Crossings
 
 Each block's shortest bench was run once on the schematic at the crossings of the specification's
