@@ -44,24 +44,27 @@ Magic, and every whole-macro bench simulates its extraction in all sixteen place
 ## Results
 
 The table is the spec/table.md of the `signoff run signoff/bacsen.toml` that `.ci/run` made on
-2026-12-24 in a clean clone of commit ff10b2a, whose circuits and benches this tree still holds.
-Every figure comes from the schematic (hand-written blocks with junction areas and estimated wire
-capacitance), since no layout is drawn yet. Rows that are not measured stand in `signoff/pending`,
-and so do the parts that are not built yet: the real-number model, the controller's own bench and
-flow, the drawn column, the datasheet, the 64-word variant and the planted faults.
+2026-12-25 in a clean clone of commit 4443722. Every whole-macro figure (write-then-read, read access,
+write time, bit-line differential, power) comes from the macro with the extracted column in all
+sixteen places, and the decoder, write drivers and controller as schematics with junction areas and
+estimated wire. signoff labels such a mixed netlist "on the schematic", because some of its blocks
+have no layout. The offset sigma and the read SNM come from the sense amplifier and the bitcell
+schematics alone, and the two offset means from the amplifier inside the extracted column. Rows that
+are not measured stand in `signoff/pending`, and so do the parts that are not built yet: the
+real-number model, the controller's own bench and flow, the datasheet and the 64-word variant.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, clock edge to valid output, extracted column | at most 3 | 2.7117 | ns | ss | 1.5684 | 2.7117 | met on the schematic |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.49968 | ns | ss | 0.21362 | 0.49968 | met on the schematic |
-| Sense-amplifier input offset sigma, untrimmed | at most 12 | 10.088 | mV | tt, sigma of 30 samples | 10.088 | 10.088 | met on the schematic |
-| Bit-line differential at sense enable, extracted column | at least 72 | 507 | mV | fs | 507 | 1600.1 | met on the schematic |
+| Read access, clock edge to valid output, extracted column | at most 3 | 2.7795 | ns | ss | 1.3425 | 2.7795 | met on the schematic |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.54447 | ns | ss | 0.25512 | 0.54447 | met on the schematic |
+| Sense-amplifier input offset sigma, untrimmed | at most 12 | 6.3304 | mV | tt, sigma of 30 samples | 6.3304 | 6.3304 | met on the schematic |
+| Bit-line differential at sense enable, extracted column | at least 72 | 298.29 | mV | fs | 298.29 | 682.1 | met on the schematic |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 | 183.66 | mV | ss temp=-40 | 183.66 | 445.71 | met on the schematic |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.7148 | mW | tt | 0.7148 | 0.7148 | met on the schematic |
-| Array leakage, fast corner, 125 C | at most 1 | 0.44717 | uA | ff | 0.44717 | 0.44717 | met on the schematic (stretch) |
-| Read access at typical, transistors, for the model comparison | no limit | 1.8829 | ns | tt | 1.8829 | 1.8829 | measured on the schematic (stretch) |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.93371 | mW | tt | 0.93371 | 0.93371 | met on the schematic |
+| Array leakage, fast corner, 125 C | at most 1 | 0.44717 | uA | ff temp=125 | 0.44717 | 0.44717 | met on the schematic (stretch) |
+| Read access at typical, transistors, for the model comparison | no limit | 1.8683 | ns | tt | 1.8683 | 1.8683 | measured on the schematic (stretch) |
 | Read access at typical, real-number model with parameters from block simulations | no limit |  | ns |  |  |  | not measured (stretch) |
 | Controller self-checking bench around the macro model, failures | at most 0 |  |  |  |  |  | not measured |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,23 +73,41 @@ flow, the drawn column, the datasheet, the 64-word variant and the planted fault
 | Controller setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller routed by the stock flow, design-rule violations | at most 0 |  |  |  |  |  | not measured |
+| Sense-amplifier input offset mean after a read of 0, inside the extracted column | at least -3, at most 3 | -0.10938 | mV | tt, mean of 30 samples | -0.10938 | -0.10938 | met on the schematic |
+| Sense-amplifier input offset mean after a read of 1, inside the extracted column | at least -3, at most 3 | -0.33984 | mV | tt, mean of 30 samples | -0.33984 | -0.33984 | met on the schematic |
 
-The pattern bench also prints the read path of its last read. At ss (1.62 V, -40 C) that read takes
-0.41 ns from clk to acc, 0.80 ns of address-settle delay to en_s, 0.40 ns to the word line, 0.42 ns
-of bit-line development to sae and 0.57 ns from sae to dout. The row's 2.71 ns is the worst over
-every read and bit. The settle margin, from the last registered output or predecode line that
-changes to the rise of en_s, is at least 0.13 ns at every corner (0.13 ns at ff, 0.18 ns at ss).
+The pattern bench also prints the read path of its last read at the far column, the lead from word
+line to sae (the smaller of the near and the far column, over every read) and the settle margin from
+the last registered output or predecode line that changes to the rise of en_s. The same CI run gave:
 
-Each pattern run is one ngspice thread. In the run above, with at most five runs side by side on an
-8-core machine, each took the following wall time, which is close to its CPU time because every
-run kept its core busy. The operating point of the whole macro accounts for about 150 s of each.
+| Corner | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Lead | Differential | Settle margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.87 ns | 0.26 ns | 0.56 ns | 0.29 ns | 0.22 ns | 0.53 ns | 0.208 ns | 622 mV | 0.155 ns |
+| ss | 2.78 ns | 0.41 ns | 0.83 ns | 0.42 ns | 0.32 ns | 0.80 ns | 0.305 ns | 454 mV | 0.253 ns |
+| ff | 1.34 ns | 0.20 ns | 0.40 ns | 0.21 ns | 0.17 ns | 0.36 ns | 0.134 ns | 682 mV | 0.101 ns |
+| sf | 2.28 ns | 0.32 ns | 0.70 ns | 0.35 ns | 0.26 ns | 0.66 ns | 0.243 ns | 609 mV | 0.230 ns |
+| fs | 2.27 ns | 0.33 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.66 ns | 0.236 ns | 298 mV | 0.204 ns |
+
+The lead is set for a read margin of at least 6 sigma over mismatch at fs and ss (about 190 ps, from
+`make readpath_mismatch` on the extracted column, recorded in doc/design_notes.md), and the settle
+margin at ff (0.10 ns) is above two inverter delays there (0.041 ns).
+
+The drawn column alone, in `signoff run signoff/column.toml` of the same CI run, passed DRC (the
+kit's KLayout deck and Magic's rules, antennas and density not run), LVS and its row: both values
+written and read back in its first and last cell with no bit wrong at all five corners, on the
+extracted netlist. Its planted layout fault (a via left out at the amplifier's tail) was caught by
+LVS, and the macro's planted circuit fault (the input pair at W = 2 um and L = 0.15 um) by the offset row.
+
+Each whole-macro run is one ngspice thread. In that CI run, with at most five runs side by side on an
+8-core machine, each took the following wall time. The benches start from their initial conditions,
+so no operating point is solved.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Pattern bench, minutes | 15.3 | 14.0 | 16.1 | 15.0 | 25.0 |
+| Pattern bench, minutes | 18.8 | 17.7 | 27.7 | 18.2 | 19.3 |
 
-The power bench took 6.4 minutes at tt, and the whole `.ci/run` 26 minutes of wall time. Each
-whole-macro run holds about 3.5 GB, which is why `make test` runs signoff with five jobs.
+The power bench took 5.3 minutes at tt, and the whole `.ci/run` 36.6 minutes of wall time. Each
+whole-macro run holds about 3.6 GB, which is why `make test` runs signoff with five jobs.
 
 ## Layout
 

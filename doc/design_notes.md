@@ -84,6 +84,16 @@ for the extracted column. The drawn amplifier's wiring costs about 0.25 ns of sa
 against its schematic, and the settle delay is kept, since at ff its margin of 0.100 ns is the
 only one that the routed controller will shrink.
 
+**Supply power up from 0.715 mW to 0.934 mW at tt.** The CI run of commit 4443722 gave 0.934 mW,
+against 0.715 mW before the drawn column, the new decoder timing and the resized sense amplifier. The
+power bench was then run on the schematic macro with the estimated wire, by a copy of the deck that
+names the schematic's nodes (`signoff sim ... power --corner tt --schematic`, commit 4443722): 0.771 mW
+with the resized amplifier and 0.715 mW with the amplifier of commit 6c34da3. So the new decoder
+timing leaves the power where it was (the writes of opposite data, which discharge a bit line fully
+in every column, dominate it), the larger amplifier that the 9 mV offset budget needs adds 0.057 mW,
+and the extracted column's wire and junctions add 0.16 mW. The 1 mW of the specification is met; the
+rise above the first figure is listed in signoff/pending.
+
 ## Controller
 
 **Slow flop clock.** clkbuf_8 driving 22 flops and the clock gate gave a 0.119 ns edge at ss. A
@@ -366,6 +376,17 @@ commit e217d59. The sae source lead is 0.25 ns.
 | ff | 0 | 255.1 | 1639 |
 | sf | 0 | 258.4 | 846 |
 | fs | 0 | 247.6 | 349 |
+
+On the extracted column, in the CI run of commit 4443722 (`signoff run signoff/column.toml`, bit-line
+wire left to the extraction, sae source lead 0.25 ns), bits_wrong was 0 at every corner:
+
+| Corner | bits_wrong | far_lead_ps | far_diff_mv |
+|---|---|---|---|
+| tt | 0 | 247.4 | 719 |
+| ss | 0 | 236.6 | 286 |
+| ff | 0 | 251.5 | 1333 |
+| sf | 0 | 253.6 | 596 |
+| fs | 0 | 240.3 | 268 |
 
 ### Read-path margin
 
