@@ -1,11 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_offset import kit, model_header
+from test_offset import kit, model_header, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "column.sp"
@@ -26,18 +24,6 @@ def build_deck(edits=(), bench=BENCH):
     lines = ["* column bench under test", *model_header(), f".include {cells}"]
     lines += [f".include {path}" for path in CIRCUITS]
     return "\n".join(lines) + "\n" + body
-
-
-def run(folder, deck):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(deck)
-    try:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice ran past 300 s")
-    return done.returncode, done.stdout + done.stderr
 
 
 # known answers: the clean column, every write inverted, and the second write of the far cell lost
