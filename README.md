@@ -106,7 +106,9 @@ so no operating point is solved.
 |---|---|---|---|---|---|
 | Pattern bench, minutes | 18.8 | 17.7 | 27.7 | 18.2 | 19.3 |
 
-The power bench took 5.3 minutes at tt, and the whole `.ci/run` 36.6 minutes of wall time. Each
+The power bench took 5.3 minutes at tt, and the whole `.ci/run` 36.6 minutes of wall time. A second
+`.ci/run` in a clean clone of commit 9502d8d, whose changes are notes and a test helper, was green
+in 40.3 minutes. Each
 whole-macro run holds about 3.6 GB, which is why `make test` runs signoff with five jobs.
 
 ## Layout
