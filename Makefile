@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset generated layout test signoff pytest readpath_mismatch clean
+.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -23,6 +23,10 @@ $(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_BUILD)/bacsen_ctrl.json scripts/ctrl_spi
 
 ctrl_reset: $(CTRL_BUILD)/bacsen_ctrl.v
 	sh benches/ctrl_reset.sh
+
+# the rtl controller inside the macro model
+ctrl_bench:
+	sh benches/ctrl_bench.sh
 
 # typed-out netlists and benches
 generated:
