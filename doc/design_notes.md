@@ -592,3 +592,93 @@ a 0 and -3.34 mV after a 1 (commit bf01e55, no mismatch).
 In runs outside the tree on that extracted netlist the split stayed with reltol = 1e-4, and went
 when the couplings of bl and blb to the cells' nodes were moved to ground. With .ic the cells start
 at their data, and the offset at fs is 0.18 mV and 0.02 mV.
+
+## Controller bench
+
+benches/ctrl_bench.sv is a self-checking testbench of the RTL controller inside the macro model
+(rtl/bacsen_model.sv), run in Icarus on the kit's functional cell models with UNIT_DELAY empty.
+`make ctrl_bench` runs it through benches/ctrl_bench.sh, and so does the ctrl_bench bench of
+signoff/bacsen.toml, whose row holds failures at 0. The clock runs at 100 MHz. The inputs are
+driven 6 ns ahead of each rising edge, except where a case moves them near the edge on purpose.
+The model takes its typical timing set unless +bacsen_timing=FILE is given, and the seed is 1
+unless +seed=N is given. Extra arguments of the runner are passed to the simulation as plusargs.
+
+The sequence is a reset with every input unknown, reads of four words before any write (the memory
+starts unknown), a write and a read of every word, 64 one-cycle en pulses between idle cycles,
+back-to-back writes and reads of one word, a write followed by a read of the same word in the next
+cycle, 32 idle cycles with en low and we high while the address and data change (some of them
+unknown), 4,000 random cycles with four resets in the middle, and the window cases below. Each reset
+holds rst_n low for one to three cycles in which accesses are requested, and is asserted either in the
+high or in the low phase of clk.
+
+| Check | When | Figure |
+|---|---|---|
+| acc, rd and wr against en, we and rst_n at the edge | 2.5 ns after every edge | controller_failures |
+| dout against the reference word after a read, held otherwise | 9.5 ns after every edge | dout_failures |
+| dout does not move in a cycle without a read | 9.5 ns after every edge | dout_failures |
+| the last dout change of a read lies within 3.0 ns of the edge | 9.5 ns after every edge | dout_failures |
+| every word of the model's memory against the reference memory | 9.5 ns after every edge | memory_failures |
+
+failures is the sum of the three. A mismatch is counted once, after which the reference takes the
+model's value, so that one lost write does not fail every later cycle. The bench reads the model's
+memory, acc, rd, wr, t_setup and t_hold by their hierarchical names.
+
+The window cases move inputs relative to the model's own t_setup and t_hold. Inside the window
+means half of it, and just outside means 50 ps beyond it. Each case is followed by a read of its
+word, a write of new data and a second read, so a word expected unknown is held unknown until it is
+written again.
+
+| Case | Move | Expected |
+|---|---|---|
+| near_setup | address and data settle 50 ps before the setup window, in a write and in a read | a normal access |
+| near_hold | address and data move 50 ps after the hold window, in a write and in a read | a normal access |
+| data_setup, data_hold | din moves inside the window of a write | the word unknown |
+| address_setup_read, address_hold_read | addr moves inside the window of a read | dout unknown, memory held |
+| we_setup | we moves inside the window with en high, towards a write and towards a read | the word and dout unknown |
+| idle_window | addr and din move inside the window with en low | nothing |
+| address_setup_write | addr moves inside the window of a write | every word unknown |
+
+`signoff sim signoff/bacsen.toml ctrl_bench --out build/bench/sim` on commit 7c0c81c gave the
+figures below. The runner takes under a second (compile and simulation), and the signoff run
+about 2.5 s of wall time.
+
+| Figure | Value |
+|---|---|
+| cycles | 4467 |
+| reads | 1814 |
+| writes | 1777 |
+| unknown_reads | 28 |
+| checks | 15091 |
+| failures | 0 |
+
+The same bench was compiled once with the synthesized netlist (build/ctrl/bacsen_ctrl.v) in place
+of rtl/bacsen_ctrl.sv, outside CI, and also gave 0 failures.
+
+The planted logic fault, tests/faults/ctrl_gate_registered_enable.patch, feeds the clock gate from a
+flop of en. The latch then passes the previous cycle's enable, so a one-cycle en pulse gets no access
+window and an access after an idle cycle is lost. On a patched copy of commit 7c0c81c the same
+command gave failures = 2061 (1382 at the controller, 319 on dout and 360 in the memory). The tests
+in tests/test_ctrl_bench.py run the bench on copies with this patch and with other planted errors,
+and with timing files that straddle the 3.0 ns access check and the end of the write.
+
+**edge is a keyword.** A task variable named edge stopped the compile with a syntax error, because
+edge is reserved in Verilog. It is now clock_edge.
+
+**Padded messages.** Icarus sized the two strings of a conditional expression to the same width, so
+one failure message began with blanks. The message is now chosen by an if statement.
+
+**Reset test that did not fail.** Keeping rd and wr out of reset did not make the model access in
+reset, because rst_n also holds the clock gate shut, so acc stays low. The test now removes both the
+flops' reset and the gate's rst_n.
+
+**Window moves that cannot access (listed miss).** The model treats every move of en or we inside
+the window as a possible write and a possible read. In three cases that makes it lose data that the
+macro keeps: we moving with en low (the word and dout become unknown), en rising late with we high
+(dout becomes unknown although no read can start), and en falling early with we low (the word
+becomes unknown although no write can start). `sh benches/ctrl_bench.sh +window_misses` adds these
+cases and gives failures = 4. They stay out of the default run, and the test
+test_window_moves_that_cannot_access in tests/test_ctrl_bench.py is marked as an expected failure
+until the model is changed.
+
+The bench does not move rst_n near a clock edge, since neither the model nor the bench has a
+recovery or removal time, and it runs the typical timing set only.
