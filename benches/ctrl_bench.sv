@@ -38,7 +38,6 @@ module ctrl_bench;
 
     integer seed = 1;
     integer first_seed;
-    bit window_misses = 1'b0;
 
     logic [15:0] reference [16];
     logic [15:0] expected_dout = 'x;
@@ -326,7 +325,6 @@ module ctrl_bench;
 
         void'($value$plusargs("seed=%d", seed));
         first_seed = seed;
-        window_misses = $test$plusargs("window_misses");
         for (int index = 0; index < 16; index++)
             reference[index] = 'x;
 
@@ -407,11 +405,9 @@ module ctrl_bench;
         window_case(we_setup, 1'b1, 1'b1, 4'd11);
         window_case(we_setup, 1'b1, 1'b0, 4'd12);
         window_case(idle_window, 1'b0, 1'b1, 4'd14);
-        if (window_misses) begin
-            window_case(idle_we_window, 1'b0, 1'b1, 4'd3);
-            window_case(en_setup_write, 1'b1, 1'b1, 4'd6);
-            window_case(en_hold_read, 1'b1, 1'b0, 4'd8);
-        end
+        window_case(idle_we_window, 1'b0, 1'b1, 4'd3);
+        window_case(en_setup_write, 1'b1, 1'b1, 4'd6);
+        window_case(en_hold_read, 1'b1, 1'b0, 4'd8);
 
         // a write whose address moves makes every word unknown until it is written again
         step(1'b1, 1'b1, 4'd0, random_data(), address_setup_write);

@@ -123,10 +123,29 @@ module bacsen_model #(
     logic    address_broken = 1'b0;
     logic    data_broken = 1'b0;
 
+    // values that en and we may have held at the edge, an unknown counting as both
+    logic en_last = 1'bx;
+    logic we_last = 1'bx;
+    logic en_moved_from = 1'bx;
+    logic we_moved_from = 1'bx;
+    logic en_may_high = 1'b1;
+    logic en_may_low = 1'b1;
+    logic we_may_high = 1'b1;
+    logic we_may_low = 1'b1;
+
     always @(en or we) begin
+        en_moved_from = en_last;
+        we_moved_from = we_last;
+        en_last = en;
+        we_last = we;
         last_control_change = $realtime;
-        if ($realtime - last_edge < t_hold)
+        if ($realtime - last_edge < t_hold) begin
             control_broken = 1'b1;
+            en_may_high = en_may_high || en !== 1'b0;
+            en_may_low = en_may_low || en !== 1'b1;
+            we_may_high = we_may_high || we !== 1'b0;
+            we_may_low = we_may_low || we !== 1'b1;
+        end
     end
 
     always @(addr) begin
@@ -144,6 +163,10 @@ module bacsen_model #(
     always @(posedge clk) begin
         last_edge = $realtime;
         control_broken = ($realtime - last_control_change < t_setup);
+        en_may_high = en !== 1'b0 || (control_broken && en_moved_from !== 1'b0);
+        en_may_low = en !== 1'b1 || (control_broken && en_moved_from !== 1'b1);
+        we_may_high = we !== 1'b0 || (control_broken && we_moved_from !== 1'b0);
+        we_may_low = we !== 1'b1 || (control_broken && we_moved_from !== 1'b1);
         address_broken = ($realtime - last_address_change < t_setup);
         data_broken = ($realtime - last_data_change < t_setup);
     end
@@ -151,8 +174,8 @@ module bacsen_model #(
     // one access a rising edge; every strobe starts from en_s
     always @(posedge clk) begin
         #(t_clk_acc + t_settle);
-        if (acc !== 1'b0 || control_broken) begin
-            if (control_broken || address_broken || (wr && data_broken) || acc === 1'bx
+        if (acc !== 1'b0 || (control_broken && en_may_high)) begin
+            if ((control_broken && en_may_high) || address_broken || (wr && data_broken) || acc === 1'bx
                     || ^{rd, wr, addr_q} === 1'bx)
                 corrupt();
             else if (wr)
@@ -204,8 +227,8 @@ module bacsen_model #(
     task automatic corrupt();
         logic may_write;
         logic may_read;
-        may_write = control_broken || wr !== 1'b0;
-        may_read = control_broken || rd !== 1'b0;
+        may_write = control_broken ? en_may_high && we_may_high : wr !== 1'b0;
+        may_read = control_broken ? en_may_high && we_may_low : rd !== 1'b0;
         if (may_write) begin
             if (address_broken || ^addr_q === 1'bx)
                 for (int word = 0; word < 16; word++)

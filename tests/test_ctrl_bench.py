@@ -156,9 +156,7 @@ def test_crash_gives_no_figure(tmp_path):
     assert "failures" not in output
 
 
-# listed miss: an en or we move inside the window makes the model invalidate the word and dout
-# even where en or we holds the access away from a write or a read
-@pytest.mark.xfail(strict=True, reason="the model treats every en or we move in the window as a possible read and write")
+# an en or we move inside the window loses nothing where the other holds the access away from it
 def test_window_moves_that_cannot_access(tmp_path):
-    values = figures(copy_tree(tmp_path), "+window_misses")
+    values = figures(copy_tree(tmp_path))
     assert values["failures"] == 0

@@ -671,14 +671,13 @@ one failure message began with blanks. The message is now chosen by an if statem
 reset, because rst_n also holds the clock gate shut, so acc stays low. The test now removes both the
 flops' reset and the gate's rst_n.
 
-**Window moves that cannot access (listed miss).** The model treats every move of en or we inside
-the window as a possible write and a possible read. In three cases that makes it lose data that the
-macro keeps: we moving with en low (the word and dout become unknown), en rising late with we high
-(dout becomes unknown although no read can start), and en falling early with we low (the word
-becomes unknown although no write can start). `sh benches/ctrl_bench.sh +window_misses` adds these
-cases and gives failures = 4. They stay out of the default run, and the test
-test_window_moves_that_cannot_access in tests/test_ctrl_bench.py is marked as an expected failure
-until the model is changed.
+**Window moves that cannot access.** The model first treated every move of en or we inside the
+window as a possible write and a possible read, so it lost data that the macro keeps in three cases:
+we moving with en low, en rising late with we high (no read can start), and en falling early with we
+low (no write can start). The bench's window cases gave failures = 4. The model now keeps the values
+that en and we may have held at the edge, before and after each move, and treats the access as a
+possible write only if en and we may both be high, and as a possible read only if en may be high and
+we low. The three cases are in the default run, with no failure.
 
 The bench does not move rst_n near a clock edge, since neither the model nor the bench has a
 recovery or removal time, and it runs the typical timing set only.
