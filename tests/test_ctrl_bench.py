@@ -62,7 +62,7 @@ def test_clean_run(tmp_path):
     assert values["controller_failures"] == values["dout_failures"] == values["memory_failures"] == 0
     assert values["cycles"] > 4000
     assert values["reads"] > 1000 and values["writes"] > 1000
-    # four unwritten words, eight reads after window cases, sixteen after the address moved on a write
+    # four unwritten words, ten reads after window cases, sixteen after the address moved on a write
     assert values["unknown_reads"] == 30
 
 
