@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch clean
+.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -78,3 +78,14 @@ readpath_mismatch:
 
 clean:
 	rm -rf build
+
+# the model's timing at every corner, typed out from the model bench's runs, outside CI
+MODEL_OUT ?= build/model/corners
+
+model_timing: ctrl layout
+	@mkdir -p $(dir $(MODEL_OUT))
+	signoff sim signoff/bacsen.toml model --corner tt,ss,ff,sf,fs -j 3 --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 \
+		|| { tail -20 $(MODEL_OUT).log; exit 1; }
+	grep -h "read_access_ns" $(MODEL_OUT).log
+	$(PYTHON) scripts/model_timing.py $(MODEL_OUT) \
+		--source "signoff sim signoff/bacsen.toml model at tt, ss, ff, sf and fs on commit $$(git rev-parse --short HEAD)"

@@ -134,25 +134,29 @@ def cell_states(instance, values):
     return [".ic " + " ".join(cards[i:i + 4]) for i in range(0, len(cards), 4)]
 
 
-def loads_deck(header, netlist):
-    """One extracted column for each line, that line stepped through a resistance from 1 ns."""
+def column_load(line, pin, node):
+    """An extracted column with one pin taken as the line under test, its cells holding."""
+    if line == "bl":
+        # the precharge lets go at 0.8 ns, before the step pulls the bit line down
+        lines = [f"xcol_{line} {column_pins(line, {'bl': node, 'pre_n': 'pre_bl'})} vdd 0 column",
+                 "vpre_bl pre_bl 0 pwl(0 0 0.8n 0 0.81n {vdd})"]
+    else:
+        lines = [f"xcol_{line} {column_pins(line, {pin: node})} vdd 0 column"]
+    lines.append(f"cout_{line} {line}_dout 0 10f")
+    return lines + cell_states(f"xcol_{line}", [0, 1] * (ROWS // 2))
+
+
+def loads_deck(header, netlist, load=column_load):
+    """Each line stepped through a resistance at 1 ns; bl and br fall from vdd, the others rise from 0."""
     lines = common_head("* line loads of one extracted column", header, netlist)
     for line, pin in LOAD_PINS.items():
         node = f"{line}_line"
-        if line == "bl":
-            # the precharge holds the bit line at vdd until 0.8 ns, then the step pulls it down
-            lines.append(f"xcol_{line} {column_pins(line, {'bl': node, 'pre_n': 'pre_bl'})} vdd 0 column")
-            lines.append("vpre_bl pre_bl 0 pwl(0 0 0.8n 0 0.81n {vdd})")
-            lines.append(f"vstep_{line} step_{line} 0 pwl(0 {{vdd}} 1n {{vdd}} 1.01n 0)")
-        elif line == "br":
-            lines.append(f"xcol_{line} {column_pins(line, {pin: node})} vdd 0 column")
+        lines += load(line, pin, node)
+        if line in ("bl", "br"):
             lines.append(f"vstep_{line} step_{line} 0 pwl(0 {{vdd}} 1n {{vdd}} 1.01n 0)")
         else:
-            lines.append(f"xcol_{line} {column_pins(line, {pin: node})} vdd 0 column")
             lines.append(f"vstep_{line} step_{line} 0 pwl(0 0 1n 0 1.01n {{vdd}})")
         lines.append(f"rstep_{line} step_{line} {node} {LOAD_OHMS[line]:g}")
-        lines.append(f"cout_{line} {line}_dout 0 10f")
-        lines += cell_states(f"xcol_{line}", [0, 1] * (ROWS // 2))
     lines += ["", f".tran {STEP} 12n", "", ".control", "run", "let supply = v(vdd)[0]", "let half = supply / 2"]
     for line in LOAD_PINS:
         if line == "bl":
