@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from itertools import accumulate
 from pathlib import Path
 
 # halving the ramp to 800 ns moves the ss figure by 3 mV, and the slower the ramp the more the bridged high node creeps
@@ -13,6 +14,8 @@ RAMP_NS = 1600
 RAMP_START_NS = 12
 STEP_PS = 50
 SAVED = ("a", "b", "ga", "gb", "xcell.q", "xcell.qb")
+BUTTERFLY_STEP_MV = 2
+BUTTERFLY_SAVED = ("sweep", "a", "b")
 
 
 class MeasureError(Exception):
@@ -97,7 +100,7 @@ wrdata snm_q{stored}.txt {' '.join(f'v({name})' for name in SAVED)}
 """
 
 
-def read_waveforms(path, names=SAVED):
+def read_waveforms(path, names=SAVED, scale="time"):
     """Columns of an ngspice wrdata file with a header, as a dict of lists keyed by node."""
     path = Path(path)
     if not path.is_file():
@@ -106,7 +109,7 @@ def read_waveforms(path, names=SAVED):
     if len(rows) < 3:
         raise MeasureError(f"{path} holds no waveform")
     header = [word.lower() for word in rows[0]]
-    wanted = ["time", *(f"v({name})" for name in names)]
+    wanted = [*([scale] if scale else []), *(f"v({name})" for name in names)]
     if missing := [name for name in wanted if name not in header]:
         raise MeasureError(f"{path} lacks the columns {' '.join(missing)}")
     columns = {name: [] for name in wanted}
@@ -173,11 +176,116 @@ def simulate(folder, stored, header, kit_cells, ramp_ns):
     return margin_mv(folder / f"{name}.txt", stored, RAMP_START_NS * 1e-9)
 
 
+def butterfly_deck(header, kit_cells, vdd, step_mv=BUTTERFLY_STEP_MV):
+    stop = f"{vdd:g}"
+    return f"""* read butterfly of the bitcell, both half cells swept in dc
+.include "{header}"
+.include "{kit_cells}"
+.include "seevinck.spice"
+
+vdd vdd 0 {{vdd}}
+
+* row lines and precharge on, write drivers off
+vrow row_source 0 {{vdd}}
+vpre pre_source 0 0
+xpre_buffer pre_source 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2
+xwd_buffer row_source 0 0 vdd vdd wd_b sky130_fd_sc_hd__buf_2
+xbr_buffer row_source 0 0 vdd vdd br sky130_fd_sc_hd__buf_4
+xwl1_buffer row_source 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_4
+xwl2_buffer row_source 0 0 vdd vdd wl2 sky130_fd_sc_hd__buf_4
+xbl_driver vdd wd_b 0 0 vdd vdd bl sky130_fd_sc_hd__ebufn_2
+xblb_driver 0 wd_b 0 0 vdd vdd blb sky130_fd_sc_hd__ebufn_2
+xbl_precharge bl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xblb_precharge blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* both inverter gates on one sweep; with the loop cut the two half cells do not interact
+vsweep sweep 0 0
+xcell bl blb wl1 wl2 br vdd 0 a b sweep sweep bitcell_seevinck
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vsweep 0 {stop} {step_mv / 1000:g}
+wrdata butterfly.txt {' '.join(f'v({name})' for name in BUTTERFLY_SAVED)}
+.endc
+.end
+"""
+
+
+def crossing_positions(x, y):
+    """Position of each point along the diagonal direction, x - y, which must rise strictly."""
+    position = [left - right for left, right in zip(x, y)]
+    if any(later <= earlier for earlier, later in zip(position, position[1:])):
+        raise MeasureError("a transfer curve is not falling, so it is no inverter")
+    return position
+
+
+def interpolate(points, at):
+    """Piecewise linear value of points [(position, value)] at each position of at."""
+    values, index = [], 0
+    for where in at:
+        while index < len(points) - 2 and points[index + 1][0] < where:
+            index += 1
+        (left, low), (right, high) = points[index], points[index + 1]
+        values.append(low + (high - low) * (where - left) / (right - left))
+    return values
+
+
+def butterfly_snm(sweep, out_one, out_two):
+    """Largest-square margins of a butterfly, by Seevinck's diagonal method.
+
+    Half cell one maps sweep to out_one and is drawn as (sweep, out_one); half cell two maps sweep to
+    out_two and is drawn mirrored, as (out_two, sweep). Along each line x - y = c the side of the
+    square between the curves is the difference of their x. Returns the smaller side and the sides in
+    the upper-left and lower-right lobes, in volts; a lobe that is missing gives a side of zero or less."""
+    if not len(sweep) == len(out_one) == len(out_two) or len(sweep) < 3:
+        raise MeasureError("the transfer curves differ in length or are too short")
+    if not all(math.isfinite(value) for value in (*sweep, *out_one, *out_two)):
+        raise MeasureError("a transfer curve is not finite")
+    if any(later <= earlier for earlier, later in zip(sweep, sweep[1:])):
+        raise MeasureError("the sweep does not rise")
+    one = list(zip(crossing_positions(sweep, out_one), sweep))
+    mirrored = list(out_two[::-1]), list(sweep[::-1])
+    two = list(zip(crossing_positions(*mirrored), mirrored[0]))
+    start, stop = max(one[0][0], two[0][0]), min(one[-1][0], two[-1][0])
+    if stop <= start:
+        raise MeasureError("the transfer curves do not overlap")
+    grid = sorted({start, stop, *(c for c, _ in one + two if start < c < stop)})
+    sides = [x_one - x_two for x_one, x_two in zip(interpolate(one, grid), interpolate(two, grid))]
+
+    # the lobes lie either side of the metastable point, so split there; a split anywhere else, or
+    # curves of low gain that cross once, would give squares that no lobe encloses
+    prefix = list(accumulate(sides, max))
+    suffix = list(accumulate((-side for side in reversed(sides)), max))[::-1]
+    split = max(range(1, len(sides)),
+                key=lambda index: (min(prefix[index - 1], suffix[index]), prefix[index - 1] + suffix[index]))
+    upper_left, lower_right = prefix[split - 1], suffix[split]
+    return min(upper_left, lower_right), upper_left, lower_right
+
+
+def butterfly_mv(path):
+    waves = read_waveforms(path, BUTTERFLY_SAVED, scale=None)
+    snm, upper_left, lower_right = butterfly_snm(waves["v(sweep)"], waves["v(b)"], waves["v(a)"])
+    return 1000 * snm, 1000 * upper_left, 1000 * lower_right
+
+
+def simulate_butterfly(folder, header, kit_cells, vdd):
+    (folder / "butterfly.sp").write_text(butterfly_deck(header, kit_cells, vdd))
+    (folder / "butterfly.txt").unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "butterfly.sp", "-o", "butterfly.log"], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = (folder / "butterfly.log").read_text(errors="replace") if (folder / "butterfly.log").exists() else ""
+    if done.returncode or re.search(r"(?im)^\s*error|simulation interrupted|no convergence", log):
+        raise MeasureError(f"ngspice failed on butterfly.sp, see {folder / 'butterfly.log'}")
+    return butterfly_mv(folder / "butterfly.txt")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         kit_cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
@@ -186,12 +294,17 @@ def main():
         (folder / "seevinck.spice").write_text(seevinck_cell(Path(netlist).read_text()))
         margins = {stored: simulate(folder, stored, header, kit_cells, ramp_ns) for stored in (1, 0)}
         worst, _ = read_snm(margins)
-    except (MeasureError, OSError) as error:
+        butterfly, upper_left, lower_right = simulate_butterfly(folder, header, kit_cells, vdd)
+    except (MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"snm_q1_mv = {margins[1]:.2f}")
     print(f"snm_q0_mv = {margins[0]:.2f}")
     print(f"read_snm_mv = {worst:.2f}")
+    # the dc butterfly is printed for the datasheet, and the row keeps the transient figure
+    print(f"butterfly_q0_mv = {upper_left:.2f}")
+    print(f"butterfly_q1_mv = {lower_right:.2f}")
+    print(f"butterfly_snm_mv = {butterfly:.2f}")
     return 0
 
 

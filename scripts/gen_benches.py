@@ -474,6 +474,125 @@ def leakage_deck():
     return "\n".join(lines)
 
 
+WAVES_WORD = 0xC35A
+WAVES_ROWS = (3, 12)
+WAVES_COLUMN = BITS - 1
+
+
+def waves_cycles():
+    """A write and a read of one row, then a read of a row that holds the complement."""
+    written, other = WAVES_ROWS
+    return [("reset", 0, 0), ("write", written, WAVES_WORD), ("read", written, None), ("read", other, None)]
+
+
+def waves_deck():
+    """The whole macro over a few cycles, with the far column's waveforms written by wrdata."""
+    cycles = waves_cycles()
+    end = edge(len(cycles))
+    written, other = WAVES_ROWS
+    start = [0x0F0F ^ (0xFFFF * (row % 2)) for row in range(ROWS)]
+    start[written] = WAVES_WORD ^ 0xFFFF
+    start[other] = WAVES_WORD ^ 0xFFFF
+    column = WAVES_COLUMN
+
+    lines = deck_head("* bacsen waveforms: a write and a read of one word, then a read of its complement",
+                      cycles, end, start)
+    lines.append("")
+    plotted = ["v(clk)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)", f"v(xmacro.pre_n_c{column})",
+               f"v(xmacro.wd_en_c{column})", f"v(xmacro.sae_c{column})"]
+    for row in WAVES_ROWS:
+        plotted += [f"v(xmacro.{line}_{row}_c{column})" for line in ("wl1", "wl2", "br")]
+    plotted += [f"v(xmacro.bl_{column})", f"v(xmacro.blb_{column})", f"v(dout{column})",
+                cell(column, written, "q"), cell(column, written, "qb")]
+    saves = plotted + [f"v(dout{bit})" for bit in range(BITS) if bit != column]
+    saves += [f"v(xmacro.wl1_{written}_c{bit})" for bit in range(BITS) if bit != column]
+    saves += [cell(bit, written, node) for bit in range(BITS) for node in ("q", "qb") if bit != column]
+    for i in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(saves[i:i + 6]))
+
+    # every measure starts at a sentinel, because a failed meas keeps the value it had before
+    measured = []
+    body = []
+    memory = {}
+    dout = [0] * BITS
+    for k, (op, row, data) in enumerate(cycles):
+        t0 = edge(k)
+        if op == "write":
+            old = memory.get(row, start[row])
+            memory[row] = data
+            body.append(f"* cycle {k}: write row {row}")
+            for bit in range(BITS):
+                new = (data >> bit) & 1
+                if new == (old >> bit) & 1:
+                    continue
+                node = "q" if new else "qb"
+                measured += [f"wl_{k}_{bit}", f"w_{k}_{bit}"]
+                body.append(f"meas tran wl_{k}_{bit} when v(xmacro.wl1_{row}_c{bit})=half rise=1 td={t0:g}n")
+                body.append(f"meas tran w_{k}_{bit} when {cell(bit, row, node)}=high rise=1 td={t0:g}n")
+                body.append(f"let write_time = max(write_time, w_{k}_{bit} - wl_{k}_{bit})")
+        elif op == "read":
+            word = memory.get(row, start[row])
+            body.append(f"* cycle {k}: read row {row}")
+            measured.append(f"clk_{k}")
+            body.append(f"meas tran clk_{k} when v(clk)=half rise=1 td={t0 - 1:g}n")
+            for bit in range(BITS):
+                value = (word >> bit) & 1
+                measured.append(f"d_{k}_{bit}")
+                body.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
+                body.append(f"let read_errors = read_errors + (d_{k}_{bit} {'lt high' if value else 'gt low'})")
+                if value != dout[bit]:
+                    direction = "rise" if value else "fall"
+                    measured.append(f"a_{k}_{bit}")
+                    body.append(f"meas tran a_{k}_{bit} when v(dout{bit})=half {direction}=1 td={t0:g}n")
+                    body.append(f"let access = max(access, a_{k}_{bit} - clk_{k})")
+            dout = bits(word)
+        body.append("")
+
+    stop = end - PERIOD + SAMPLE
+    body.append("* the written row holds its word")
+    for bit in range(BITS):
+        value = (memory[written] >> bit) & 1
+        measured += [f"c_{bit}", f"cb_{bit}"]
+        body.append(f"meas tran c_{bit} find {cell(bit, written, 'q')} at={stop:g}n")
+        body.append(f"meas tran cb_{bit} find {cell(bit, written, 'qb')} at={stop:g}n")
+        test = "(c_{0} lt half) or (cb_{0} gt half)" if value else "(c_{0} gt half) or (cb_{0} lt half)"
+        body.append(f"let cell_errors = cell_errors + ({test.format(bit)})")
+
+    lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run",
+              "meas tran supply find v(vdd) at=1n",
+              "let half = supply / 2",
+              "let high = supply * 0.9",
+              "let low = supply * 0.1",
+              "let read_errors = 0",
+              "let cell_errors = 0",
+              "let access = 0",
+              "let write_time = 0",
+              "let unmeasured = 0"]
+    lines += [f"let {name} = -1e3" for name in measured]
+    lines += [""] + body + [""]
+    lines += ["* a measure still at its sentinel failed"]
+    lines += [f"let unmeasured = unmeasured + ({name} lt -1e2)" for name in measured]
+    lines += ["",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    # control lines take no continuation, so wrdata stays on one line
+    lines.append("wrdata waves.txt " + " ".join(plotted))
+    lines += ["",
+              "let bit_errors = read_errors + cell_errors",
+              "let read_access_ns = access * 1e9",
+              "let write_time_ns = write_time * 1e9",
+              'echo "unmeasured = $&unmeasured"',
+              "if unmeasured eq 0",
+              '  echo "bit_errors = $&bit_errors"',
+              '  echo "read_access_ns = $&read_access_ns"',
+              '  echo "write_time_ns = $&write_time_ns"',
+              "else",
+              '  echo "a measure failed, so no figure is printed"',
+              "end",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def registered(cycle):
     """Controller outputs after the edge of this cycle: addr_q, rd, wr and din_q."""
     op, row, data = cycle
@@ -508,6 +627,7 @@ def main():
     (root / "benches" / "pattern.sp").write_text(pattern_deck())
     (root / "benches" / "power.sp").write_text(power_deck())
     (root / "benches" / "leakage.sp").write_text(leakage_deck())
+    (root / "benches" / "waves.sp").write_text(waves_deck())
 
 
 if __name__ == "__main__":
