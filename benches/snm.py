@@ -231,13 +231,14 @@ def interpolate(points, at):
     return values
 
 
-def butterfly_snm(sweep, out_one, out_two):
-    """Largest-square margins of a butterfly, by Seevinck's diagonal method.
+def butterfly_squares(sweep, out_one, out_two):
+    """Largest squares in the two lobes of a butterfly, by Seevinck's diagonal method.
 
     Half cell one maps sweep to out_one and is drawn as (sweep, out_one); half cell two maps sweep to
     out_two and is drawn mirrored, as (out_two, sweep). Along each line x - y = c the side of the
-    square between the curves is the difference of their x. Returns the smaller side and the sides in
-    the upper-left and lower-right lobes, in volts; a lobe that is missing gives a side of zero or less."""
+    square between the curves is the difference of their x. Returns (x, y, side) of the lower-left
+    corner and the side for the upper-left and the lower-right lobe, in volts; a lobe that is missing
+    gives a side of zero or less."""
     if not len(sweep) == len(out_one) == len(out_two) or len(sweep) < 3:
         raise MeasureError("the transfer curves differ in length or are too short")
     if not all(math.isfinite(value) for value in (*sweep, *out_one, *out_two)):
@@ -251,7 +252,8 @@ def butterfly_snm(sweep, out_one, out_two):
     if stop <= start:
         raise MeasureError("the transfer curves do not overlap")
     grid = sorted({start, stop, *(c for c, _ in one + two if start < c < stop)})
-    sides = [x_one - x_two for x_one, x_two in zip(interpolate(one, grid), interpolate(two, grid))]
+    x_one, x_two = interpolate(one, grid), interpolate(two, grid)
+    sides = [right - left for right, left in zip(x_one, x_two)]
 
     # the lobes lie either side of the metastable point, so split there; a split anywhere else, or
     # curves of low gain that cross once, would give squares that no lobe encloses
@@ -259,7 +261,18 @@ def butterfly_snm(sweep, out_one, out_two):
     suffix = list(accumulate((-side for side in reversed(sides)), max))[::-1]
     split = max(range(1, len(sides)),
                 key=lambda index: (min(prefix[index - 1], suffix[index]), prefix[index - 1] + suffix[index]))
-    upper_left, lower_right = prefix[split - 1], suffix[split]
+    upper = max(range(split), key=lambda index: sides[index])
+    lower = max(range(split, len(sides)), key=lambda index: -sides[index])
+    squares = []
+    for index, side in ((upper, sides[upper]), (lower, -sides[lower])):
+        left = min(x_one[index], x_two[index])
+        squares.append((left, left - grid[index], side))
+    return squares
+
+
+def butterfly_snm(sweep, out_one, out_two):
+    """The smaller largest square of a butterfly, and the sides in its upper-left and lower-right lobes."""
+    (*_, upper_left), (*_, lower_right) = butterfly_squares(sweep, out_one, out_two)
     return min(upper_left, lower_right), upper_left, lower_right
 
 

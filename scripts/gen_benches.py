@@ -504,7 +504,7 @@ def waves_deck():
         plotted += [f"v(xmacro.{line}_{row}_c{column})" for line in ("wl1", "wl2", "br")]
     plotted += [f"v(xmacro.bl_{column})", f"v(xmacro.blb_{column})", f"v(dout{column})",
                 cell(column, written, "q"), cell(column, written, "qb")]
-    saves = plotted + [f"v(dout{bit})" for bit in range(BITS) if bit != column]
+    saves = ["v(vdd)"] + plotted + [f"v(dout{bit})" for bit in range(BITS) if bit != column]
     saves += [f"v(xmacro.wl1_{written}_c{bit})" for bit in range(BITS) if bit != column]
     saves += [cell(bit, written, node) for bit in range(BITS) for node in ("q", "qb") if bit != column]
     for i in range(0, len(saves), 6):

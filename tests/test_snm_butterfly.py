@@ -96,3 +96,11 @@ def test_deck_sweeps_to_the_supply():
     deck = snm.butterfly_deck("header.spice", "cells.spice", 1.62)
     assert "dc vsweep 0 1.62 0.002" in deck
     assert "xcell bl blb wl1 wl2 br vdd 0 a b sweep sweep bitcell_seevinck" in deck
+
+
+def test_squares_sit_in_their_lobes():
+    sweep, one = step(0.7)
+    _, two = step(0.8)
+    upper_left, lower_right = snm.butterfly_squares(sweep, one, two)
+    assert upper_left == pytest.approx((0.0, 0.8, 0.7), abs=0.002)
+    assert lower_right == pytest.approx((0.7, 0.0, 0.8), abs=0.002)
