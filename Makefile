@@ -3,7 +3,8 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset generated layout test signoff pytest readpath_mismatch clean
+.PHONY: all pattern ctrl ctrl_reset generated layout test signoff pytest readpath_mismatch datasheet_runs \
+	datasheet_plots datasheet_sweep clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -71,6 +72,28 @@ readpath_mismatch:
 		$(PYTHON) benches/readpath_stats.py $(READPATH_OUT)/$$corner/spec/readpath --samples $(READPATH_SAMPLES) || status=1; \
 	done; \
 	exit $$status
+
+# datasheet runs and plots, outside CI; the waves run holds about 3.7 GB, so it runs alone
+PLOTS_OUT ?= build/plots
+
+datasheet_runs: ctrl layout
+	signoff sim signoff/bacsen.toml waves --corner ss --out $(PLOTS_OUT)/waves_ss
+	signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2 --out $(PLOTS_OUT)/offset_tt
+	signoff sim signoff/bacsen.toml snm --corner ss -j 2 --out $(PLOTS_OUT)/snm_ss
+
+datasheet_plots:
+	$(PYTHON) scripts/datasheet_plots.py --waves $(PLOTS_OUT)/waves_ss --offset $(PLOTS_OUT)/offset_tt \
+		--snm $(PLOTS_OUT)/snm_ss --doc doc
+
+# read access of the model over supply and temperature, with the pattern bench's corners beside it
+SWEEP_FIGURE ?= model.read_access_ns
+SWEEP_BENCH ?= model
+
+datasheet_sweep:
+	signoff sim signoff/bacsen.toml $(SWEEP_BENCH) --corner tt --at vdd=1.62,1.8,1.98 --at temp=-40,27,125 -j 2 \
+		--out $(PLOTS_OUT)/$(SWEEP_BENCH)_sweep
+	$(PYTHON) scripts/datasheet_plots.py --sweep $(PLOTS_OUT)/$(SWEEP_BENCH)_sweep/spec/values.csv \
+		--figure $(SWEEP_FIGURE) --doc doc
 
 clean:
 	rm -rf build
