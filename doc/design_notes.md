@@ -592,3 +592,23 @@ a 0 and -3.34 mV after a 1 (commit bf01e55, no mismatch).
 In runs outside the tree on that extracted netlist the split stayed with reltol = 1e-4, and went
 when the couplings of bl and blb to the cells' nodes were moved to ground. With .ic the cells start
 at their data, and the offset at fs is 0.18 mV and 0.02 mV.
+
+## Datasheet runs
+
+**Waveform bench printed nothing.** The first waves deck saved no v(vdd), so the supply measure
+failed and every threshold built on it was empty. Every measure of that deck starts at a sentinel
+of -1e3 and is counted when it keeps it, so the run printed unmeasured = 58 and no figure. v(vdd) is
+now saved.
+
+**Butterfly lobes on a curve pair that encloses none.** The first largest-square search took the
+largest gap on each side of the diagonal. Two low-gain curves that cross once then gave two
+positive "lobes". The search now splits the gaps at the metastable point, and a test holds two
+such curves to a margin of zero or less.
+
+**DC butterfly below the transient SNM.** At every corner and both temperature ends the largest
+square of the DC butterfly is below the transient read SNM of the same run (165.0 mV against
+183.7 mV at ss and -40 C, commit f4a929d). At the moment the transient cell flipped, its bridged
+high node had already crept to 1.11 V, the DC level, so the creep does not account for the
+difference. A DC sweep of the closed cell with both series sources, run outside the tree at ss and
+-40 C, flipped at 165.2 mV, within 0.3 mV of the largest square. The row keeps the transient figure, and the DC square is printed beside it as
+butterfly_snm_mv.

@@ -1,0 +1,191 @@
+# Bacsen datasheet
+
+Bacsen is a 16-word by 16-bit single-port synchronous SRAM macro for SKY130, built on the kit's
+nfet_01v8 and pfet_01v8 devices. Its bitcell is the bridged eight-transistor cell, in which two
+bridging nFETs on a row line of their own cut the inverter feedback during a write, so the bit lines
+drive two gate capacitances and never fight a pull-up. One word is one row, so every access reads or
+writes all 16 columns. The rising edge of clk registers the address, data and command, and a read
+returns its word on dout within the same cycle.
+
+The macro contains the controller (kit standard cells), a NAND2 predecoder and gated row NOR with
+separate wl1, wl2 and br drivers, and sixteen columns. Each column holds sixteen cells, a pFET
+precharge and equalizer, a StrongARM sense amplifier with an SR latch, and a tri-state write driver.
+The sense enable is fired by a delay chain whose stage follows the cell's read stack.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | Rising edge registers addr, din, en and we |
+| rst_n | input | 1 | Asynchronous reset of the controller, active low |
+| en | input | 1 | Access enable, active high |
+| we | input | 1 | 1 writes din, 0 reads |
+| addr | input | 4 | Word address |
+| din | input | 16 | Write data |
+| dout | output | 16 | Read data, held until the next read |
+| vdd, vss | supply | | 1.62 to 1.98 V |
+
+Each dout is specified into one sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF of wire.
+
+## Operation
+
+en is sampled at the same rising edge as addr, din and we, through the clock gate's latch, and an
+access runs in the high phase of clk. The settled enable en_s starts the
+row's word lines only after the registered address, command and data have reached the decoder and
+write drivers. In a write the row's bridge line br falls before wl1 and wl2 rise, so the cell is
+written with its feedback cut. In a read br stays high, and sae fires from a delay chain that en_s
+starts. The read word lines close soon after sae, and dout holds its value through write
+and idle cycles. The precharge is released at the start of every access and restored late in the
+low phase of clk.
+
+The table gives the strobe edges of one write and one read, in ns after clk rises through 50%, at
+the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15). They were read from the
+waveforms of the waves run that is named under Waveforms below.
+
+| Signal | Edge | Write | Read |
+|---|---|---|---|
+| acc | rise | 0.41 | 0.41 |
+| pre_n (precharge off) | rise | 0.73 | 0.74 |
+| en_s | rise | 1.24 | 1.24 |
+| wd_en | rise | 1.48 | |
+| br of the row | fall | 1.82 | |
+| wl1 and wl2 of the row | rise | 2.38 | 1.65 |
+| sae | rise | | 1.97 |
+| wl1 and wl2 of the row | fall | 6.10 | 2.55 |
+| dout15 | 50% | | 2.77 |
+| sae | fall | | 5.99 |
+| wd_en | fall | 7.05 | |
+| pre_n (precharge on) | fall | 7.95 | 7.95 |
+
+The read path of the pattern bench, in the CI run of commit 4443722, splits as follows.
+
+| Corner | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
+|---|---|---|---|---|---|---|
+| tt | 1.87 ns | 0.26 ns | 0.56 ns | 0.29 ns | 0.22 ns | 0.53 ns |
+| ss | 2.78 ns | 0.41 ns | 0.83 ns | 0.42 ns | 0.32 ns | 0.80 ns |
+| ff | 1.34 ns | 0.20 ns | 0.40 ns | 0.21 ns | 0.17 ns | 0.36 ns |
+| sf | 2.28 ns | 0.32 ns | 0.70 ns | 0.35 ns | 0.26 ns | 0.66 ns |
+| fs | 2.27 ns | 0.33 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.66 ns |
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Clock | 100 MHz, 50% duty cycle |
+
+The figures below are taken at five corners.
+
+| Corner | Process | Supply | Temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 27 C |
+| ss | ss | 1.62 V | 125 C |
+| ff | ff | 1.98 V | -40 C |
+| sf | sf (fast nFET, slow pFET) | 1.62 V | 125 C |
+| fs | fs (slow nFET, fast pFET) | 1.62 V | -40 C |
+
+The leakage row is taken at ff and 125 C, and the read SNM at every corner at both -40 C and 125 C.
+The macro contains no feedback amplifier and no self-biased block, so no stability or start-up
+figure applies.
+
+## Characteristics
+
+Every figure below comes from `signoff run signoff/bacsen.toml` as run by `.ci/run` in a clean clone
+of commit 4443722 (spec/table.md of that run). A whole-macro figure comes from the macro with the
+extracted column in all sixteen places, and the decoder, write drivers and controller as schematics
+with junction areas and estimated wire. signoff prints such a figure as "on the schematic", because
+some blocks of the netlist have no layout.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 | tt | macro, extracted column | met |
+| Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 | all five corners | macro, extracted column | met |
+| Read access, clock edge to valid output | at most 3.0 ns | 2.78 ns | ss | macro, extracted column | met |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.544 ns | ss | macro, extracted column | met |
+| Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 6.33 mV | tt, 30 samples | sense amplifier schematic | met |
+| Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.109 mV | tt, 30 samples | amplifier in the extracted column | met |
+| Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.340 mV | tt, 30 samples | amplifier in the extracted column | met |
+| Bit-line differential at sense enable | at least 72 mV | 298 mV | fs | macro, extracted column | met |
+| Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 mV | 184 mV | ss, -40 C | bitcell schematic | met |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 0.934 mW | tt | macro, extracted column | met |
+| Array leakage, fast corner, 125 C (stretch) | at most 1 uA | 0.447 uA | ff, 125 C | 256 bitcell schematics | met |
+| Read access at typical, transistors (stretch) | none | 1.87 ns | tt | macro, extracted column | measured |
+| Read access at typical, real-number model (stretch) | none | | | model | **not yet measured** |
+| Model against transistors, read access at typical | at most 10% | | | model | **not yet measured** |
+| Controller self-checking bench around the macro model, failures | at most 0 | | | model | **not yet measured** |
+| Controller reset test, outputs unknown after reset | at most 0 | 0 | tt | synthesized controller in Icarus | met |
+| Controller setup slack, slow corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
+| Controller hold slack, slow corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
+| Controller setup slack, fast corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
+| Controller hold slack, fast corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
+| Controller routed by the stock flow, design-rule violations | at most 0 | | | controller flow | **not yet measured** |
+
+## Area
+
+Only the column is drawn. The decoder, the write drivers and the controller have no layout yet, so
+the macro's area is not known and only the column array is given.
+
+| Item | Size |
+|---|---|
+| Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
+| Column (16 cells, precharge, sense amplifier) | 4.52 um by 95.905 um, 433.49 um2 |
+| Column array, 16 columns at 4.52 um pitch | 72.32 um by 95.905 um, 6,935.9 um2 |
+
+![column layout](column.png)
+
+## Waveforms
+
+![write and read waveforms at ss](waves.png)
+
+A write of 0xC35A to row 3, a read of row 3 and a read of row 12, which holds 0x3CA5, on the whole
+macro with the extracted column at ss (process ss, 1.62 V, 125 C). The traces are the far column's
+(column 15) strobes, the row lines of rows 3 and 12, its bit lines, the storage nodes q and qb of
+the written cell and dout15. The run was `signoff sim signoff/bacsen.toml waves --corner ss --out
+build/plots/waves_ss` at commit 1de10d2, which printed read_access_ns = 2.77063,
+write_time_ns = 0.53907 and bit_errors = 0 in 2.4 minutes. The plot was drawn by
+`make datasheet_plots` (scripts/datasheet_plots.py).
+
+## Sense-amplifier offset
+
+![offset histogram](offset.png)
+
+Input offset of the sense amplifier schematic in 30 fixed-seed mismatch samples at tt, from
+`signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2 --out build/plots/offset_tt`
+at commit f4a929d. The mean is 1.02 mV and the sigma 6.33 mV, against the specification's limit of
+12 mV on the sigma. Each sample's offset is read from its own run log, since values.csv holds only
+the sigma, and the plot script checks that the samples give the same sigma as signoff.
+
+## Read butterfly
+
+![read butterfly at ss](butterfly.png)
+
+DC transfer curves of the two half cells of one bitcell schematic in the read condition (WL1, WL2
+and the bridge line on, bit lines held at vdd by the precharge), with the largest square of each
+lobe dashed. They come from `signoff sim signoff/bacsen.toml snm --corner ss -j 2 --out
+build/plots/snm_ss` at commit f4a929d, at ss and both -40 C and 125 C. The largest square is
+165.0 mV at -40 C and 297.4 mV at 125 C, while the read SNM row, measured in a transient by the
+same run, gives 183.7 mV and 362.3 mV.
+
+The row is measured in a transient that starts from a write and ramps Seevinck's series noise
+sources, because in a DC sweep the bridged high node creeps to its settled level (1.11 V here at
+-40 C), which a read right after a write does not see. In this run, however, the high node had
+reached the same 1.11 V by the time the transient cell flipped, and the DC largest square came out
+below the transient figure at every corner (`signoff sim signoff/bacsen.toml snm --corner
+tt,ff,sf,fs -j 2`, commit f4a929d). The cause of the difference is not established.
+
+| Corner | Transient row, -40 C | DC square, -40 C | Transient row, 125 C | DC square, 125 C |
+|---|---|---|---|---|
+| tt | 358.6 mV | 255.3 mV | 374.1 mV | 321.5 mV |
+| ss | 183.7 mV | 165.0 mV | 362.3 mV | 297.4 mV |
+| ff | 445.7 mV | 344.3 mV | 363.9 mV | 312.7 mV |
+| sf | 327.0 mV | 216.5 mV | 289.2 mV | 253.3 mV |
+| fs | 202.9 mV | 184.7 mV | 386.4 mV | 304.4 mV |
+
+## Read access over supply and temperature
+
+The plot of the model's read access over supply and temperature, with the pattern bench's five
+corners beside it, is not drawn yet, because the model bench does not exist. `make datasheet_sweep`
+will run it (`signoff sim signoff/bacsen.toml model --corner tt --at vdd=1.62,1.8,1.98 --at
+temp=-40,27,125`) and draw doc/read_access.png from its values.csv. The corner points are those of
+the CI run of commit 4443722, kept in scripts/pattern_read_access.csv.
