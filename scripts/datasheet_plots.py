@@ -282,9 +282,14 @@ def plot_sweep(points, corner_points, figure_name, path):
     for temp in sorted({temp for _, temp, _ in points}):
         line = [(vdd, value) for vdd, at, value in points if at == temp]
         axis.plot(*zip(*line), marker="o", markersize=3, linewidth=1.0, label=f"{figure_name}, {temp:g} C")
-    for name, vdd, temp, value in corner_points:
+    placed = []
+    for name, vdd, temp, value in sorted(corner_points, key=lambda point: (point[1], point[3])):
         axis.plot(vdd, value, marker="s", color="black", markersize=4, linestyle="none")
-        axis.annotate(f"{name} {temp:g} C", (vdd, value), xytext=(4, 3), textcoords="offset points", fontsize=7)
+        # labels of near-equal corners at one supply are stacked
+        crowded = sum(1 for at, other in placed if at == vdd and abs(other - value) < 0.05)
+        placed.append((vdd, value))
+        axis.annotate(f"{name} {temp:g} C", (vdd, value), xytext=(4, 3 + 9 * crowded), textcoords="offset points",
+                      fontsize=7)
     axis.plot([], [], marker="s", color="black", markersize=4, linestyle="none",
               label="pattern bench, transistors, five corners")
     axis.set_xlabel("vdd (V)", fontsize=9)
