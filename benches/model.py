@@ -369,7 +369,7 @@ def sense_deck(header, netlist, loads, source_leads):
 
 def sense_figures(found):
     """Sense delays at the full lead for each dout edge, the differential there, and the latch's tau."""
-    # reads 1 and 3 fall, 2 and 4 rise; 1 and 2 at the full lead, 3 and 4 at half of it
+    # reads 1 and 3 fall, 2 and 4 rise; 1 and 2 at the full lead, 3 and 4 at the short one
     tau_fall = regeneration_tau(found["delay_1"], found["diff_1"], found["delay_3"], found["diff_3"])
     tau_rise = regeneration_tau(found["delay_2"], found["diff_2"], found["delay_4"], found["diff_4"])
     dv_sense = (found["diff_1"] + found["diff_2"]) / 2
@@ -393,10 +393,13 @@ def run_deck(folder, name, text):
 
 
 def sense_run(folder, header, netlist, loads, lead):
-    """Sense delays at the decoder's lead and at half of it; a first pass finds how much later sae's
-    driver answers than the word line's, and the second takes that off the source edges."""
+    """Sense delays at the decoder's lead and at a sixth of it, near the least differential.
+
+    A first pass finds how much later sae's driver answers than the word line's, and the second takes
+    that off the source edges. Above about 0.3 V the delay is flat within a picosecond, so the short
+    lead is what shows the latch's time constant."""
     names = [f"{kind}_{k}" for k in range(1, 5) for kind in ("delay", "diff", "lead")]
-    targets = (lead, lead / 2)
+    targets = (lead, lead / 6)
     first = figures(run_deck(folder, "sense_first", sense_deck(header, netlist, loads, targets)), names)
     late = sum(first[f"lead_{k}"] - targets[(k - 1) // 2] for k in range(1, 5)) / 4
     sources = tuple(target - late for target in targets)
