@@ -701,3 +701,69 @@ high node had already crept to 1.11 V, the DC level, so the creep does not accou
 difference. A DC sweep of the closed cell with both series sources, run outside the tree at ss and
 -40 C, flipped at 165.2 mV, within 0.3 mV of the largest square. The row keeps the transient figure, and the DC square is printed beside it as
 butterfly_snm_mv.
+
+## Real-number model
+
+rtl/bacsen_model.sv wraps the RTL controller and times every access from the rising clk with the
+stage figures of rtl/bacsen_timing.svh (one set for each corner) or of a file given by
++bacsen_timing. A read drives each changing dout bit at
+
+t_clk_acc + t_settle + t_en_wl + t_wl_sae + t_sense + tau_sense ln(dv_sense / dv)
+
+after the edge, where dv = i_read t_wl_sae / c_bitline is the bit-line differential when sae fires,
+and t_sense is t_sense_rise or t_sense_fall with the dout edge. A read whose dv is below 72 mV
+returns an unknown word.
+
+The model bench (benches/model.py, bench model) measures these figures in four short decks at the
+corner that signoff gives it, on the same cells as the macro: the extracted column, and the
+controller, row decoder, write driver and bitcell schematics.
+
+| Deck | Holds | Figures |
+|---|---|---|
+| loads | six extracted columns, one line of each stepped through a resistance | effective capacitance of wl1, wl2, br, sae and pre_n to 50% of the supply, and of bl over a 0.4 V fall |
+| row | controller and row decoder, each row line and strobe a resistance a pitch with the column's load at every tap, sixteen write drivers | t_clk_acc, t_settle, t_en_wl and t_wl_sae at the far column, in a read of row 0 after a write of row 15 |
+| cell | bitcell schematic on bit lines of the column's capacitance, driven by the decoder's word-line driver | i_read, the mean current that opens the differential over t_wl_sae, and t_write |
+| sense | one extracted column read by its own cells, sae at the decoder's lead and at a sixth of it | t_sense_rise, t_sense_fall, dv_sense and tau_sense |
+
+The setup and hold window is the widest of the dfrtp_2 and dlclkp_2 tables in the Liberty view
+nearest the corner. The sense deck runs twice, because sae's three-inverter driver answers about
+0.1 ns later than the word line's two: the first pass measures that and the second takes it off the
+source edges, so the lead at the pins is within 1 ps of the row deck's.
+
+**Flat sense delay.** The first sense deck took tau from the leads t_wl_sae and t_wl_sae / 2
+(differentials of about 0.8 and 0.3 V at tt). The delay moved by less than 1 ps between them, and by
+-0.16 ps at ff, so the bench stopped on a negative time constant at ff and fs. The short lead is now
+a sixth, which gives 92 mV at ff and 24 mV at fs, where the delay grows by 2 to 6 ps. The latch's
+time constant is 0.5 to 1.6 ps over the corners, so the differential barely enters the access time.
+
+**Harness stalled.** The first model harness waited for the check 9.5 ns after an edge before it
+set the next cycle's inputs, which are due 4 ns after that edge, so its next delay was negative and
+Icarus read it as a very long wait. The inputs and the checks now run in two processes.
+
+Model against the pattern bench, with the synthesized controller (model: `make model_timing` on the
+working tree of commit 2fc5b53; pattern: the CI run of commit 4443722):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Model read access | 1.823 ns | 2.721 ns | 1.309 ns | 2.228 ns | 2.203 ns |
+| Pattern bench | 1.868 ns | 2.780 ns | 1.343 ns | 2.280 ns | 2.270 ns |
+| Difference | -2.4% | -2.1% | -2.3% | -2.3% | -3.0% |
+
+### Circuit fault that moves the model
+
+tests/faults/bitcell_wide_access.patch draws both access devices of the bitcell at W = 0.84 um, twice
+the minimum, for more read current. The bridge and pull-down then lose the read: `signoff sim
+signoff/bacsen.toml snm` on a patched copy of commit 24f2200 gave 120.9 mV at ss and -40 C and
+134.9 mV at fs and -40 C, below the 150 mV of the read_snm row, which catches it. The model bench on
+the same copy at tt moved as follows.
+
+| Model figure at tt | Without the patch | With the patch |
+|---|---|---|
+| i_read | 98.1 uA | 154.8 uA |
+| Bit-line differential at sae | 686 mV | 1082 mV |
+| t_write | 0.307 ns | 0.286 ns |
+| Read access | 1.823 ns | 1.822 ns |
+
+The read access hardly moves because sae is timed by the decoder's own tracking stage and the
+latch's decision is flat above about 0.1 V. The macro's pattern bench does not move at all, since
+it simulates the extracted column, drawn with the minimum access devices.
