@@ -11,18 +11,28 @@ all: pattern
 pattern: ctrl
 	signoff sim signoff/bacsen.toml pattern --corner tt
 
-# controller gate netlist and its SPICE view
+# controller: synthesis, the stock flow, and the SPICE view of the routed netlist
+PDK_ROOT ?= /opt/pdk
+CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_ROUTED := $(CTRL_BUILD)/bacsen_ctrl_routed
+
 ctrl: $(CTRL_BUILD)/bacsen_ctrl.spice
 
-$(CTRL_BUILD)/bacsen_ctrl.json $(CTRL_BUILD)/bacsen_ctrl.v &: rtl/bacsen_ctrl.sv scripts/synth_ctrl.tcl
+$(CTRL_BUILD)/bacsen_ctrl.json $(CTRL_ROUTED).v $(CTRL_BUILD)/bacsen_ctrl.nom.spef &: rtl/bacsen_ctrl.sv \
+		scripts/synth_ctrl.tcl scripts/ctrl_flow.py $(wildcard flow/*)
 	mkdir -p $(CTRL_BUILD)
-	CTRL_BUILD=$(CTRL_BUILD) yosys -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/ctrl_flow.py --out $(CTRL_BUILD) > $(CTRL_BUILD)/ctrl_flow.txt
 
-$(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_BUILD)/bacsen_ctrl.json scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py $< $@
+$(CTRL_ROUTED).json: $(CTRL_ROUTED).v
+	yosys -q -p "read_liberty -lib $(CTRL_LIBERTY); read_verilog $<; hierarchy -check -top bacsen_ctrl; write_json $@"
 
-ctrl_reset: $(CTRL_BUILD)/bacsen_ctrl.v
-	sh benches/ctrl_reset.sh
+$(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_ROUTED).json $(CTRL_BUILD)/bacsen_ctrl.json \
+		$(CTRL_BUILD)/bacsen_ctrl.nom.spef scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $@ --port-order $(CTRL_BUILD)/bacsen_ctrl.json \
+		--spef $(CTRL_BUILD)/bacsen_ctrl.nom.spef
+
+ctrl_reset: $(CTRL_ROUTED).v
+	CTRL_NETLIST=$< sh benches/ctrl_reset.sh
 
 # typed-out netlists and benches
 generated:
@@ -30,7 +40,6 @@ generated:
 	$(PYTHON) scripts/gen_benches.py
 
 # drawn column: magic runs the block scripts and writes the gds and .mag files
-PDK_ROOT ?= /opt/pdk
 LAYOUT_BUILD := build/layout
 
 layout: $(LAYOUT_BUILD)/column.gds

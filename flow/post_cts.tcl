@@ -1,0 +1,6 @@
+# the tree is built, so read the constraints again with propagated clocks
+set ::clock_tree_built 1
+source $::env(CTRL_SDC)
+
+repair_timing_helper
+detailed_placement
