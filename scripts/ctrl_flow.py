@@ -95,8 +95,11 @@ def read(path):
 
 
 def run(command, log, **options):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options)
+    except OSError as error:
+        raise FlowError(f"cannot run {command[0]}: {error}") from None
     if result.returncode != 0:
         tail = read(log).splitlines()[-15:]
         print("\n".join(tail), file=sys.stderr)
@@ -119,9 +122,9 @@ class Flow:
         for path in (self.liberty, self.rules, self.flow_home / "Makefile"):
             if not path.exists():
                 raise FlowError(f"{path} is missing")
+        self.out.mkdir(parents=True, exist_ok=True)
 
     def synthesize(self):
-        self.out.mkdir(parents=True, exist_ok=True)
         run(["yosys", "-q", "-c", "scripts/synth_ctrl.tcl"], self.out / "synth.log",
             cwd=ROOT, env=dict(os.environ, CTRL_BUILD=str(self.out)))
         return self.out / f"{DESIGN}.v"

@@ -163,3 +163,101 @@ def test_missing_library_fails(tmp_path):
                  "--library", str(tmp_path / "absent.spice"))
     assert result.returncode != 0
     assert "cell library" in result.stderr
+
+
+# wire capacitance from a SPEF
+
+@pytest.fixture
+def spef_text():
+    return (CASES / "ctrl_small.spef").read_text()
+
+
+def test_spef_caps_are_written_to_ground(kit_pins, small, spef_text):
+    caps = ctrl_spice.read_spef_caps(spef_text)
+    text = ctrl_spice.convert(small, kit_pins, source="ctrl_small.json and ctrl_small.spef",
+                              wire_caps=caps)
+    assert text == (CASES / "ctrl_small_wired.spice").read_text()
+
+
+def test_spef_unit_scales_the_caps(spef_text):
+    in_pf = ctrl_spice.read_spef_caps(spef_text)
+    in_ff = ctrl_spice.read_spef_caps(spef_text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert in_pf["nand_out"] == pytest.approx(4.2e-15)
+    assert in_ff["nand_out"] == pytest.approx(4.2e-18)
+    assert in_pf["a[1]"] == pytest.approx(0.75e-15)
+
+
+def test_spef_without_name_map_is_read(spef_text):
+    plain = spef_text.replace("*D_NET *7 ", "*D_NET nand_out ")
+    assert ctrl_spice.read_spef_caps(plain)["nand_out"] == pytest.approx(4.2e-15)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF\n", "", "C_UNIT"),
+    ("*D_NET *7 0.0042", "*D_NET *7 0.00x2", "no capacitance"),
+    ("*D_NET *7 0.0042", "*D_NET *7", "garbled"),
+    ("*D_NET *7 0.0042", "*D_NET *17 0.0042", "name map"),
+    ("*D_NET *6 0.001", "*D_NET *5 0.001", "twice"),
+    ("*8 g0\n", "*8 g0 extra\n", "name map line"),
+])
+def test_garbled_spef_fails(spef_text, old, new, message):
+    assert old in spef_text
+    with pytest.raises(ctrl_spice.NetlistError, match=message):
+        ctrl_spice.read_spef_caps(spef_text.replace(old, new, 1))
+
+
+def test_empty_spef_fails():
+    with pytest.raises(ctrl_spice.NetlistError, match="no \\*D_NET"):
+        ctrl_spice.read_spef_caps("*SPEF \"ieee 1481-1999\"\n*C_UNIT 1 PF\n")
+
+
+def test_spef_net_missing_from_netlist_fails(kit_pins, small, spef_text):
+    caps = ctrl_spice.read_spef_caps(spef_text.replace("*7 nand_out", "*7 nand_other"))
+    with pytest.raises(ctrl_spice.NetlistError, match="nand_other"):
+        ctrl_spice.convert(small, kit_pins, wire_caps=caps)
+
+
+# routed netlists
+
+def test_port_order_is_taken_from_the_reference(kit_pins, small):
+    order = ["y", "q", "a", "rst_n", "clk"]
+    header = ctrl_spice.convert(small, kit_pins, port_order=order).splitlines()[1]
+    assert header == ".subckt small y q a0 a1 rst_n clk vdd vss"
+
+
+def test_port_order_with_other_ports_fails(kit_pins, small):
+    with pytest.raises(ctrl_spice.NetlistError, match="ports"):
+        ctrl_spice.convert(small, kit_pins, port_order=["clk", "rst_n", "a", "q", "z"])
+
+
+def test_tap_and_fill_cells_are_left_out(kit_pins, small):
+    for name, cell_type in (("TAP_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"),
+                            ("FILLER_1", "sky130_fd_sc_hd__fill_2")):
+        cells(small)[name] = {"type": cell_type, "connections": {}, "port_directions": {}}
+    text = ctrl_spice.convert(small, kit_pins, source="ctrl_small.json")
+    assert text == (CASES / "ctrl_small.spice").read_text()
+
+
+def test_decap_cells_are_written(kit_pins, small):
+    cells(small)["DECAP_1"] = {"type": "sky130_fd_sc_hd__decap_3", "connections": {},
+                               "port_directions": {}}
+    words = instance(ctrl_spice.convert(small, kit_pins), "xDECAP_1")
+    assert words[1:] == ["vss", "vss", "vdd", "vdd", "sky130_fd_sc_hd__decap_3"]
+
+
+def test_command_with_spef_and_port_order(tmp_path):
+    output = tmp_path / "small.spice"
+    result = run(str(CASES / "ctrl_small.json"), str(output), "--library", str(LIBRARY),
+                 "--port-order", str(CASES / "ctrl_small.json"),
+                 "--spef", str(CASES / "ctrl_small.spef"))
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (CASES / "ctrl_small_wired.spice").read_text()
+
+
+def test_command_with_missing_spef_fails(tmp_path):
+    output = tmp_path / "small.spice"
+    result = run(str(CASES / "ctrl_small.json"), str(output), "--library", str(LIBRARY),
+                 "--spef", str(tmp_path / "absent.spef"))
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert not output.exists()
