@@ -13,7 +13,7 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-# Two met4 and two met5 straps of the stock grid need a core of at least 55 um.
+# two met4 and two met5 straps of the stock grid need a die of about 55 um
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 4.6 5.44 55.2 54.4
 export PLACE_DENSITY = 0.5
@@ -34,6 +34,8 @@ export PRE_DETAIL_PLACE_TCL = $(CTRL_FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(CTRL_FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(CTRL_FLOW_DIR)/padding.tcl
 
+# The clkbuf_16 of the RTL is the whole clock tree. The tree builder gets only the
+# port net, whose one sink is that buffer, so it adds no level.
 export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep_clock_buffer.tcl
 export CTS_ARGS = -clk_nets clk
 

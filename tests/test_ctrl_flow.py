@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ctrl_flow"
 NETLIST = ROOT / "build" / "ctrl" / "bacsen_ctrl.v"
+STOCK_FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import ctrl_flow  # noqa: E402
@@ -114,7 +115,7 @@ def test_failing_flow_fails(tmp_path):
     (flow_home / "Makefile").write_text("finish:\n\tfalse\n")
     (flow_home / "platforms" / "sky130hd" / "lef").mkdir(parents=True)
     for name in ("sky130_fd_sc_hd.tlef", "sky130_fd_sc_hd_merged.lef"):
-        os.symlink(Path("/opt/orfs/flow/platforms/sky130hd/lef") / name,
+        os.symlink(STOCK_FLOW / "platforms" / "sky130hd" / "lef" / name,
                    flow_home / "platforms" / "sky130hd" / "lef" / name)
     result = run_script(tmp_path, FLOW_HOME=str(flow_home))
     assert result.returncode != 0
