@@ -592,3 +592,112 @@ a 0 and -3.34 mV after a 1 (commit bf01e55, no mismatch).
 In runs outside the tree on that extracted netlist the split stayed with reltol = 1e-4, and went
 when the couplings of bl and blb to the cells' nodes were moved to ground. With .ic the cells start
 at their data, and the offset at fs is 0.18 mV and 0.02 mV.
+
+## Controller through the stock flow
+
+The controller is placed and routed by the stock OpenROAD flow scripts on sky130hd. The flow
+takes the gate netlist of scripts/synth_ctrl.tcl as its synthesis result (SYNTH_NETLIST_FILES),
+so it places exactly the cells that the transistor benches simulate. `scripts/ctrl_flow.py --out
+DIR` synthesizes into DIR, times the synthesized netlist, runs the flow's `finish` target with its
+work folder in DIR/flow, times the routed layout and prints the figures as `name = number`. It
+stops with an error, and prints no figure, when a tool fails or a report or figure is missing.
+The directory flow/ holds the design configuration, the SDC, the hook scripts, the timing script
+and a short check deck of the routed view.
+
+| Setting | Value |
+|---|---|
+| Corners | slow (ss_n40C_1v60) and fast (ff_n40C_1v95), CORNERS = slow fast |
+| Die | 60 um by 60 um, the least that holds two straps of the stock power grid |
+| Placement density | 0.5 |
+| Derate | 5% early and late on cells and nets, set in the SDC |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns, 0.02 ns |
+| Repair after the tree | SKIP_CTS_REPAIR_TIMING = 1, and flow/post_cts.tcl reads the SDC again with propagated clocks, repairs and legalises |
+| Port buffers | none (DONT_BUFFER_PORTS = 1), so no buffer adds to clk to output |
+| conb_1 | one site of padding on each side before every legalisation (the netlist holds none) |
+| OR_SEED, NUM_CORES | 7, 2 |
+
+### Constraints
+
+The clock is 10 ns on clk. The inputs arrive between 0.1 ns and 2.0 ns after the edge, each
+driven by a buf_2 (clk by a clkbuf_4). The removal check of rst_n is dropped, because rst_n is
+released only while en is low, when the window is shut and no registered output is used. The
+loads are 15 fF on addr_q and 10 fF on din_q, rd, wr and acc.
+
+acc is a generated clock on its own port. The outputs addr_q, din_q, rd and wr are held to two
+bounds. The first is 0.85 ns from the clk pin. The second compares each output with acc on the
+same edge (a multicycle of 0 for setup and -1 for hold): an output may lag acc by no more than it
+did in the synthesized netlist at that corner plus the settle margin of 0.1 ns, which the pattern
+bench prints at ff, 1.98 V and -40 C. The script measures the synthesized lag first and passes the
+window to the SDC in CTRL_ACC_WINDOW_NS. The flow loads both corners at once and takes the slow
+corner's window, which is the wider.
+
+flow/timing.tcl times one corner in each OpenROAD session, so that acc's latency never mixes the
+corners. It reads that corner's Liberty, the final database and the SDC, extracts the layout with
+the PDK's OpenRCX rules (rules.openrcx.sky130A.max.calibre for slow, min for fast), and prints the
+worst setup and hold slack, the worst clk to output, and the worst lag of an output behind acc.
+The synthesized netlist is timed the same way without wire.
+
+### Results
+
+`signoff sim signoff/bacsen.toml ctrl_flow --out build/flow/sim` on commit 120904c gave the
+figures below (spec/table.md and spec/values.csv of that run) in 66 s of wall time. The flow's
+`finish` target took 62 s of it, and its own steps 25 s. Slack and delays include the 5% derate.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack (ns) | -0.5225 | 0.1005 |
+| Hold slack (ns) | 0.0788 | 0.0773 |
+| clk to output, synthesized (ns) | 1.2970 | 0.4117 |
+| clk to output, routed (ns) | 1.3725 | 0.4330 |
+| Output lag behind acc, synthesized (ns) | 0.6524 | 0.1841 |
+| Output lag behind acc, routed (ns) | 0.6520 | 0.1836 |
+
+| Item | Value |
+|---|---|
+| Routing violations (detailed router and antenna check) | 0 |
+| Standard-cell area, taps included | 898.4 um2 |
+| Cells, taps included | 81 |
+| Cells of the routed netlist | 51: the 27 of the synthesized netlist and 24 dlygate4sd3_1 hold buffers |
+
+The hold buffers sit on the inputs, whose earliest arrival of 0.1 ns comes before the clock
+reaches the flops through the clkbuf_16. Routing adds 0.075 ns to clk to output at the slow corner
+and does not move the lag behind acc, because the clock gate and the flops share the one buffer.
+
+### SPICE view of the routed netlist
+
+`make ctrl` runs the flow into build/ctrl, converts the flow's final Verilog (6_final.v, kept as
+build/ctrl/bacsen_ctrl_routed.v) to Yosys JSON, and writes build/ctrl/bacsen_ctrl.spice with
+scripts/ctrl_spice.py. The subcircuit keeps the name and the port order of the synthesized
+netlist, so the whole-macro benches take it with no other change. Each net carries its total
+extracted capacitance, ground and coupling together, as one capacitor to vss (cwire_NET). The
+capacitance comes from the same final database extracted at nominal RC
+(rules.openrcx.sky130A.nom.calibre), and the wire resistance is left out. The largest are rst_n
+(17.3 fF) and the flop clock net clk_buf (17.1 fF). Tap and fill cells carry no devices and are
+left out. The flow places no decap cells on sky130hd, whose filler list holds only fill_1 to
+fill_8, and its final Verilog leaves out every physical-only cell, so the view holds none. A decap
+cell in a netlist would be written as its kit subcircuit. `make ctrl_reset` now runs on the routed
+Verilog.
+
+flow/ctrl_check.sp clocks the routed view at tt with a write of word 5, a read of word 10 and an
+idle cycle, with kit inverters as loads, and tests/test_ctrl_flow_spice.py checks acc, rd, wr,
+addr_q and din_q in each cycle. It gives 0.228 ns from clk to acc and 0.357 ns and 0.378 ns to
+a rising and a falling addr_q.
+
+### Flow failures
+
+**Clock buffer removed.** The timing-driven global placement removes buffers, and took out the
+clkbuf_16 of the RTL. The tree builder then drove the flops through three levels of clkbuf_16 and
+the clock gate through two. The buffer and its net clk_buf are now marked dont_touch before
+floorplanning (flow/keep_clock_buffer.tcl), and the tree builder is given only the port net
+(CTS_ARGS = -clk_nets clk), which has one sink, so it adds no buffer. Marking the net alone
+stopped the tree builder with ODB-0372, as it tried to rewire clk_buf.
+
+**Output budget out of reach at the slow Liberty.** clk to output is 1.30 ns on the synthesized
+netlist and 1.37 ns routed at ss_n40C_1v60 against the 0.85 ns bound, so the setup slack at the
+slow corner is -0.52 ns and that row is not met. No cell choice meets it there: dfrtp_1, the
+fastest reset flop at a 15 fF load in that view, takes 0.87 ns from its clock pin alone, and
+dfrtp_2 and dfrtp_4 are slower. Without that bound the worst slow setup slack is the lag window
+against acc, at 0.10 ns. A copy of flow/ctrl_check.sp at 1.60 V with the ss models at -40 C, run
+outside CI on the same routed view, gave 0.65 ns to a falling and 0.59 ns to a rising addr_q and
+0.37 ns to acc, with the deck's inv_4 loads. The Liberty view is therefore about twice as slow as
+the transistor models at its own corner, and the bound holds in simulation. Not mended.
