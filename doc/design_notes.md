@@ -659,8 +659,8 @@ figures below (spec/table.md and spec/values.csv of that run) in 66 s of wall ti
 | Cells, taps included | 81 |
 | Cells of the routed netlist | 51: the 27 of the synthesized netlist and 24 dlygate4sd3_1 hold buffers |
 
-The hold buffers sit on the inputs, whose earliest arrival of 0.1 ns comes before the clock
-reaches the flops through the clkbuf_16. Routing adds 0.075 ns to clk to output at the slow corner
+The hold buffers sit on the paths from the inputs to the flops, because an input's earliest
+arrival of 0.1 ns comes before the clock reaches the flops through the clkbuf_16. Routing adds 0.075 ns to clk to output at the slow corner
 and does not move the lag behind acc, because the clock gate and the flops share the one buffer.
 
 ### SPICE view of the routed netlist
