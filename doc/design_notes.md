@@ -701,3 +701,12 @@ against acc, at 0.10 ns. A copy of flow/ctrl_check.sp at 1.60 V with the ss mode
 outside CI on the same routed view, gave 0.65 ns to a falling and 0.59 ns to a rising addr_q and
 0.37 ns to acc, with the deck's inv_4 loads. The Liberty view is therefore about twice as slow as
 the transistor models at its own corner, and the bound holds in simulation. Not mended.
+
+**Kit cell netlists faster than their Liberty.** The kit's standard-cell SPICE gives no ad, as, pd
+or ps on any device (dfrtp_2 holds 30 devices and no capacitor), so its junctions carry no
+capacitance in ngspice. The routed view at tt in flow/ctrl_check.sp gives 0.378 ns from clk to a
+falling addr_q and 0.228 ns to acc, with an inv_4 (9 fF) as the load. The tt Liberty on the same
+routed layout, with the same 9 fF on addr_q and no derate, gives 0.62 ns to the slowest output and
+a lag behind acc of 0.25 ns, against 0.15 ns in ngspice. The controller's delays in the
+whole-macro benches, and the settle margin at ff that they give, are therefore likely to be
+optimistic by about that difference. Not mended.
