@@ -607,7 +607,7 @@ and a short check deck of the routed view.
 | Setting | Value |
 |---|---|
 | Corners | slow (ss_n40C_1v60) and fast (ff_n40C_1v95), CORNERS = slow fast |
-| Die | 60 um by 60 um, the least that holds two straps of the stock power grid |
+| Die | 60 um by 60 um, so that two met4 and two met5 straps of the stock power grid fit |
 | Placement density | 0.5 |
 | Derate | 5% early and late on cells and nets, set in the SDC |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns, 0.02 ns |
