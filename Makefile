@@ -27,10 +27,14 @@ $(CTRL_BUILD)/bacsen_ctrl.json $(CTRL_ROUTED).v $(CTRL_BUILD)/bacsen_ctrl.nom.sp
 $(CTRL_ROUTED).json: $(CTRL_ROUTED).v
 	yosys -q -p "read_liberty -lib $(CTRL_LIBERTY); read_verilog $<; hierarchy -check -top bacsen_ctrl; write_json $@"
 
+# the kit's cell layouts with their parasitics, since its cell netlists carry none
+$(CTRL_BUILD)/cells.spice: $(CTRL_ROUTED).json scripts/extract_cells.py
+	$(PYTHON) scripts/extract_cells.py $< $@
+
 $(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_ROUTED).json $(CTRL_BUILD)/bacsen_ctrl.json \
-		$(CTRL_BUILD)/bacsen_ctrl.nom.spef scripts/ctrl_spice.py
+		$(CTRL_BUILD)/bacsen_ctrl.nom.spef $(CTRL_BUILD)/cells.spice scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --port-order $(CTRL_BUILD)/bacsen_ctrl.json \
-		--spef $(CTRL_BUILD)/bacsen_ctrl.nom.spef
+		--spef $(CTRL_BUILD)/bacsen_ctrl.nom.spef --cells $(CTRL_BUILD)/cells.spice
 
 ctrl_reset: $(CTRL_ROUTED).v
 	CTRL_NETLIST=$< sh benches/ctrl_reset.sh

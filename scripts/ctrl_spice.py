@@ -147,7 +147,7 @@ def select_module(design, top):
 
 
 def convert(design, pin_orders, top=None, source="a Yosys JSON netlist", port_order=None,
-            wire_caps=None):
+            wire_caps=None, cell_names=None):
     top, module = select_module(design, top)
     ports = module.get("ports", {})
     cells = module.get("cells", {})
@@ -254,6 +254,10 @@ def convert(design, pin_orders, top=None, source="a Yosys JSON netlist", port_or
             pins.append(net_of(bits[0], where, direction))
             if not isinstance(bits[0], str):
                 (driven if direction == "output" else used).add(bits[0])
+        if cell_names is not None:
+            if cell_type not in cell_names:
+                raise NetlistError(f"cell {cell_name} has type {cell_type}, which the extracted cells lack")
+            cell_type = cell_names[cell_type]
         instance_lines.append(f"{instance} {' '.join(pins)} {cell_type}")
 
     # every output driven, every input used
@@ -315,6 +319,7 @@ def main(argv=None):
     parser.add_argument("--library", help="kit standard-cell SPICE (default: from PDK_ROOT)")
     parser.add_argument("--port-order", help="Yosys JSON whose top module gives the port order")
     parser.add_argument("--spef", help="SPEF whose net capacitance is added to vss")
+    parser.add_argument("--cells", help="extracted cells (sc_<cell>) to instantiate and append, from extract_cells.py")
     arguments = parser.parse_args(argv)
 
     try:
@@ -333,8 +338,21 @@ def main(argv=None):
             except OSError as error:
                 raise NetlistError(f"cannot read {arguments.spef}: {error}") from error
             source += f" and {os.path.basename(arguments.spef)}"
+        cell_names, cells_text = None, ""
+        if arguments.cells:
+            try:
+                with open(arguments.cells) as handle:
+                    cells_text = handle.read()
+            except OSError as error:
+                raise NetlistError(f"cannot read {arguments.cells}: {error}") from error
+            local = set(re.findall(r"(?im)^\.subckt\s+(sc_\S+)", cells_text))
+            if not local:
+                raise NetlistError(f"{arguments.cells} holds no extracted cell")
+            cell_names = {f"sky130_fd_sc_hd__{name[3:]}": name for name in local}
+            source += f", with the cells of {os.path.basename(arguments.cells)}"
         text = convert(design, pin_orders, arguments.top, source=source,
-                       port_order=port_order, wire_caps=wire_caps)
+                       port_order=port_order, wire_caps=wire_caps, cell_names=cell_names)
+        text += "\n" + cells_text if cells_text else ""
     except NetlistError as error:
         print(f"ctrl_spice: error: {error}", file=sys.stderr)
         return 1

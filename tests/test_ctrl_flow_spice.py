@@ -43,7 +43,7 @@ def test_view_is_the_routed_netlist(view):
     header = view.splitlines()[1].split()
     assert header[:4] == [".subckt", "bacsen_ctrl", "clk", "rst_n"]
     assert header[-5:] == ["rd", "wr", "acc", "vdd", "vss"]
-    assert "sky130_fd_sc_hd__dlygate4sd3_1" in view
+    assert " sc_dlygate4sd3_1" in view and ".subckt sc_dlygate4sd3_1 " in view
     caps = {line.split()[1]: line.split()[3] for line in view.splitlines() if line.startswith("cwire_")}
     assert len(caps) > 50
     # the flop clock net crosses the block
@@ -60,7 +60,8 @@ def test_outputs_follow_write_and_read(figures, name, level):
 
 
 def test_routed_delays_at_typical(figures):
+    # the extracted cells put the flops near their Liberty (about 0.6 ns to the slowest output)
     assert 0.15 < figures["clk_to_acc_ns"] < 0.35
     for edge in ("rise", "fall"):
-        assert 0.2 < figures[f"clk_to_addr_q_{edge}_ns"] < 0.5
+        assert 0.35 < figures[f"clk_to_addr_q_{edge}_ns"] < 0.7
         assert figures[f"clk_to_addr_q_{edge}_ns"] > figures["clk_to_acc_ns"]
