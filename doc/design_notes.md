@@ -869,19 +869,36 @@ stopped the tree builder with ODB-0372, as it tried to rewire clk_buf.
 
 **Output budget out of reach at the slow Liberty.** clk to output is 1.30 ns on the synthesized
 netlist and 1.37 ns routed at ss_n40C_1v60 against the 0.85 ns bound, so the setup slack at the
-slow corner is -0.52 ns and that row is not met. No cell choice meets it there: dfrtp_1, the
-fastest reset flop at a 15 fF load in that view, takes 0.87 ns from its clock pin alone, and
-dfrtp_2 and dfrtp_4 are slower. Without that bound the worst slow setup slack is the lag window
-against acc, at 0.10 ns. A copy of flow/ctrl_check.sp at 1.60 V with the ss models at -40 C, run
-outside CI on the same routed view, gave 0.65 ns to a falling and 0.59 ns to a rising addr_q and
-0.37 ns to acc, with the deck's inv_4 loads. The Liberty view is therefore about twice as slow as
-the transistor models at its own corner, and the bound holds in simulation. Not mended.
+slow corner is -0.52 ns and that row is not met. dfrtp_1, the fastest reset flop at a 15 fF load in
+that view, takes 0.87 ns from its clock pin alone, before the clock buffer and the derate, so no
+choice of reset flop meets the bound there. Three attempts were run with `scripts/ctrl_flow.py
+--out DIR` on copies of commit c22f53c that differ only in the cell that scripts/synth_ctrl.tcl
+gives the addr_q, rd and wr flops:
+
+| Output flops | Setup slack, slow | clk to output, slow, routed | Other rows |
+|---|---|---|---|
+| dfrtp_2 (the design, run on commit 120904c) | -0.5225 ns | 1.3725 ns | met |
+| dfrtp_1 | -0.4829 ns | 1.3329 ns | met |
+| dfrtp_4 | -0.6982 ns | 1.5482 ns | met |
+
+The row stays in signoff/pending with the best figure. Without that bound the worst slow setup
+slack is the lag window against acc, at 0.10 ns. The architecture's fallback, address latches
+that are open while clk is low, would take this arc out of the access path. A copy of
+flow/ctrl_check.sp at 1.60 V with the ss models at -40 C, on the kit's cell netlists, gave 0.65 ns
+to a falling and 0.59 ns to a rising addr_q and 0.37 ns to acc, so the bound held in simulation
+only because those netlists carry no parasitics (below).
 
 **Kit cell netlists faster than their Liberty.** The kit's standard-cell SPICE gives no ad, as, pd
 or ps on any device (dfrtp_2 holds 30 devices and no capacitor), so its junctions carry no
-capacitance in ngspice. The routed view at tt in flow/ctrl_check.sp gives 0.378 ns from clk to a
+capacitance in ngspice. The routed view at tt in flow/ctrl_check.sp gave 0.378 ns from clk to a
 falling addr_q and 0.228 ns to acc, with an inv_4 (9 fF) as the load. The tt Liberty on the same
 routed layout, with the same 9 fF on addr_q and no derate, gives 0.62 ns to the slowest output and
-a lag behind acc of 0.25 ns, against 0.15 ns in ngspice. The controller's delays in the
-whole-macro benches, and the settle margin at ff that they give, are therefore likely to be
-optimistic by about that difference. Not mended.
+a lag behind acc of 0.25 ns, against 0.15 ns in ngspice. A dfrtp_2 alone into 15 fF at tt took
+0.271 ns (rising) and 0.290 ns (falling) from its kit netlist, and 0.411 ns and 0.460 ns from its
+layout in the kit extracted by Magic with its junctions and 118 capacitors.
+
+The controller's view is therefore written on the kit's cell layouts: scripts/extract_cells.py
+extracts every cell type of the routed netlist from the kit's .mag files with Magic (capacitance
+only, no threshold) into build/ctrl/cells.spice, under the names sc_<cell> in the kit's pin order,
+and scripts/ctrl_spice.py instantiates those. On that view flow/ctrl_check.sp gives 0.53 ns from
+clk to addr_q at tt, and the model bench 0.345 ns from clk to acc against 0.262 ns before.
