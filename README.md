@@ -132,17 +132,22 @@ both ends.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pytest, and the sky130A kit under
+ngspice, Yosys (with read_slang), OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, Icarus Verilog, Magic, Netgen,
+KLayout, Python 3 with pytest and matplotlib, and the sky130A kit under
 `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 | Command | Does |
 |---|---|
-| `make` | synthesizes the controller and runs the pattern bench at tt, printing its figures |
+| `make` | builds the controller's SPICE view and runs the pattern bench at tt, printing its figures |
+| `make ctrl` | synthesizes the controller, places and routes it with the stock flow, extracts the kit cells it uses, and writes build/ctrl/bacsen_ctrl.spice |
 | `make test` | runs every pytest test, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make generated` | types out the regular netlists and benches again from their scripts |
 | `make layout` | draws the column in Magic and writes build/layout/column.gds |
 | `make readpath_mismatch` | samples the far cell's read against each sample's own amplifier offset, 100 seeds at fs and ss, outside CI |
+| `make ctrl_bench` | runs the controller's self-checking testbench around the model in Icarus |
+| `make model_timing` | runs the model bench at the five corners and types out rtl/bacsen_timing.svh, outside CI |
+| `make datasheet_runs`, `make datasheet_sweep`, `make datasheet_plots` | make the runs behind the datasheet's plots and draw them into doc/, outside CI |
 | `$PYTHON_EXE layout/plot.py` | draws doc/column.png and doc/bitcell.png from the GDS |
 
 `.ci/run` installs what the checks use and calls `make test`.
@@ -154,11 +159,16 @@ ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, Python
 | circuits/bitcell.spice, row_decoder.spice, precharge.spice, write_driver.spice, sense_amp.spice | hand-written blocks, except the sixteen regular row instances at the end of row_decoder.spice, which were typed out by a one-off edit that is not kept |
 | circuits/column.spice, bacsen.spice | typed out by scripts/gen_macro.py |
 | rtl/bacsen_ctrl.sv | controller |
-| scripts/synth_ctrl.tcl, scripts/ctrl_spice.py | Yosys synthesis and the SPICE view of its gate netlist |
-| benches/pattern.sp, power.sp, leakage.sp | typed out by scripts/gen_benches.py |
-| benches/snm.py, offset.sp, offset_column.sp, column.sp, readpath.sp, periphery.sp, ctrl_reset.* | hand-written benches |
+| rtl/bacsen_model.sv | real-number model of the macro, around the controller |
+| rtl/bacsen_timing.svh | the model's timing at each corner, typed out by scripts/model_timing.py |
+| scripts/synth_ctrl.tcl, scripts/ctrl_flow.py, flow/ | Yosys synthesis, and the stock flow's configuration, constraints and timing script |
+| scripts/extract_cells.py, scripts/ctrl_spice.py | the kit's cell layouts extracted by Magic, and the SPICE view of the routed netlist on them |
+| benches/pattern.sp, power.sp, leakage.sp, waves.sp | typed out by scripts/gen_benches.py |
+| benches/snm.py, offset.sp, offset_column.sp, column.sp, readpath.sp, periphery.sp, ctrl_reset.*, ctrl_bench.*, model.py, model_pattern.sv | hand-written benches |
+| scripts/datasheet_plots.py | the datasheet's plots |
 | benches/readpath_stats.py | statistics of the read-path mismatch run |
 | layout/ | Magic scripts of the column's blocks, and plot.py for the layout pictures |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | signoff/ | configuration, the locked limits and the pending list |
+| doc/datasheet.md | datasheet |
 | doc/design_review.rst, doc/design_notes.md | review findings and design failures met |
