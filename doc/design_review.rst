@@ -204,3 +204,48 @@ the crossings of the supply and temperature ranges and a waveform of one read at
      - Serious
      - Offset budget 9 mV: larger latch nFETs and a wider tail give 6.33 mV at tt.
      - offset bench, sa_offset_sigma row.
+
+Findings of the controller flow and the model
+---------------------------------------------
+
+These cases were found by runs while the controller went through the stock flow and the model and
+its benches were built. They were not put to reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit's standard-cell netlists carry no junction areas and no capacitors, so a dfrtp_2
+       into 15 fF at tt switched in 0.27 to 0.29 ns in ngspice against 0.41 to 0.46 ns from its
+       extracted layout, and the settle margin of every whole-macro run was optimistic.
+     - Serious
+     - The controller's view instantiates the kit's cell layouts extracted by Magic with their
+       capacitance.
+     - pattern bench, settle_margin_ns and read_access row at every corner.
+   * - F2
+     - The 0.85 ns bound from clk to addr_q, rd, wr and din_q cannot be met at the
+       ss_n40C_1v60 Liberty, where the fastest reset flop alone takes 0.87 ns.
+     - Serious
+     - None in this landing. Three attempts with other output flops are recorded, and the row
+       stands in signoff/pending with its best figure. Address latches open while clk is low
+       would take the arc out of the access path.
+     - ctrl_flow bench, ctrl_setup_slack_slow row.
+   * - F3
+     - The DC butterfly's largest square is below the transient read SNM at every corner
+       (165.0 mV against 183.7 mV at ss and -40 C), so the premise of R3 does not hold on this
+       cell and the row's margin is about 15 mV in DC.
+     - Minor, both above 150 mV
+     - The row keeps the transient, and the snm bench prints the DC square beside it.
+     - snm bench, butterfly_snm_mv.
+   * - F4
+     - The model first treated every move of en or we in the setup and hold window as a
+       possible read and write, so it lost words and dout that the macro keeps.
+     - Minor
+     - The model keeps the values that en and we may have held at the edge.
+     - ctrl_bench window cases.
