@@ -97,10 +97,12 @@ xb3 b2 br vdd vss dec_inv wn=2 wp=4
 + pre_n wd_en sae vdd vss
 
 * address complements
-xa0 addr_q0 a0n vdd vss dec_inv wn=0.5 wp=1
-xa1 addr_q1 a1n vdd vss dec_inv wn=0.5 wp=1
-xa2 addr_q2 a2n vdd vss dec_inv wn=0.5 wp=1
-xa3 addr_q3 a3n vdd vss dec_inv wn=0.5 wp=1
+* each drives two predecoder nand2 inputs and sets the last predecode edge before en_s, so it is
+* three times minimum; wider saves under 5 ps more at ss and loads the flop
+xa0 addr_q0 a0n vdd vss dec_inv wn=1.5 wp=3
+xa1 addr_q1 a1n vdd vss dec_inv wn=1.5 wp=3
+xa2 addr_q2 a2n vdd vss dec_inv wn=1.5 wp=3
+xa3 addr_q3 a3n vdd vss dec_inv wn=1.5 wp=3
 
 * predecoders, each line into eight row gates and 50 um of wire
 xp00 a1n a0n p0n_0 vdd vss dec_nand2 wn=2 wp=2

@@ -39,4 +39,8 @@ export PRE_GLOBAL_ROUTE_TCL = $(CTRL_FLOW_DIR)/padding.tcl
 export PRE_FLOORPLAN_TCL = $(CTRL_FLOW_DIR)/keep_clock_buffer.tcl
 export CTS_ARGS = -clk_nets clk
 
+# The long-channel hvt pFETs of the delay cells fail the model's parameter check in an operating
+# point at ss and 125 C, so hold is repaired with plain buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__clkinvlp_*
+
 export OR_SEED = 7
