@@ -70,7 +70,8 @@ def one_folder(pattern, folder, what):
 
 def read_waves(folder):
     path = one_folder("spec/waves/*/waves.txt", folder, "waveform files")
-    names = [node for _, signals in WAVE_PANELS for node, _ in signals]
+    names = list(dict.fromkeys([node for _, signals in WAVE_PANELS for node, _ in signals]
+                               + [node for _, node, *_ in STROBES]))
     try:
         return snm.read_waveforms(path, names)
     except snm.MeasureError as error:
@@ -96,6 +97,67 @@ def plot_waves(waves, path):
     axes[-1].set_xlabel("time (ns)", fontsize=8)
     figure.tight_layout(h_pad=0.2)
     save(figure, path)
+
+
+# strobe edges of one write and one read
+STROBES = [
+    ("acc", "xmacro.acc", "rise", True, True),
+    ("pre_n, precharge off", "xmacro.pre_n_c15", "rise", True, True),
+    ("en_s", "xmacro.xdec.en_s", "rise", True, True),
+    ("wd_en", "xmacro.wd_en_c15", "rise", True, False),
+    ("br of the row", "xmacro.br_3_c15", "fall", True, False),
+    ("wl1 of the row", "xmacro.wl1_3_c15", "rise", True, True),
+    ("sae", "xmacro.sae_c15", "rise", False, True),
+    ("dout15", "dout15", "either", False, True),
+    ("wl1 of the row", "xmacro.wl1_3_c15", "fall", True, True),
+    ("sae", "xmacro.sae_c15", "fall", False, True),
+    ("wd_en", "xmacro.wd_en_c15", "fall", True, False),
+    ("pre_n, precharge on", "xmacro.pre_n_c15", "fall", True, True),
+]
+
+
+def crossing(time, values, level, direction, start, stop):
+    """First time after start and before stop at which values cross level in the direction."""
+    for index in range(1, len(time)):
+        if time[index] <= start or time[index - 1] >= stop:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        rising, falling = before < 0 <= after, before > 0 >= after
+        if (direction == "rise" and rising) or (direction == "fall" and falling) or \
+                (direction == "either" and (rising or falling)):
+            share = before / (before - after)
+            found = time[index - 1] + share * (time[index] - time[index - 1])
+            if start <= found < stop:
+                return found
+    raise PlotError(f"no {direction} crossing of {level:.3f} V between {start:.3g} and {stop:.3g} s")
+
+
+def strobe_edges(waves, write_edge_ns=15.0, read_edge_ns=25.0, period_ns=10.0):
+    """(signal, edge, write ns, read ns) from each clk edge, at half the supply, in the far column."""
+    time = waves["time"]
+    clk = waves["v(clk)"]
+    level = max(clk) / 2
+    rows = []
+    for label, node, direction, in_write, in_read in STROBES:
+        delays = []
+        for used, edge_ns in ((in_write, write_edge_ns), (in_read, read_edge_ns)):
+            if not used:
+                delays.append(None)
+                continue
+            start = edge_ns * 1e-9 - 1e-9
+            clock = crossing(time, clk, level, "rise", start, start + 2e-9)
+            found = crossing(time, waves[f"v({node})"], level, direction, clock, clock + period_ns * 1e-9)
+            delays.append((found - clock) * 1e9)
+        rows.append((label, direction, *delays))
+    return rows
+
+
+def edge_table(rows):
+    lines = ["| Signal | Edge | Write | Read |", "|---|---|---|---|"]
+    for label, direction, write, read in rows:
+        cells = ["" if value is None else f"{value:.2f}" for value in (write, read)]
+        lines.append(f"| {label} | {'50%' if direction == 'either' else direction} | {cells[0]} | {cells[1]} |")
+    return "\n".join(lines)
 
 
 # offset histogram
@@ -315,7 +377,9 @@ def main(argv=None):
 
     try:
         if args.waves:
-            plot_waves(read_waves(args.waves), args.doc / "waves.png")
+            waves = read_waves(args.waves)
+            plot_waves(waves, args.doc / "waves.png")
+            print(edge_table(strobe_edges(waves)))
         if args.offset:
             mean, sigma = plot_offsets(read_offsets(args.offset), args.doc / "offset.png")
             print(f"offset mean {mean:.3f} mV, sigma {sigma:.3f} mV")

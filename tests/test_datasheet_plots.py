@@ -218,3 +218,29 @@ def test_waves_cycles_write_then_read_the_complement():
     (_, written, word), (_, read_back, _), (_, other, _) = cycles[1:]
     assert read_back == written != other
     assert word >> gen_benches.WAVES_COLUMN & 1
+
+
+# strobe edges
+
+def test_crossing_of_a_ramp_in_each_direction():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    rising = [0.0, 0.0, 1.8, 1.8]
+    falling = [1.8, 1.8, 0.0, 0.0]
+    assert plots.crossing(time, rising, 0.9, "rise", 0.0, 3e-9) == pytest.approx(1.5e-9)
+    assert plots.crossing(time, falling, 0.45, "fall", 0.0, 3e-9) == pytest.approx(1.75e-9)
+    assert plots.crossing(time, falling, 0.9, "either", 0.0, 3e-9) == pytest.approx(1.5e-9)
+
+
+def test_crossing_in_the_wrong_direction_or_window_fails():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    rising = [0.0, 0.0, 1.8, 1.8]
+    with pytest.raises(plots.PlotError):
+        plots.crossing(time, rising, 0.9, "fall", 0.0, 3e-9)
+    with pytest.raises(plots.PlotError):
+        plots.crossing(time, rising, 0.9, "rise", 2e-9, 3e-9)
+
+
+def test_edge_table_leaves_unused_cycles_blank():
+    table = plots.edge_table([("sae", "rise", None, 1.98), ("dout15", "either", None, 2.77)])
+    assert table.splitlines()[2] == "| sae | rise |  | 1.98 |"
+    assert table.splitlines()[3] == "| dout15 | 50% |  | 2.77 |"
