@@ -43,7 +43,8 @@ def test_view_is_the_routed_netlist(view):
     header = view.splitlines()[1].split()
     assert header[:4] == [".subckt", "bacsen_ctrl", "clk", "rst_n"]
     assert header[-5:] == ["rd", "wr", "acc", "vdd", "vss"]
-    assert " sc_dlygate4sd3_1" in view and ".subckt sc_dlygate4sd3_1 " in view
+    # hold buffers of the flow, which the synthesized netlist lacks
+    assert " sc_buf_2" in view and ".subckt sc_buf_2 " in view
     caps = {line.split()[1]: line.split()[3] for line in view.splitlines() if line.startswith("cwire_")}
     assert len(caps) > 50
     # the flop clock net crosses the block

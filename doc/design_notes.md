@@ -832,7 +832,7 @@ figures below (spec/table.md and spec/values.csv of that run) in 66 s of wall ti
 | Routing violations (detailed router and antenna check) | 0 |
 | Standard-cell area, taps included | 898.4 um2 |
 | Cells, taps included | 81 |
-| Cells of the routed netlist | 51: the 27 of the synthesized netlist and 24 dlygate4sd3_1 hold buffers |
+| Cells of the routed netlist | 51: the 27 of the synthesized netlist and 24 dlygate4sd3_1 hold buffers (71 with 44 buf_2 since the delay cells were barred, below) |
 
 The hold buffers sit on the paths from the inputs to the flops, because an input's earliest
 arrival of 0.1 ns comes before the clock reaches the flops through the clkbuf_16. Routing adds 0.075 ns to clk to output at the slow corner
@@ -902,3 +902,34 @@ extracts every cell type of the routed netlist from the kit's .mag files with Ma
 only, no threshold) into build/ctrl/cells.spice, under the names sc_<cell> in the kit's pin order,
 and scripts/ctrl_spice.py instantiates those. On that view flow/ctrl_check.sp gives 0.53 ns from
 clk to addr_q at tt, and the model bench 0.345 ns from clk to acc against 0.262 ns before.
+
+**Delay cells that fail the model check at ss.** With the extracted cells the model bench's row
+deck, which solves an operating point, stopped at ss and 125 C: the hvt pFETs of dlygate4sd3_1 at
+L = 0.5 um give a negative Dsub and Pclm in that bin, which ngspice treats as fatal. The kit's own
+netlist of the cell fails the same way in an operating point. The flow now bars the delay cells
+(dlygate4sd*, clkdlybuf4s* and clkinvlp_*, flow/config.mk) and repairs hold with 44 buf_2. `make
+ctrl` on commit 71b5ed6 gave setup slack -0.5229 ns (slow) and 0.1005 ns (fast), hold slack
+0.0426 ns and 0.0734 ns, no routing violation, and 878.3 um2 of cells in 101 places, taps included.
+
+**Settle margin below two inverter delays with the extracted flops.** The first pattern run on the
+routed view with the extracted cells (`signoff sim signoff/bacsen.toml pattern` at the five corners
+on commit c22f53c) gave settle margins of 0.047 ns (tt), 0.041 ns (ss), 0.034 ns (ff), 0.090 ns
+(sf) and 0.045 ns (fs), against two inverter delays of about 0.09 ns at ss and 0.041 ns at ff, and
+read access of 2.910 ns at ss. The last edge before en_s was the falling predecode line p0n_0,
+through the minimum address-complement inverter into two NAND2 inputs. Lengthening the settle delay
+instead would have put the read access at ss at about 3.0 ns. A deck of the controller and
+decoder alone, copied from the model bench's row deck with the settle measures added (outside the
+project), gave these margins at ss for the complement inverters:
+
+| Complement inverter | tt | ss | ff |
+|---|---|---|---|
+| wn 0.5, wp 1 | 0.074 ns | 0.073 ns | 0.070 ns |
+| wn 1, wp 2 | 0.112 ns | 0.122 ns | 0.107 ns |
+| wn 1.5, wp 3 | 0.122 ns | 0.135 ns | 0.116 ns |
+| wn 2, wp 4 | | 0.139 ns | 0.120 ns |
+
+The inverters are now wn 1.5, wp 3. The pattern bench on commit 71b5ed6 then gave settle margins
+of 0.096 ns (tt), 0.124 ns (ss), 0.064 ns (ff) and 0.110 ns (fs), with read access of 1.963 ns at
+tt and 2.909 ns at ss and no bit wrong. Its sf run was killed by the kernel when a model sweep and
+the test suite ran beside the five pattern runs and the machine ran out of memory, so sf comes from
+the CI run.
