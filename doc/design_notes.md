@@ -933,3 +933,39 @@ of 0.096 ns (tt), 0.124 ns (ss), 0.064 ns (ff) and 0.110 ns (fs), with read acce
 tt and 2.909 ns at ss and no bit wrong. Its sf run was killed by the kernel when a model sweep and
 the test suite ran beside the five pattern runs and the machine ran out of memory, so sf comes from
 the CI run.
+
+## Supply power with the extracted controller
+
+The CI run of commit 40e9393, the first with the routed controller on the kit's extracted cell
+layouts, gave 1.069 mW at tt against the 1 mW row, which had been met at 0.934 mW (CI run of
+commit 4443722) with the synthesized controller on the kit's bare cell netlists. The row now stands
+in signoff/pending.
+
+A deck of the controller alone with the power bench's stimulus and estimated loads on its outputs
+(22 fF on addr_q, 15 fF on rd, wr and acc, 8 fF on din_q, average supply current from 35 to 115 ns
+at tt, outside the project) split the controller's part:
+
+| Controller view | Controller power |
+|---|---|
+| routed netlist on the kit's cell netlists | 144 uW |
+| routed netlist on the extracted cells (the design) | 240 uW |
+| the same with no hold buffers | 207 uW |
+| the same with no input ever changing, so the clock alone | 147 uW |
+
+So most of the controller's power is its clock: 23 reset flops, the clock buffer and the clock gate
+switch every cycle, and the extracted flops carry about 60% more internal capacitance than their
+netlists show. Three attempts were made on copies of commit 40e9393, each through `make ctrl` and
+`signoff sim signoff/bacsen.toml power --corner tt`:
+
+| Attempt | Power at tt |
+|---|---|
+| Inputs held to 0.5 ns after the edge in the flow's constraints, so no hold buffers | 1.034 mW |
+| The same, with the sixteen din flops behind a second clock gate that opens only in writes | 1.054 mW |
+| The first, with clkbuf_8 in place of clkbuf_16 | 1.028 mW |
+
+The clock gate made matters worse, because the later data clock brought 64 hold buffers back on
+the din inputs. None of the three reaches 1 mW, and each changes the macro's interface (a longer
+input hold time) or the clock edge at the flops, so none was taken. The rest of the power is in the
+array and periphery: about 0.2 mW in the sixteen sense amplifiers that the offset budget sizes, and
+the full bit-line swing of every write. Meeting the row needs a smaller amplifier, which changes the
+drawn column, or a register bank that is not clocked in every cycle.
