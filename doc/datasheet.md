@@ -121,16 +121,66 @@ some blocks of the netlist have no layout.
 | Controller hold slack, fast corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
 | Controller routed by the stock flow, design-rule violations | at most 0 | | | controller flow | **not yet measured** |
 
+## Real-number model
+
+rtl/bacsen_model.sv is a SystemVerilog model of the macro with the same ports, for chip-level
+simulation in Icarus. It contains the RTL controller and times each access from the rising clk.
+A read drives each changing dout bit at
+
+t_clk_acc + t_settle + t_en_wl + t_wl_sae + t_sense + tau_sense ln(dv_sense / dv)
+
+after the edge, where dv = i_read t_wl_sae / c_bitline is the bit-line differential when sae
+fires and t_sense is t_sense_rise or t_sense_fall with the dout edge. A write stores the word
+t_en_wl + t_write after en_s, and is lost if clk falls first. dout holds until the next read, and
+reset leaves the memory and dout alone. An input that moves within t_setup before or t_hold after
+the edge makes unknown the word that the access may write and dout if it may read, and a read whose
+dv is below 72 mV returns an unknown word. The model must be compiled with the kit's functional
+cell models and an empty UNIT_DELAY.
+
+The model bench measures the parameters at the corner that signoff gives it, in short decks of the
+extracted column and of the controller, decoder, write driver and bitcell schematics, and runs the
+model through the pattern bench's sequence. The five sets in rtl/bacsen_timing.svh were typed out
+by `make model_timing` on commit 71b5ed6. The setup and hold window is the widest of the flop and
+clock-gate tables in the kit's Liberty view nearest the corner.
+
+| Parameter | Unit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| t_clk_acc | ns | 0.345 | 0.547 | 0.251 | 0.399 | 0.433 |
+| t_settle | ns | 0.545 | 0.809 | 0.393 | 0.684 | 0.647 |
+| t_en_wl | ns | 0.291 | 0.416 | 0.205 | 0.344 | 0.361 |
+| t_wl_sae | ns | 0.222 | 0.317 | 0.180 | 0.267 | 0.244 |
+| i_read | uA | 98.1 | 51.0 | 168.4 | 79.8 | 65.4 |
+| c_bitline | fF | 31.9 | 32.7 | 31.4 | 31.6 | 31.8 |
+| dv_sense | mV | 792 | 575 | 1090 | 772 | 580 |
+| t_sense_rise | ns | 0.509 | 0.777 | 0.349 | 0.637 | 0.638 |
+| t_sense_fall | ns | 0.429 | 0.664 | 0.289 | 0.539 | 0.543 |
+| tau_sense | ps | 0.9 | 1.6 | 1.0 | 0.5 | 1.6 |
+| t_write | ns | 0.307 | 0.463 | 0.197 | 0.364 | 0.403 |
+| t_setup | ns | 0.155 | 1.196 | 0.025 | 1.196 | 1.196 |
+| t_hold | ns | 0.543 | 0.686 | 0.831 | 0.686 | 0.686 |
+
+@@MODEL_AGREEMENT@@
+
+## Controller
+
+The controller is synthesized by Yosys onto sky130_fd_sc_hd and placed and routed by the stock
+OpenROAD flow with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty views and a 5% derate.
+Every transistor bench simulates the routed netlist, with each net's extracted wire capacitance and
+with the kit's cell layouts extracted by Magic, since the kit's cell netlists carry no parasitics.
+
+@@CONTROLLER@@
+
 ## Area
 
-Only the column is drawn. The decoder, the write drivers and the controller have no layout yet, so
-the macro's area is not known and only the column array is given.
+The column is drawn in Magic and the controller is placed and routed by the stock flow. The row
+decoder and the write drivers have no layout yet, so the macro's area is not known.
 
 | Item | Size |
 |---|---|
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
 | Column (16 cells, precharge, sense amplifier) | 4.52 um by 95.905 um, 433.49 um2 |
 | Column array, 16 columns at 4.52 um pitch | 72.32 um by 95.905 um, 6,935.9 um2 |
+| Controller, placed and routed | 878.3 um2 of standard cells, taps included, in a 60 um by 60 um die |
 
 ![column layout](column.png)
 

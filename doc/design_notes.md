@@ -965,7 +965,8 @@ netlists show. Three attempts were made on copies of commit 40e9393, each throug
 
 The clock gate made matters worse, because the later data clock brought 64 hold buffers back on
 the din inputs. None of the three reaches 1 mW, and each changes the macro's interface (a longer
-input hold time) or the clock edge at the flops, so none was taken. The rest of the power is in the
-array and periphery: about 0.2 mW in the sixteen sense amplifiers that the offset budget sizes, and
-the full bit-line swing of every write. Meeting the row needs a smaller amplifier, which changes the
-drawn column, or a register bank that is not clocked in every cycle.
+input hold time) or the clock edge at the flops, so none was taken. The rest of the power, about
+0.83 mW, is in the array and periphery, where the sixteen sense amplifiers that the offset budget
+sizes and the full bit-line swing of every write are expected to dominate; that part was not split
+by simulation. Meeting the row needs a smaller amplifier, which changes the drawn column, or a
+register bank that is not clocked in every cycle.
