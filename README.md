@@ -4,10 +4,12 @@ Bacsen is a 16-word by 16-bit single-port synchronous SRAM macro for SKY130 (sky
 and pfet_01v8, 1.62 to 1.98 V, -40 to 125 C, 100 MHz). Its bitcell is the bridged eight-transistor
 cell: two bridging nFETs on a row line of their own cut the inverter feedback during a write, so the
 bit lines drive two gate capacitances and never fight a pull-up. One word is one row, so every access
-reads or writes all 16 columns. The circuits are hand-written SPICE, the controller is synthesizable
-SystemVerilog mapped onto sky130_fd_sc_hd, and every figure below comes from transistor-level
-simulation in ngspice. The bit-line column (sixteen cells, precharge and sense amplifier) is drawn in
-Magic, and every whole-macro bench simulates its extraction in all sixteen places.
+reads or writes all 16 columns. The circuits are hand-written SPICE, and the controller is
+synthesizable SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow. Every
+circuit figure below comes from transistor-level simulation in ngspice. The bit-line column (sixteen
+cells, precharge and sense amplifier) is drawn in Magic, and every whole-macro bench simulates its
+extraction in all sixteen places. A real-number SystemVerilog model of the macro
+(rtl/bacsen_model.sv) serves chip-level simulation, and doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -44,59 +46,78 @@ Magic, and every whole-macro bench simulates its extraction in all sixteen place
 ## Results
 
 The table is the spec/table.md of the `signoff run signoff/bacsen.toml` that `.ci/run` made on
-2026-12-25 in a clean clone of commit 4443722. Every whole-macro figure (write-then-read, read access,
-write time, bit-line differential, power) comes from the macro with the extracted column in all
-sixteen places, and the decoder, write drivers and controller as schematics with junction areas and
+2026-12-25 in a clean clone of commit 40e9393. Every whole-macro figure (write-then-read, read
+access, write time, bit-line differential, power) comes from the macro with the extracted column in
+all sixteen places, the controller as its routed netlist with the extracted wire and the kit's
+extracted cell layouts, and the decoder and write drivers as schematics with junction areas and
 estimated wire. signoff labels such a mixed netlist "on the schematic", because some of its blocks
 have no layout. The offset sigma and the read SNM come from the sense amplifier and the bitcell
-schematics alone, and the two offset means from the amplifier inside the extracted column. Rows that
-are not measured stand in `signoff/pending`, and so do the parts that are not built yet: the
-real-number model, the controller's own bench and flow, the datasheet and the 64-word variant.
+schematics alone, and the two offset means from the amplifier inside the extracted column. The
+model's figure comes from the real-number model with its stage figures simulated at tt, and the
+controller's slack and violations from the stock flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, clock edge to valid output, extracted column | at most 3 | 2.7795 | ns | ss | 1.3425 | 2.7795 | met on the schematic |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.54447 | ns | ss | 0.25512 | 0.54447 | met on the schematic |
+| Read access, clock edge to valid output, extracted column | at most 3 | 2.9093 | ns | ss | 1.4033 | 2.9093 | met on the schematic |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.53527 | ns | ss | 0.25572 | 0.53527 | met on the schematic |
 | Sense-amplifier input offset sigma, untrimmed | at most 12 | 6.3304 | mV | tt, sigma of 30 samples | 6.3304 | 6.3304 | met on the schematic |
-| Bit-line differential at sense enable, extracted column | at least 72 | 298.29 | mV | fs | 298.29 | 682.1 | met on the schematic |
+| Bit-line differential at sense enable, extracted column | at least 72 | 291.42 | mV | fs | 291.42 | 651.23 | met on the schematic |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 | 183.66 | mV | ss temp=-40 | 183.66 | 445.71 | met on the schematic |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.93371 | mW | tt | 0.93371 | 0.93371 | met on the schematic |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 1.0689 | mW | tt | 1.0689 | 1.0689 | missed on the schematic |
 | Array leakage, fast corner, 125 C | at most 1 | 0.44717 | uA | ff temp=125 | 0.44717 | 0.44717 | met on the schematic (stretch) |
-| Read access at typical, transistors, for the model comparison | no limit | 1.8683 | ns | tt | 1.8683 | 1.8683 | measured on the schematic (stretch) |
-| Read access at typical, real-number model with parameters from block simulations | no limit |  | ns |  |  |  | not measured (stretch) |
-| Controller self-checking bench around the macro model, failures | at most 0 |  |  |  |  |  | not measured |
+| Read access at typical, transistors, for the model comparison | no limit | 1.9631 | ns | tt | 1.9631 | 1.9631 | measured on the schematic (stretch) |
+| Read access at typical, real-number model with parameters from block simulations | no limit | 1.912 | ns | tt | 1.912 | 1.912 | measured on the schematic (stretch) |
+| Controller self-checking bench around the macro model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller routed by the stock flow, design-rule violations | at most 0 |  |  |  |  |  | not measured |
+| Controller setup slack, slow corner, 5% derate | at least 0 | -0.5229 | ns | tt | -0.5229 | -0.5229 | missed |
+| Controller hold slack, slow corner, 5% derate | at least 0 | 0.0426 | ns | tt | 0.0426 | 0.0426 | met |
+| Controller setup slack, fast corner, 5% derate | at least 0 | 0.1005 | ns | tt | 0.1005 | 0.1005 | met |
+| Controller hold slack, fast corner, 5% derate | at least 0 | 0.0734 | ns | tt | 0.0734 | 0.0734 | met |
+| Controller routed by the stock flow, design-rule violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sense-amplifier input offset mean after a read of 0, inside the extracted column | at least -3, at most 3 | -0.10938 | mV | tt, mean of 30 samples | -0.10938 | -0.10938 | met on the schematic |
 | Sense-amplifier input offset mean after a read of 1, inside the extracted column | at least -3, at most 3 | -0.33984 | mV | tt, mean of 30 samples | -0.33984 | -0.33984 | met on the schematic |
 
+Two rows are not met and stand in `signoff/pending`, so that run ended `SIGNOFF FAIL` on the power
+row, which was not yet listed. It is listed now:
+
+- Supply power is 1.069 mW against 1 mW. It was met at 0.934 mW while the controller was simulated
+  on the kit's cell netlists, which carry no parasitics. On the kit's extracted cell layouts the
+  controller alone draws 0.24 mW, mostly in its clock, and three attempts reached 1.028 mW at best
+  (doc/design_notes.md, Supply power with the extracted controller).
+- The controller's setup slack at the slow Liberty corner is -0.52 ns, because the flow's 0.85 ns
+  bound from clk to addr_q, rd, wr and din_q is out of reach at ss_n40C_1v60, where the fastest
+  reset flop alone takes 0.87 ns. Three output-flop choices are recorded in the design notes.
+
 The pattern bench also prints the read path of its last read at the far column, the lead from word
 line to sae (the smaller of the near and the far column, over every read) and the settle margin from
-the last registered output or predecode line that changes to the rise of en_s. The same CI run gave:
+the last registered output or predecode line that changes to the rise of en_s. The same CI run gave
+the figures below. The model column is `make model_timing` on commit 71b5ed6, whose circuits are
+those of commit 40e9393.
 
-| Corner | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Lead | Differential | Settle margin |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.87 ns | 0.26 ns | 0.56 ns | 0.29 ns | 0.22 ns | 0.53 ns | 0.208 ns | 622 mV | 0.155 ns |
-| ss | 2.78 ns | 0.41 ns | 0.83 ns | 0.42 ns | 0.32 ns | 0.80 ns | 0.305 ns | 454 mV | 0.253 ns |
-| ff | 1.34 ns | 0.20 ns | 0.40 ns | 0.21 ns | 0.17 ns | 0.36 ns | 0.134 ns | 682 mV | 0.101 ns |
-| sf | 2.28 ns | 0.32 ns | 0.70 ns | 0.35 ns | 0.26 ns | 0.66 ns | 0.243 ns | 609 mV | 0.230 ns |
-| fs | 2.27 ns | 0.33 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.66 ns | 0.236 ns | 298 mV | 0.204 ns |
+| Corner | Read access | Model | Difference | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Lead | Differential | Settle margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.963 ns | 1.912 ns | -2.6% | 0.35 ns | 0.56 ns | 0.29 ns | 0.21 ns | 0.53 ns | 0.203 ns | 599 mV | 0.096 ns |
+| ss | 2.909 ns | 2.867 ns | -1.5% | 0.55 ns | 0.82 ns | 0.42 ns | 0.32 ns | 0.80 ns | 0.306 ns | 447 mV | 0.124 ns |
+| ff | 1.403 ns | 1.379 ns | -1.7% | 0.26 ns | 0.41 ns | 0.21 ns | 0.17 ns | 0.36 ns | 0.132 ns | 651 mV | 0.064 ns |
+| sf | 2.382 ns | 2.332 ns | -2.1% | 0.41 ns | 0.71 ns | 0.35 ns | 0.26 ns | 0.66 ns | 0.246 ns | 612 mV | 0.134 ns |
+| fs | 2.380 ns | 2.322 ns | -2.4% | 0.44 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.65 ns | 0.243 ns | 291 mV | 0.110 ns |
 
-The lead is set for a read margin of at least 6 sigma over mismatch at fs and ss (about 190 ps, from
-`make readpath_mismatch` on the extracted column, recorded in doc/design_notes.md), and the settle
-margin at ff (0.10 ns) is above two inverter delays there (0.041 ns).
+The model agrees with the transistors within 2.6% at tt (the goal model_access_error_pct of the run
+is 2.603, against 10) and within 3% at every corner. The lead is set for a read margin of at least
+6 sigma over mismatch at fs and ss (about 190 ps, from `make readpath_mismatch` on the extracted
+column, recorded in doc/design_notes.md), and the settle margin is above two inverter delays at
+every corner (0.041 ns at ff, about 0.09 ns at ss).
 
-The drawn column alone, in `signoff run signoff/column.toml` of the same CI run, passed DRC (the
-kit's KLayout deck and Magic's rules, antennas and density not run), LVS and its row: both values
-written and read back in its first and last cell with no bit wrong at all five corners, on the
-extracted netlist. Its planted layout fault (a via left out at the amplifier's tail) was caught by
-LVS, and the macro's planted circuit fault (the input pair at W = 2 um and L = 0.15 um) by the offset row.
+The drawn column alone, in `signoff run signoff/column.toml` of the same CI run, ended `SIGNOFF
+PASS`: DRC (the kit's KLayout deck and Magic's rules, antennas and density not run), LVS and its
+row, both values written and read back in its first and last cell with no bit wrong at all five
+corners, on the extracted netlist. Its planted layout fault (a via left out at the amplifier's tail)
+was caught by LVS. The macro's three planted faults were caught by their rows: the sense
+amplifier's input pair at W = 2 um and L = 0.15 um by the offset row, the bitcell's access devices
+at twice the minimum width by the read SNM row, and the controller's clock gate fed from the
+registered enable by the controller's bench.
 
 Each whole-macro run is one ngspice thread. In that CI run, with at most five runs side by side on an
 8-core machine, each took the following wall time. The benches start from their initial conditions,
@@ -104,12 +125,10 @@ so no operating point is solved.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Pattern bench, minutes | 18.8 | 17.7 | 27.7 | 18.2 | 19.3 |
+| Pattern bench, minutes | 21.5 | 19.7 | 26.6 | 20.3 | 20.7 |
 
-The power bench took 5.3 minutes at tt, and the whole `.ci/run` 36.6 minutes of wall time. A second
-`.ci/run` in a clean clone of commit 9502d8d, whose changes are notes and a test helper, was green
-in 40.3 minutes. Each
-whole-macro run holds about 3.6 GB, which is why `make test` runs signoff with five jobs.
+The whole `.ci/run` took 41.8 minutes of wall time. Each whole-macro run holds about 3.6 GB, which is
+why `make test` runs signoff with five jobs.
 
 ## Layout
 

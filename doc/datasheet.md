@@ -38,34 +38,60 @@ starts. The read word lines close soon after sae, and dout holds its value throu
 and idle cycles. The precharge is released at the start of every access and restored late in the
 low phase of clk.
 
+One write followed by one read, not to scale:
+
+```
+            write cycle                    read cycle
+clk      ___/~~~~~~~~~~~~~\______________/~~~~~~~~~~~~~\______________
+en, we   ==X write, we=1  X========================X read, we=0 X=====
+addr,din ==X valid        X========================X valid      X=====
+acc      ____/~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~\_____________
+en_s     ________/~~~~~~~~~~\__________________/~~~~~~~~~~\____________
+br       ~~~~~~~~~~~\____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+wl1, wl2 _____________/~~~~~~~~~\____________________/~~~\_____________
+sae      ___________________________________________/~~~~~~~\_________
+dout     =============================================X new word ======
+pre_n    ____/~~~~~~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~~\_______
+```
+
+Inputs change while clk is low and are registered at its rising edge. In a write, br falls before
+the word lines rise and rises again while they are still high. In a read, sae fires after the word
+lines and dout changes once, then holds through every later write and idle cycle.
+
 The table gives the strobe edges of one write and one read, in ns after clk rises through 50%, at
-the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15). They were read from the
-waveforms of the waves run that is named under Waveforms below.
+the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15). scripts/datasheet_plots.py
+prints it from the waves run that is named under Waveforms below.
 
 | Signal | Edge | Write | Read |
 |---|---|---|---|
-| acc | rise | 0.41 | 0.41 |
-| pre_n (precharge off) | rise | 0.73 | 0.74 |
-| en_s | rise | 1.24 | 1.24 |
-| wd_en | rise | 1.48 | |
-| br of the row | fall | 1.82 | |
-| wl1 and wl2 of the row | rise | 2.38 | 1.65 |
-| sae | rise | | 1.97 |
-| wl1 and wl2 of the row | fall | 6.10 | 2.55 |
-| dout15 | 50% | | 2.77 |
-| sae | fall | | 5.99 |
-| wd_en | fall | 7.05 | |
-| pre_n (precharge on) | fall | 7.95 | 7.95 |
+| acc | rise | 0.56 | 0.56 |
+| pre_n, precharge off | rise | 0.88 | 0.88 |
+| en_s | rise | 1.38 | 1.38 |
+| wd_en | rise | 1.62 |  |
+| br of the row | fall | 1.96 |  |
+| wl1 of the row | rise | 2.52 | 1.79 |
+| sae | rise |  | 2.11 |
+| dout15 | 50% |  | 2.90 |
+| wl1 of the row | fall | 6.23 | 2.68 |
+| sae | fall |  | 6.12 |
+| wd_en | fall | 7.18 |  |
+| pre_n, precharge on | fall | 8.08 | 8.08 |
 
-The read path of the pattern bench, in the CI run of commit 4443722, splits as follows.
+The read path of the pattern bench, in the CI run of commit 40e9393, splits as follows at the far
+column. The model column is the real-number model with its stage figures simulated at each corner
+(`make model_timing` on commit 71b5ed6, whose circuits are those of commit 40e9393).
 
-| Corner | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
-|---|---|---|---|---|---|---|
-| tt | 1.87 ns | 0.26 ns | 0.56 ns | 0.29 ns | 0.22 ns | 0.53 ns |
-| ss | 2.78 ns | 0.41 ns | 0.83 ns | 0.42 ns | 0.32 ns | 0.80 ns |
-| ff | 1.34 ns | 0.20 ns | 0.40 ns | 0.21 ns | 0.17 ns | 0.36 ns |
-| sf | 2.28 ns | 0.32 ns | 0.70 ns | 0.35 ns | 0.26 ns | 0.66 ns |
-| fs | 2.27 ns | 0.33 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.66 ns |
+| Corner | Read access | Model | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
+|---|---|---|---|---|---|---|---|
+| tt | 1.963 ns | 1.912 ns | 0.35 ns | 0.56 ns | 0.29 ns | 0.21 ns | 0.53 ns |
+| ss | 2.909 ns | 2.867 ns | 0.55 ns | 0.82 ns | 0.42 ns | 0.32 ns | 0.80 ns |
+| ff | 1.403 ns | 1.379 ns | 0.26 ns | 0.41 ns | 0.21 ns | 0.17 ns | 0.36 ns |
+| sf | 2.382 ns | 2.332 ns | 0.41 ns | 0.71 ns | 0.35 ns | 0.26 ns | 0.66 ns |
+| fs | 2.380 ns | 2.322 ns | 0.44 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.65 ns |
+
+Inputs must be stable from t_setup before to t_hold after the rising clk, as in the model's
+parameters below (1.196 ns and 0.686 ns at ss, 0.025 ns and 0.831 ns at ff). In the benches they
+change 6 ns before the edge.
 
 ## Operating range
 
@@ -92,34 +118,42 @@ figure applies.
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/bacsen.toml` as run by `.ci/run` in a clean clone
-of commit 4443722 (spec/table.md of that run). A whole-macro figure comes from the macro with the
-extracted column in all sixteen places, and the decoder, write drivers and controller as schematics
-with junction areas and estimated wire. signoff prints such a figure as "on the schematic", because
-some blocks of the netlist have no layout.
+of commit 40e9393 (spec/table.md of that run). A whole-macro figure comes from the macro with the
+extracted column in all sixteen places, the controller as its routed netlist on the kit's extracted
+cell layouts, and the decoder and write drivers as schematics with junction areas and estimated
+wire. signoff prints such a figure as "on the schematic", because some blocks of the netlist have
+no layout.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 | tt | macro, extracted column | met |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 | all five corners | macro, extracted column | met |
-| Read access, clock edge to valid output | at most 3.0 ns | 2.78 ns | ss | macro, extracted column | met |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.544 ns | ss | macro, extracted column | met |
+| Read access, clock edge to valid output | at most 3.0 ns | 2.909 ns | ss | macro, extracted column | met |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.535 ns | ss | macro, extracted column | met |
 | Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 6.33 mV | tt, 30 samples | sense amplifier schematic | met |
 | Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.109 mV | tt, 30 samples | amplifier in the extracted column | met |
 | Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.340 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Bit-line differential at sense enable | at least 72 mV | 298 mV | fs | macro, extracted column | met |
+| Bit-line differential at sense enable | at least 72 mV | 291 mV | fs | macro, extracted column | met |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 mV | 184 mV | ss, -40 C | bitcell schematic | met |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 0.934 mW | tt | macro, extracted column | met |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 1.069 mW | tt | macro, extracted column | **not met** |
 | Array leakage, fast corner, 125 C (stretch) | at most 1 uA | 0.447 uA | ff, 125 C | 256 bitcell schematics | met |
-| Read access at typical, transistors (stretch) | none | 1.87 ns | tt | macro, extracted column | measured |
-| Read access at typical, real-number model (stretch) | none | | | model | **not yet measured** |
-| Model against transistors, read access at typical | at most 10% | | | model | **not yet measured** |
-| Controller self-checking bench around the macro model, failures | at most 0 | | | model | **not yet measured** |
-| Controller reset test, outputs unknown after reset | at most 0 | 0 | tt | synthesized controller in Icarus | met |
-| Controller setup slack, slow corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
-| Controller hold slack, slow corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
-| Controller setup slack, fast corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
-| Controller hold slack, fast corner, 5% derate | at least 0 ns | | | controller flow | **not yet measured** |
-| Controller routed by the stock flow, design-rule violations | at most 0 | | | controller flow | **not yet measured** |
+| Read access at typical, transistors (stretch) | none | 1.963 ns | tt | macro, extracted column | measured |
+| Read access at typical, real-number model (stretch) | none | 1.912 ns | tt | model | measured |
+| Model against transistors, read access at typical | at most 10% | 2.6% | tt | model and macro | met |
+| Controller self-checking bench around the macro model, failures | at most 0 | 0 | | RTL controller in the model, Icarus | met |
+| Controller reset test, outputs unknown after reset | at most 0 | 0 | | routed controller in Icarus | met |
+| Controller setup slack, slow corner, 5% derate | at least 0 ns | -0.523 ns | ss_n40C_1v60 | stock flow | **not met** |
+| Controller hold slack, slow corner, 5% derate | at least 0 ns | 0.043 ns | ss_n40C_1v60 | stock flow | met |
+| Controller setup slack, fast corner, 5% derate | at least 0 ns | 0.101 ns | ff_n40C_1v95 | stock flow | met |
+| Controller hold slack, fast corner, 5% derate | at least 0 ns | 0.073 ns | ff_n40C_1v95 | stock flow | met |
+| Controller routed by the stock flow, design-rule violations | at most 0 | 0 | | stock flow | met |
+
+The supply power was met at 0.934 mW while the controller was simulated on the kit's bare cell
+netlists. On the kit's extracted cell layouts the controller alone draws 0.24 mW, most of it in its
+clock, and the row is not met. The slow setup slack is set by the flow's 0.85 ns bound from clk to
+addr_q, rd, wr and din_q, which no reset flop of the library meets at ss_n40C_1v60, while the
+macro's own settle margin, measured on the transistors, holds at every corner. Both rows, and the
+attempts made on them, are in the design notes.
 
 ## Real-number model
 
@@ -159,7 +193,8 @@ clock-gate tables in the kit's Liberty view nearest the corner.
 | t_setup | ns | 0.155 | 1.196 | 0.025 | 1.196 | 1.196 |
 | t_hold | ns | 0.543 | 0.686 | 0.831 | 0.686 | 0.686 |
 
-@@MODEL_AGREEMENT@@
+The model's read access is within 3% of the pattern bench at every corner (table under Operation),
+and 2.6% at tt, against the 10% that the specification allows there.
 
 ## Controller
 
@@ -168,7 +203,17 @@ OpenROAD flow with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty views
 Every transistor bench simulates the routed netlist, with each net's extracted wire capacitance and
 with the kit's cell layouts extracted by Magic, since the kit's cell netlists carry no parasitics.
 
-@@CONTROLLER@@
+| Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) |
+|---|---|---|
+| Setup slack | -0.523 ns | 0.101 ns |
+| Hold slack | 0.043 ns | 0.073 ns |
+| clk to output, routed | 1.373 ns | 0.433 ns |
+| Output lag behind acc, routed | 0.652 ns | 0.184 ns |
+
+The route has no design-rule or antenna violation, and holds 878 um2 of cells in 101 places, taps
+included (ctrl_flow bench of the CI run of commit 40e9393). Hold is repaired with 44 buf_2 on the
+inputs. The delay cells are barred because their long hvt pFETs fail the device model's parameter
+check at ss and 125 C.
 
 ## Area
 
@@ -192,8 +237,8 @@ A write of 0xC35A to row 3, a read of row 3 and a read of row 12, which holds 0x
 macro with the extracted column at ss (process ss, 1.62 V, 125 C). The traces are the far column's
 (column 15) strobes, the row lines of rows 3 and 12, its bit lines, the storage nodes q and qb of
 the written cell and dout15. The run was `signoff sim signoff/bacsen.toml waves --corner ss --out
-build/plots/waves_ss` at commit 1de10d2, which printed read_access_ns = 2.77063,
-write_time_ns = 0.53907 and bit_errors = 0 in 2.4 minutes. The plot was drawn by
+build/plots/waves_ss` at commit c66597d, whose circuits are those of commit 40e9393, which printed
+read_access_ns = 2.90321, write_time_ns = 0.53008 and bit_errors = 0 in about 3 minutes. The plot was drawn by
 `make datasheet_plots` (scripts/datasheet_plots.py).
 
 ## Sense-amplifier offset
@@ -234,8 +279,12 @@ tt,ff,sf,fs -j 2`, commit f4a929d). The cause of the difference is not establish
 
 ## Read access over supply and temperature
 
-The plot of the model's read access over supply and temperature, with the pattern bench's five
-corners beside it, is not drawn yet, because the model bench does not exist. `make datasheet_sweep`
-will run it (`signoff sim signoff/bacsen.toml model --corner tt --at vdd=1.62,1.8,1.98 --at
-temp=-40,27,125`) and draw doc/read_access.png from its values.csv. The corner points are those of
-the CI run of commit 4443722, kept in scripts/pattern_read_access.csv.
+![read access over supply and temperature](read_access.png)
+
+The real-number model's read access at the tt process over supply and temperature, from
+`make datasheet_sweep` (`signoff sim signoff/bacsen.toml model --corner tt --at vdd=1.62,1.8,1.98
+--at temp=-40,27,125`) on commit 71b5ed6, whose circuits are those of commit 40e9393. The squares
+are the pattern bench's read access at the five corners in the CI run of commit 40e9393, kept in
+scripts/pattern_read_access.csv. At the tt process the access is longest at 1.62 V and 125 C
+(2.374 ns). The ss process at 1.62 V and 125 C is the slowest case of the range (2.909 ns on the
+transistors).
