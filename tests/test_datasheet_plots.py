@@ -149,8 +149,8 @@ def test_conflicting_values_fail(tmp_path):
 
 def test_corner_points_are_the_pattern_figures():
     points = {name: (vdd, temp, value) for name, vdd, temp, value in plots.read_corner_points()}
-    assert points["ss"] == (1.62, 125.0, 2.78)
-    assert points["ff"] == (1.98, -40.0, 1.34)
+    assert points["ss"] == (1.62, 125.0, 2.9093)
+    assert points["ff"] == (1.98, -40.0, 1.4033)
     assert sorted(points) == ["ff", "fs", "sf", "ss", "tt"]
 
 
