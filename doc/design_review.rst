@@ -249,3 +249,12 @@ its benches were built. They were not put to reviewers.
      - Minor
      - The model keeps the values that en and we may have held at the edge.
      - ctrl_bench window cases.
+   * - F5
+     - With the controller on the kit's extracted cell layouts the supply power at tt rose from
+       0.934 mW to 1.069 mW, over the 1 mW row; the controller alone draws 0.24 mW, mostly in
+       the clock of its 23 flops.
+     - Serious
+     - None in this landing. Three attempts (no hold buffers, a write-only clock gate on the data
+       flops, a smaller clock buffer) reached 1.028 mW at best; the row stands in
+       signoff/pending.
+     - power bench, power row.

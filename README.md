@@ -127,7 +127,10 @@ so no operating point is solved.
 |---|---|---|---|---|---|
 | Pattern bench, minutes | 21.5 | 19.7 | 26.6 | 20.3 | 20.7 |
 
-The whole `.ci/run` took 41.8 minutes of wall time. Each whole-macro run holds about 3.6 GB, which is
+The whole `.ci/run` took 41.8 minutes of wall time. A second `.ci/run` in a clean clone of commit
+d162650, whose changes since 40e9393 are the pending list, the documents and one test of the
+datasheet's data, gave the same figures and ended `SIGNOFF OPEN` with both rows pending, and the
+column `SIGNOFF PASS`, in 41.4 minutes. Each whole-macro run holds about 3.6 GB, which is
 why `make test` runs signoff with five jobs.
 
 ## Layout
