@@ -187,16 +187,11 @@ def line_loads(log_text):
     return loads
 
 
-def ladder(name, tap_load, driver_node):
-    """A row line or strobe across the sixteen columns, a resistance a pitch and the column's load at each tap."""
-    ohms = gen_macro.METAL1_SHEET * gen_macro.COLUMN_PITCH / gen_macro.LINE_WIDTH
-    lines, previous = [], driver_node
-    for col in range(COLUMNS):
-        tap = f"{driver_node}_c{col}"
-        share = 0.5 if col == 0 else 1.0
-        lines.append(f"r{tap} {previous} {tap} {ohms * share:.4g}")
-        lines.append(f"c{tap} {tap} 0 {tap_load:.4g}")
-        previous = tap
+def ladder(name, tap_load):
+    """A row line or strobe across the sixteen columns as the macro has it, with the column's load at
+    every tap."""
+    lines = gen_macro.ladders([name], ground="0")
+    lines += [f"cload_{name}_c{col} {name}_c{col} 0 {tap_load:.4g}" for col in range(COLUMNS)]
     return lines
 
 
@@ -213,21 +208,18 @@ def row_deck(header, netlist, loads):
     lines += ["", f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {addr_q} {din_q} rd wr acc vdd 0 bacsen_ctrl"]
     rows = " ".join(f"{kind}_{r}" for kind in ("wl1", "wl2", "br") for r in range(ROWS))
     lines.append(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd 0 row_decoder")
-    for i in range(4):
-        lines.append(f"cwaddr{i} addr_q{i} 0 {gen_macro.ADDRESS_WIRE:g}f")
-    for name in ("rd", "wr", "acc"):
-        lines.append(f"cw{name} {name} 0 {gen_macro.COMMAND_WIRE:g}f")
+    lines += gen_macro.controller_wire(ground="0")
     for col in range(COLUMNS):
-        lines.append(f"cwdin{col} din_q{col} 0 {gen_macro.DATA_WIRE:g}f")
         lines.append(f"xwd{col} din_q{col} wd_en_c{col} bl{col} blb{col} vdd 0 write_driver")
         lines.append(f"cbl{col} bl{col} 0 {loads['bl']:.4g}")
         lines.append(f"cblb{col} blb{col} 0 {loads['bl']:.4g}")
     for kind in ("wl1", "wl2", "br"):
         for r in range(ROWS):
-            lines += ladder(f"{kind}_{r}", loads[kind], f"{kind}_{r}")
-    lines += ladder("pre_n", loads["pre_n"], "pre_n")
-    lines += ladder("sae", loads["sae"], "sae")
-    lines += ladder("wd_en", gen_macro.ROW_WIRE * 1e-15, "wd_en")
+            lines += ladder(f"{kind}_{r}", loads[kind])
+    lines += ladder("pre_n", loads["pre_n"])
+    lines += ladder("sae", loads["sae"])
+    # the write drivers below are the load of wd_en, whose wire the macro estimates
+    lines += gen_macro.ladders(["wd_en"], ground="0")
     t0 = gen_benches.edge(2)
     far = COLUMNS - 1
     lines += ["", f".tran {STEP} {end:g}n", "", ".control", "run", "let half = v(vdd)[0] / 2",

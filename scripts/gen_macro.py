@@ -88,17 +88,20 @@ def macro():
         for col in range(COLUMNS):
             lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
             lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
-    for i in range(4):
-        lines.append(f"cwaddr{i} addr_q{i} vss {ADDRESS_WIRE:g}f")
-    for name in ("rd", "wr", "acc"):
-        lines.append(f"cw{name} {name} vss {COMMAND_WIRE:g}f")
-    for col in range(COLUMNS):
-        lines.append(f"cwdin{col} din_q{col} vss {DATA_WIRE:g}f")
+    lines += controller_wire()
     lines += [".ends bacsen", ""]
     return "\n".join(lines)
 
 
-def ladders(names):
+def controller_wire(ground="vss"):
+    """The estimated wire from the controller's outputs to the decoder and the write drivers."""
+    lines = [f"cwaddr{i} addr_q{i} {ground} {ADDRESS_WIRE:g}f" for i in range(4)]
+    lines += [f"cw{name} {name} {ground} {COMMAND_WIRE:g}f" for name in ("rd", "wr", "acc")]
+    lines += [f"cwdin{col} din_q{col} {ground} {DATA_WIRE:g}f" for col in range(COLUMNS)]
+    return lines
+
+
+def ladders(names, ground="vss"):
     """Each line from its driver at the decoder's side to the far column; the first tap is half a pitch in."""
     ohms = METAL1_SHEET * COLUMN_PITCH / LINE_WIDTH
     lines = []
@@ -109,7 +112,7 @@ def ladders(names):
             share = 0.5 if col == 0 else 1.0
             lines.append(f"r{tap} {previous} {tap} {ohms * share:.4g}")
             if not COLUMN_DRAWN or name in UNDRAWN_LINES:
-                lines.append(f"c{tap} {tap} vss {ROW_WIRE:g}f")
+                lines.append(f"c{tap} {tap} {ground} {ROW_WIRE:g}f")
             previous = tap
     return lines
 
