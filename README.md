@@ -130,7 +130,9 @@ so no operating point is solved.
 The whole `.ci/run` took 41.8 minutes of wall time. A second `.ci/run` in a clean clone of commit
 d162650, whose changes since 40e9393 are the pending list, the documents and one test of the
 datasheet's data, gave the same figures and ended `SIGNOFF OPEN` with both rows pending, and the
-column `SIGNOFF PASS`, in 41.4 minutes. Each whole-macro run holds about 3.6 GB, which is
+column `SIGNOFF PASS`, in 41.4 minutes. A third, on commit b48327a, which takes the model deck's
+row-line ladders from the macro's generator without changing its netlist, gave the same table and
+verdicts in 41.5 minutes. Each whole-macro run holds about 3.6 GB, which is
 why `make test` runs signoff with five jobs.
 
 ## Layout
