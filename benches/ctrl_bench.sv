@@ -12,6 +12,8 @@ module ctrl_bench;
     localparam int shown_failures = 20;
     // distance of the moves just outside the window
     localparam real margin = 0.05;
+    // a reset inside the high phase, while the word lines are open
+    localparam real reset_cut_at = 1.0;
 
     typedef enum int {
         clean,
@@ -19,7 +21,8 @@ module ctrl_bench;
         data_setup, data_hold,
         address_setup_read, address_hold_read, address_setup_write,
         we_setup, idle_window,
-        idle_we_window, en_setup_write, en_hold_read
+        idle_we_window, en_setup_write, en_hold_read,
+        reset_in_write, reset_in_read
     } timing_case;
 
     logic        clk = 1'b0;
@@ -112,9 +115,9 @@ module ctrl_bench;
         logic expected_acc;
         logic expected_rd;
         logic expected_wr;
-        expected_acc = edge_rst_n & edge_en;
-        expected_rd = edge_rst_n & edge_en & ~edge_we;
-        expected_wr = edge_rst_n & edge_en & edge_we;
+        expected_acc = edge_rst_n & rst_n & edge_en;
+        expected_rd = edge_rst_n & rst_n & edge_en & ~edge_we;
+        expected_wr = edge_rst_n & rst_n & edge_en & edge_we;
         checks++;
         if (dut.acc !== expected_acc || dut.rd !== expected_rd || dut.wr !== expected_wr)
             fail(controller, $sformatf("controller acc %b rd %b wr %b, expected %b %b %b",
@@ -148,6 +151,14 @@ module ctrl_bench;
                     reference[word] = 'x;
             we_setup: begin
                 reference[edge_addr] = 'x;
+                expected_dout = 'x;
+                read = 1'b1;
+            end
+            reset_in_write: begin
+                reference[edge_addr] = 'x;
+                reference[0] = 'x;
+            end
+            reset_in_read: begin
                 expected_dout = 'x;
                 read = 1'b1;
             end
@@ -264,6 +275,10 @@ module ctrl_bench;
                 addr = word;
                 din = data;
             end
+            reset_in_write, reset_in_read: begin
+                #(reset_cut_at);
+                rst_n = 1'b0;
+            end
             default: ;
         endcase
 
@@ -295,17 +310,38 @@ module ctrl_bench;
         endcase
     endtask
 
-    // rst_n low for a few cycles while accesses are requested, asserted in either clock phase
+    task automatic quiet();
+        step(1'b0, below(2), below(16), random_data());
+    endtask
+
+    // rst_n falls and rises only while en is low, in either clock phase, and accesses are
+    // requested while it is low
     task automatic reset(input int length);
+        quiet();
         if (below(2))
             rst_n = 1'b0;
         else
             fork
                 #(lead / 2) rst_n = 1'b0;
             join_none
+        quiet();
         repeat (length)
             random_access();
+        quiet();
         rst_n = 1'b1;
+    endtask
+
+    // a reset that cuts an access, against the rule, then the word and word 0 read and rewritten
+    task automatic reset_case(input timing_case kind, input logic [3:0] word);
+        step(1'b1, kind == reset_in_write, word, random_data(), kind);
+        quiet();
+        rst_n = 1'b1;
+        read(word);
+        read(4'd0);
+        write(word, random_data());
+        write(4'd0, random_data());
+        read(word);
+        read(4'd0);
     endtask
 
     // a window case, the read of its word, then the word rewritten and read
@@ -408,6 +444,10 @@ module ctrl_bench;
         window_case(idle_we_window, 1'b0, 1'b1, 4'd3);
         window_case(en_setup_write, 1'b1, 1'b1, 4'd6);
         window_case(en_hold_read, 1'b1, 1'b0, 4'd8);
+
+        // resets that cut a write and a read
+        reset_case(reset_in_write, 4'd10);
+        reset_case(reset_in_read, 4'd13);
 
         // a write whose address moves makes every word unknown until it is written again
         step(1'b1, 1'b1, 4'd0, random_data(), address_setup_write);

@@ -171,6 +171,38 @@ module bacsen_model #(
         data_broken = ($realtime - last_data_change < t_setup);
     end
 
+    // An access that rst_n cuts leaves its word unknown: the cleared address and command
+    // move under the open window, so word 0 may take the cleared data too.
+    logic       access_open = 1'b0;
+    logic       access_cut = 1'b0;
+    logic       access_write;
+    logic [3:0] access_addr;
+
+    always @(posedge clk) begin
+        access_open = rst_n !== 1'b0 && en !== 1'b0;
+        access_cut = 1'b0;
+        access_write = we;
+        access_addr = addr;
+    end
+
+    always @(negedge clk)
+        access_open = 1'b0;
+
+    always @(negedge rst_n)
+        if (access_open) begin
+            access_cut = 1'b1;
+            if (access_write !== 1'b0) begin
+                if (^access_addr === 1'bx)
+                    for (int word = 0; word < 16; word++)
+                        memory[word] = 'x;
+                else
+                    memory[access_addr] = 'x;
+                memory[0] = 'x;
+            end
+            if (access_write !== 1'b1)
+                dout = 'x;
+        end
+
     // one access a rising edge; every strobe starts from en_s
     always @(posedge clk) begin
         #(t_clk_acc + t_settle);
@@ -188,7 +220,8 @@ module bacsen_model #(
     task automatic write_word(input logic [3:0] row, input logic [15:0] data);
         // the word is lost if clk falls, closing the word lines, before the cell flips
         #(t_en_wl + t_write);
-        memory[row] = (clk === 1'b1) ? data : 'x;
+        if (!access_cut)
+            memory[row] = (clk === 1'b1) ? data : 'x;
     endtask
 
     task automatic read_word(input logic [3:0] row);
@@ -218,6 +251,8 @@ module bacsen_model #(
     endtask
 
     task automatic update(input logic [15:0] word, input logic [15:0] changing);
+        if (access_cut)
+            return;
         for (int b = 0; b < 16; b++)
             if (changing[b])
                 dout[b] = word[b];
