@@ -28,11 +28,13 @@ def bits(word):
 
 
 def choose_data(seed=7):
-    """Sixteen distinct words, and the rewrite of word 0, such that every dout bit rises and falls
-    at least four times over the read sequence of the pattern and the far bit changes in the last read."""
+    """Sixteen distinct words such that every dout bit rises and falls at least four times over the
+    read sequence of the pattern and the far bit changes in the last read. Each upper row holds the
+    complement of the lower row that is read right after it is written."""
     rng = random.Random(seed)
     for _ in range(10000):
-        words = [rng.getrandbits(BITS) for _ in range(ROWS)]
+        lower = [rng.getrandbits(BITS) for _ in range(ROWS // 2)]
+        words = lower + [lower[partner(row)] ^ 0xFFFF for row in range(ROWS // 2, ROWS)]
         if len(set(words)) < ROWS:
             continue
         cycles = pattern_cycles(words)
@@ -44,26 +46,24 @@ def choose_data(seed=7):
     raise RuntimeError("no data set met the toggle rule")
 
 
+def partner(row):
+    """The lower row read right after the upper row is written; the two share no predecode line,
+    because the upper row's addr[3:2] is 2 or 3 and its addr[1:0] is one less than the partner's."""
+    return (row - ROWS // 2 + 1) % (ROWS // 2)
+
+
 def pattern_cycles(words):
     """(op, row, data) for each cycle; op is reset, write, read or idle."""
     cycles = [("reset", 0, 0)]
-    for row in range(8):
+    for row in range(ROWS // 2):
         cycles.append(("write", row, words[row]))
-    cycles.append(("read", 3, None))
-    for row in range(8, ROWS):
-        cycles.append(("write", row, words[row]))
+    # every lower row is read right after a write of its complement to an upper row
+    for row in range(ROWS // 2, ROWS):
+        cycles += [("write", row, words[row]), ("read", partner(row), None)]
     cycles.append(("idle", 5, 0xFFFF))
     cycles.append(("idle", 10, 0x0000))
-    order = [0, 15, 1, 14, 2, 13, 4, 11, 5, 10, 6, 9, 7, 8, 12]
-    for row in order:
+    for row in (12, 9, 15, 10, 14, 8, 13, 11):
         cycles.append(("read", row, None))
-    # a read right after a write of its complement, between rows that share no predecode line
-    memory = dict((row, data) for op, row, data in cycles if op == "write")
-    for written, read in ((5, 10), (9, 6)):
-        memory[written] = memory[read] ^ 0xFFFF
-        cycles += [("write", written, memory[written]), ("read", read, None)]
-    cycles.append(("write", 0, words[0] ^ 0xFFFF))
-    cycles.append(("read", 0, None))
     return cycles
 
 

@@ -31,3 +31,28 @@ def test_pattern_data_toggles_every_bit():
     assert gen_benches.toggles_ok(cycles, initial=0)
     # a data set of one repeated word must be refused
     assert not gen_benches.toggles_ok(gen_benches.pattern_cycles([0x1234] * 16), initial=0)
+
+
+def test_pattern_reads_after_complement_writes():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_benches
+
+    words = gen_benches.choose_data()
+    cycles = gen_benches.pattern_cycles(words)
+    writes = [row for op, row, _ in cycles if op == "write"]
+    reads = [row for op, row, _ in cycles if op == "read"]
+    assert sorted(writes) == list(range(gen_benches.ROWS))
+    assert sorted(reads) == list(range(gen_benches.ROWS))
+
+    # a read right after a write of its complement, between rows that share no predecode line
+    _, memory = gen_benches.expected_reads(cycles)
+    pairs = [(cycles[k][1], cycles[k + 1][1]) for k in range(len(cycles) - 1)
+             if cycles[k][0] == "write" and cycles[k + 1][0] == "read"]
+    assert len(pairs) >= gen_benches.ROWS // 2
+    for written, read in pairs:
+        assert memory[written] == memory[read] ^ 0xFFFF
+        assert written & 3 != read & 3 and written >> 2 != read >> 2
+
+    # idle cycles change the address and the data with we high
+    idle = [(row, data) for op, row, data in cycles if op == "idle"]
+    assert len({row for row, _ in idle}) == len(idle) >= 2
