@@ -12,12 +12,18 @@ module ctrl_reset;
     wire  [15:0] din_q;
     wire         rd, wr, acc;
 
+    // the decoder's precharge: off from acc rising until 1.5 ns after clk falls
+    logic        pre_n = 1'b0;
+    always @(posedge acc) pre_n <= 1'b1;
+    always @(negedge clk) pre_n <= #1.5 1'b0;
+
     bacsen_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din),
+        .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din), .pre_n(pre_n),
         .addr_q(addr_q), .din_q(din_q), .rd(rd), .wr(wr), .acc(acc)
     );
 
     always #5 clk = ~clk;
+
 
     wire [22:0] outputs = {addr_q, din_q, rd, wr, acc};
     logic [22:0] unknown = '0;

@@ -22,10 +22,7 @@ LOAD_OHMS = {"wl1": 200e3, "wl2": 200e3, "br": 100e3, "sae": 50e3, "pre_n": 100e
 LOAD_PINS = {"wl1": "wl1_0", "wl2": "wl2_0", "br": "br_0", "sae": "sae", "pre_n": "pre_n", "bl": "bl"}
 BITLINE_SWING = 0.4
 
-# the widest setup and hold over the dfrtp_2 and dlclkp_2 tables of the kit's Liberty view nearest the
-# corner (tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95), in ns
-WINDOW = {"tt": (0.155, 0.543), "ss": (1.196, 0.686), "sf": (1.196, 0.686), "fs": (1.196, 0.686),
-          "ff": (0.025, 0.831)}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # the least differential that the sense amplifier is held to read, the specification's row
 DV_MIN = 0.072
@@ -36,6 +33,21 @@ TIMING_NAMES = ["t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae", "i_read", "c_bit
 
 class MeasureError(Exception):
     pass
+
+
+def input_window(row):
+    """Setup and hold of the inputs against the rising edge, in ns, from the row deck's figures.
+
+    An input must pass the open latch and the predecoder two inverter delays (the settled-enable pair)
+    ahead of en_s, and must reach the latch output before the capture gate closes. It must hold until
+    the clock buffer and the capture gate have closed the latch."""
+    for name in ("t_capture", "t_settle", "t_clk_en", "t_latch", "t_close"):
+        if not (name in row and math.isfinite(row[name])):
+            raise MeasureError(f"no figure {name} for the input window")
+    if min(row["t_capture"], row["t_latch"], row["t_close"], row["t_settle"]) <= 0:
+        raise MeasureError("a capture delay is not positive")
+    setup = max(row["t_capture"] + row["t_settle"] - row["t_clk_en"], row["t_latch"] - row["t_close"])
+    return setup, row["t_close"]
 
 
 def figures(log_text, names):
@@ -195,17 +207,28 @@ def ladder(name, tap_load):
     return lines
 
 
+# the read's inputs arrive this long before its edge, while the capture latches are open
+LATE_INPUT = 1.0
+
+ROW_NAMES = ["t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae", "t_clk_en", "t_close", "t_latch", "t_capture",
+             "t_predecode", "t_pre_rise", "t_pre_fall", "t_pre_slew", "t_closed"]
+
+
 def row_deck(header, netlist, loads):
     """Controller and row decoder, the lines loaded as the sixteen columns load them; a write of row 15
-    then a read of row 0, so every address bit falls before the read."""
+    then a read of row 0, so every address bit falls before the read, and the read's inputs arrive
+    while the capture latches are open."""
     cycles = [("reset", 0, 0), ("write", 15, 0xFFFF), ("read", 0, None), ("idle", 0, 0)]
     end = gen_benches.edge(len(cycles))
+    changes = {k: gen_benches.edge(k) - gen_benches.INPUT_CHANGE for k in range(len(cycles))}
+    changes[2] = gen_benches.edge(2) - LATE_INPUT
     lines = common_head("* controller and row decoder with the column loads", header, netlist)
-    lines += gen_benches.stimulus(cycles, end)
+    lines += gen_benches.stimulus(cycles, end, changes)
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     din_q = " ".join(f"din_q{i}" for i in range(COLUMNS))
     addr_q = " ".join(f"addr_q{i}" for i in range(4))
-    lines += ["", f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {addr_q} {din_q} rd wr acc vdd 0 bacsen_ctrl"]
+    lines += ["", f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {gen_macro.CAPTURE_TAP} {addr_q} {din_q} "
+              "rd wr acc vdd 0 bacsen_ctrl"]
     rows = " ".join(f"{kind}_{r}" for kind in ("wl1", "wl2", "br") for r in range(ROWS))
     lines.append(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd 0 row_decoder")
     lines += gen_macro.controller_wire(ground="0")
@@ -231,8 +254,42 @@ def row_deck(header, netlist, loads):
               "let t_clk_acc = (s_acc - s_clk) * 1e9",
               "let t_settle = (s_en - s_acc) * 1e9",
               "let t_en_wl = (s_wl - s_en) * 1e9",
-              "let t_wl_sae = (s_sae - s_wl) * 1e9"]
-    for name in ("t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae"):
+              "let t_wl_sae = (s_sae - s_wl) * 1e9",
+              "let t_clk_en = (s_en - s_clk) * 1e9",
+              "let low = v(vdd)[0] * 0.1",
+              "let high = v(vdd)[0] * 0.9",
+              "",
+              "* capture: the gate closing after clk, the late address through the latch and the predecoder",
+              f"meas tran c_close when v(xctrl.capture_open)=half fall=1 td={t0 - 1:g}n",
+              "let t_close = (c_close - s_clk) * 1e9",
+              f"meas tran c_pin when v(addr0)=half fall=1 td={t0 - 2:g}n"]
+    captured = [("addr_q0", "fall"), ("addr_q1", "fall"), ("addr_q2", "fall"), ("addr_q3", "fall"),
+                ("rd", "rise"), ("wr", "fall"), ("din_q0", "fall"), (f"din_q{far}", "fall")]
+    predecoded = [("xdec.p0n_0", "fall"), ("xdec.p0n_3", "rise"), ("xdec.p1n_0", "fall"), ("xdec.p1n_3", "rise")]
+    lines += ["let c_latch = 0", "let c_decoded = 0"]
+    for group, nodes in (("latch", captured), ("decoded", predecoded)):
+        for node, direction in nodes:
+            label = node.replace("xdec.", "")
+            lines.append(f"meas tran c_{label} when v({node})=half {direction}=1 td={t0 - 2:g}n")
+            lines.append(f"let c_{group} = max(c_{group}, c_{label})")
+    lines += ["let t_latch = (c_latch - c_pin) * 1e9",
+              "let t_capture = (max(c_latch, c_decoded) - c_pin) * 1e9",
+              "let t_predecode = (c_decoded - c_latch) * 1e9",
+              "",
+              "* pre_n at the far column after each clk edge, and the word line and wd_en off after clk falls",
+              f"meas tran p_rise when v(pre_n_c{far})=half rise=1 td={t0 - 1:g}n",
+              f"meas tran p_low when v(pre_n_c{far})=low rise=1 td={t0 - 1:g}n",
+              f"meas tran p_high when v(pre_n_c{far})=high rise=1 td={t0 - 1:g}n",
+              f"meas tran f_clk when v(clk)=half fall=1 td={t0:g}n",
+              f"meas tran p_fall when v(pre_n_c{far})=half fall=1 td={t0:g}n",
+              f"meas tran w_off when v(wl1_0_c{far})=low fall=1 td={t0:g}n",
+              f"meas tran fw_clk when v(clk)=half fall=1 td={t0 - 10:g}n",
+              f"meas tran d_off when v(wd_en_c{far})=low fall=1 td={t0 - 10:g}n",
+              "let t_pre_rise = (p_rise - s_clk) * 1e9",
+              "let t_pre_slew = (p_high - p_low) * 1e9",
+              "let t_pre_fall = (p_fall - f_clk) * 1e9",
+              "let t_closed = max(w_off - f_clk, d_off - fw_clk) * 1e9"]
+    for name in ROW_NAMES:
         lines.append(f'echo "{name} = $&{name}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -402,13 +459,12 @@ def sense_run(folder, header, netlist, loads, lead):
 
 def measure(folder, header, netlist, corner):
     loads = line_loads(run_deck(folder, "loads", loads_deck(header, netlist)))
-    row = figures(run_deck(folder, "row", row_deck(header, netlist, loads)),
-                  ["t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae"])
+    row = figures(run_deck(folder, "row", row_deck(header, netlist, loads)), ROW_NAMES)
     cell = figures(run_deck(folder, "cell", cell_deck(header, netlist, loads, row["t_wl_sae"])),
                    ["dv_start", "dv_end", "t_write"])
     sense = sense_figures(sense_run(folder, header, netlist, loads, row["t_wl_sae"]))
-    setup, hold = WINDOW[corner]
-    timing = dict(row)
+    setup, hold = input_window(row)
+    timing = {name: row[name] for name in ("t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae")}
     timing.update(sense)
     timing.update({
         "i_read": read_current(loads["bl"], cell["dv_start"], cell["dv_end"], row["t_wl_sae"] * 1e-9),
@@ -418,7 +474,7 @@ def measure(folder, header, netlist, corner):
         "t_setup": setup,
         "t_hold": hold,
     })
-    return timing, loads
+    return timing, loads, row
 
 
 def write_timing(path, timing):
@@ -462,11 +518,11 @@ def main():
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        if corner not in WINDOW:
-            raise MeasureError(f"no setup and hold window for process {corner}")
+        if corner not in CORNERS:
+            raise MeasureError(f"no corner named {corner}")
         kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
         (folder / "bench_cells.spice").write_text(bench_cells(kit.read_text(), Path(netlist).read_text()))
-        timing, loads = measure(folder, header, netlist, corner)
+        timing, loads, row = measure(folder, header, netlist, corner)
         write_timing(folder / "timing.txt", timing)
         result = model_access(folder, folder / "timing.txt")
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
@@ -477,8 +533,11 @@ def main():
         return 1
     for line, value in loads.items():
         print(f"load_{line}_ff = {value * 1e15:.3f}")
-    for name in ("t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae", "t_sense_rise", "t_sense_fall", "tau_sense", "t_write"):
+    for name in ("t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae", "t_sense_rise", "t_sense_fall", "tau_sense", "t_write",
+                 "t_setup", "t_hold"):
         print(f"{name}_ns = {timing[name]:.4f}")
+    for name in ROW_NAMES[4:]:
+        print(f"{name}_ns = {row[name]:.4f}")
     print(f"i_read_ua = {timing['i_read'] * 1e6:.3f}")
     print(f"bl_diff_mv = {timing['i_read'] * timing['t_wl_sae'] * 1e-9 / timing['c_bitline'] * 1000:.1f}")
     print(f"read_errors = {result['read_errors']:g}")

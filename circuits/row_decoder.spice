@@ -122,16 +122,11 @@ cp11 p1n_1 vss 8f
 cp12 p1n_2 vss 8f
 cp13 p1n_3 vss 8f
 
-* address-settle delay
-* en_s rises only after addr_q, rd, wr and din_q have settled through the
-* predecoders, and falls with acc
-xs1 acc s1 vdd vss dec_delay
-xs2 s1 s2 vdd vss dec_inv wn=0.5 wp=1
-xs3 s2 s3 vdd vss dec_inv wn=0.5 wp=1
-xs4 s3 s4 vdd vss dec_inv wn=0.5 wp=1
-xs5 s4 acc_s vdd vss dec_inv wn=0.5 wp=1
-xsn acc acc_s en_s_n vdd vss dec_nand2 wn=1 wp=1
-xsi en_s_n en_s vdd vss dec_inv wn=1 wp=2
+* settled enable
+* the captured address, rd, wr and din_q settle during precharge, so en_s follows acc by two
+* inverters; en_s loads about 18 um of gate (the word-line enable, sae and bridge timing, holds)
+xsn acc en_s_n vdd vss dec_inv wn=1 wp=2
+xsi en_s_n en_s vdd vss dec_inv wn=3 wp=6
 
 * tracking chain from en_s
 xt1 en_s t1 vdd vss dec_track
@@ -187,7 +182,8 @@ xh4n h4 h4n vdd vss dec_inv wn=0.5 wp=1
 
 * write drivers stay on until every word line is below 10% of vdd
 xdo en_s_n h2n wd_hold vdd vss dec_nand2 wn=1 wp=1
-xdn wr wd_hold wd_en_n vdd vss dec_nand2 wn=1 wp=2
+* and start only once pre_n is high, so a driver never fights the precharge and equalizer
+xdn wr wd_hold pre_n wd_en_n vdd vss dec_nand3 wn=1.5 wp=2
 xdd1 wd_en_n wd_en_1 vdd vss dec_inv wn=1 wp=2
 xdd2 wd_en_1 wd_en_2 vdd vss dec_inv wn=2 wp=4
 * sixteen drivers and wire

@@ -14,11 +14,15 @@ vaddr_even addr_even 0 pwl(0 0 9n 0 9.1n 1.8 19n 1.8 19.1n 0)
 vaddr_odd addr_odd 0 pwl(0 0 19n 0 19.1n 1.8)
 vdin_even din_even 0 pwl(0 0 9n 0 9.1n 1.8)
 
+* the decoder's precharge, off from acc until 1.5 ns after clk falls
+vpre pre_source 0 pwl(0 0 15.5n 0 15.6n 1.8 21.5n 1.8 21.6n 0 25.5n 0 25.6n 1.8 31.5n 1.8 31.6n 0)
+
 * pin drivers
 xdrive_clk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xdrive_rst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xdrive_en en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdrive_we we_source 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
+xdrive_pre pre_source 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4
 xdrive_a0 addr_even 0 0 vdd vdd addr0 sky130_fd_sc_hd__buf_2
 xdrive_a1 addr_odd 0 0 vdd vdd addr1 sky130_fd_sc_hd__buf_2
 xdrive_a2 addr_even 0 0 vdd vdd addr2 sky130_fd_sc_hd__buf_2
@@ -41,7 +45,7 @@ xdrive_d13 0 0 0 vdd vdd din13 sky130_fd_sc_hd__buf_2
 xdrive_d15 0 0 0 vdd vdd din15 sky130_fd_sc_hd__buf_2
 
 xctrl clk rst_n en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9
-+ din10 din11 din12 din13 din14 din15 addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3
++ din10 din11 din12 din13 din14 din15 pre_n addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3
 + din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 rd wr acc
 + vdd 0 bacsen_ctrl
 
@@ -57,37 +61,39 @@ xload_wr wr 0 0 vdd vdd load_wr sky130_fd_sc_hd__inv_2
 xload_acc acc 0 0 vdd vdd load_acc sky130_fd_sc_hd__inv_2
 
 .control
-save clk acc rd wr addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1
+save clk pre_n acc rd wr addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1
 tran 20p 45n
 
-* levels in reset, in the write, between the accesses, in the read and idle
+* levels in reset, in the write, between the accesses, in the read and idle; the latches
+* take the next access's inputs once pre_n falls, 1.5 ns after clk
 meas tran acc_reset_v find v(acc) at=7n
 meas tran wr_reset_v find v(wr) at=7n
 meas tran acc_write_v find v(acc) at=17n
 meas tran acc_low_v find v(acc) at=22n
 meas tran acc_read_v find v(acc) at=27n
 meas tran acc_idle_v find v(acc) at=37n
-meas tran wr_write_v find v(wr) at=22n
-meas tran rd_write_v find v(rd) at=22n
-meas tran wr_read_v find v(wr) at=32n
-meas tran rd_read_v find v(rd) at=32n
+meas tran wr_write_v find v(wr) at=19.5n
+meas tran rd_write_v find v(rd) at=19.5n
+meas tran wr_read_v find v(wr) at=29.5n
+meas tran rd_read_v find v(rd) at=29.5n
 meas tran rd_idle_v find v(rd) at=42n
-meas tran addr_q0_write_v find v(addr_q0) at=22n
-meas tran addr_q1_write_v find v(addr_q1) at=22n
-meas tran addr_q0_read_v find v(addr_q0) at=32n
-meas tran addr_q1_read_v find v(addr_q1) at=32n
-meas tran din_q0_write_v find v(din_q0) at=22n
-meas tran din_q1_write_v find v(din_q1) at=22n
+meas tran addr_q0_write_v find v(addr_q0) at=19.5n
+meas tran addr_q1_write_v find v(addr_q1) at=19.5n
+meas tran addr_q0_read_v find v(addr_q0) at=29.5n
+meas tran addr_q1_read_v find v(addr_q1) at=29.5n
+meas tran din_q0_write_v find v(din_q0) at=19.5n
+meas tran din_q1_write_v find v(din_q1) at=19.5n
 
-* clk to acc and to both address edges of the read
+* clk to acc, and pre_n falling to both address edges of the read
 meas tran clk_read when v(clk)=0.9 rise=3
 meas tran acc_read when v(acc)=0.9 rise=2
-meas tran addr_rise when v(addr_q1)=0.9 rise=1
-meas tran addr_fall when v(addr_q0)=0.9 fall=1
+meas tran pre_open when v(pre_n)=0.9 fall=1 td=20n
+meas tran addr_rise when v(addr_q1)=0.9 rise=1 td=20n
+meas tran addr_fall when v(addr_q0)=0.9 fall=1 td=20n
 let clk_to_acc_ns = (acc_read - clk_read) * 1e9
-let clk_to_addr_q_rise_ns = (addr_rise - clk_read) * 1e9
-let clk_to_addr_q_fall_ns = (addr_fall - clk_read) * 1e9
-print clk_to_acc_ns clk_to_addr_q_rise_ns clk_to_addr_q_fall_ns
+let pre_to_addr_q_rise_ns = (addr_rise - pre_open) * 1e9
+let pre_to_addr_q_fall_ns = (addr_fall - pre_open) * 1e9
+print clk_to_acc_ns pre_to_addr_q_rise_ns pre_to_addr_q_fall_ns
 .endc
 
 .end

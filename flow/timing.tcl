@@ -25,30 +25,34 @@ if {[info exists ::env(CTRL_RCX_RULES)]} {
 puts "setup_slack = [format %.4f [worst_slack -max]]"
 puts "hold_slack = [format %.4f [worst_slack -min]]"
 
-# clk to each data output, and each output's lag behind acc
-set window $::env(CTRL_ACC_WINDOW_NS)
-set clk_to_output ""
-set acc_skew ""
+# each captured output after the pre_n fall that opens its latch, and after its
+# data input through the open latch
+set pre_fall [expr {$period / 2 + [bound pre_fall]}]
+set input_arrival [expr {$period - [bound setup]}]
+set capture_delay ""
+set data_delay ""
 foreach port [get_ports {addr_q[*] din_q[*] rd wr}] {
-    foreach path [find_timing_paths -path_delay max -to $port -group_path_count 4 \
-            -endpoint_path_count 4] {
+    foreach path [find_timing_paths -path_delay max -to $port -group_path_count 8 \
+            -endpoint_path_count 8] {
+        set clock [get_name [get_property $path startpoint_clock]]
         set arrival [expr {[$path data_arrival_time] * 1e9}]
-        set clock [get_name [get_property $path endpoint_clock]]
-        if {$clock eq "clk"} {
-            if {$clk_to_output eq "" || $arrival > $clk_to_output} {
-                set clk_to_output $arrival
+        if {$clock eq "pre_n"} {
+            set delay [expr {$arrival - $pre_fall}]
+            if {$capture_delay eq "" || $delay > $capture_delay} {
+                set capture_delay $delay
             }
-        } elseif {$clock eq "acc"} {
-            set lag [expr {$window - [get_property $path slack]}]
-            if {$acc_skew eq "" || $lag > $acc_skew} {
-                set acc_skew $lag
+        } elseif {$clock eq "clk"} {
+            # the latest of these passes the data input through the open latch
+            set delay [expr {$arrival - $input_arrival}]
+            if {$data_delay eq "" || $delay > $data_delay} {
+                set data_delay $delay
             }
         }
     }
 }
-if {$clk_to_output eq "" || $acc_skew eq ""} {
-    puts stderr "timing: no path from clk to an output, or none against acc"
+if {$capture_delay eq "" || $data_delay eq ""} {
+    puts stderr "timing: no path from pre_n or from an input to a captured output"
     exit 1
 }
-puts "clk_to_output = [format %.4f $clk_to_output]"
-puts "acc_skew = [format %.4f $acc_skew]"
+puts "capture_delay = [format %.4f $capture_delay]"
+puts "data_delay = [format %.4f $data_delay]"

@@ -55,9 +55,10 @@ module bacsen_model #(
             read_timing(timing_file);
     end
 
-    // registers and access window
+    // input capture and access window
+    // pre_n here simply follows acc, so the latches open as clk falls
     bacsen_ctrl controller (
-        .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din),
+        .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din), .pre_n(acc),
         .addr_q(addr_q), .din_q(din_q), .rd(rd), .wr(wr), .acc(acc)
     );
 

@@ -17,9 +17,6 @@ FLOW_DIR = ROOT / "flow"
 PLATFORM = "sky130hd"
 DESIGN = "bacsen_ctrl"
 
-# settle margin that the pattern bench prints at ff, 1.98 V, -40 C
-SETTLE_MARGIN_NS = 0.1
-
 # Liberty view and extraction rules of each timing corner
 CORNERS = {
     "slow": ("ss_n40C_1v60", "max"),
@@ -28,7 +25,7 @@ CORNERS = {
 # wire capacitance of the SPICE view, at nominal RC
 TYPICAL = ("tt_025C_1v80", "nom")
 
-TIMING_NAMES = ("setup_slack", "hold_slack", "clk_to_output", "acc_skew")
+TIMING_NAMES = ("setup_slack", "hold_slack", "capture_delay", "data_delay")
 REPORT_METRICS = {
     "area_um2": "finish__design__instance__area__stdcell",
     "cell_count": "finish__design__instance__count__stdcell",
@@ -129,7 +126,8 @@ class Flow:
             cwd=ROOT, env=dict(os.environ, CTRL_BUILD=str(self.out)))
         return self.out / f"{DESIGN}.v"
 
-    def timing(self, name, view, design, window, rc=None):
+    def timing(self, name, view, design, rc=None, bounds=None):
+        """One Liberty view in one session; bounds names the corner whose figures the constraints take."""
         lef = self.flow_home / "platforms" / PLATFORM / "lef"
         env = dict(os.environ,
                    CTRL_DESIGN=str(design),
@@ -137,7 +135,7 @@ class Flow:
                    CTRL_TECH_LEF=str(lef / "sky130_fd_sc_hd.tlef"),
                    CTRL_CELL_LEF=str(lef / "sky130_fd_sc_hd_merged.lef"),
                    CTRL_SDC=str(FLOW_DIR / "bacsen_ctrl.sdc"),
-                   CTRL_ACC_WINDOW_NS=f"{window:.4f}")
+                   CTRL_CORNER=bounds or name)
         stage = "routed" if rc else "synth"
         if rc:
             env["CTRL_RCX_RULES"] = str(self.rules / f"rules.openrcx.sky130A.{rc}.calibre")
@@ -146,12 +144,10 @@ class Flow:
         run(["openroad", "-no_init", "-exit", str(FLOW_DIR / "timing.tcl")], log, env=env)
         return parse_figures(read(log), TIMING_NAMES)
 
-    def place_and_route(self, netlist, window):
+    def place_and_route(self, netlist):
         self.work.mkdir(parents=True, exist_ok=True)
-        env = dict(os.environ,
-                   CTRL_NETLIST=str(netlist.resolve()),
-                   CTRL_FLOW_DIR=str(FLOW_DIR),
-                   CTRL_ACC_WINDOW_NS=f"{window:.4f}")
+        env = {name: value for name, value in os.environ.items() if name != "CTRL_CORNER"}
+        env.update(CTRL_NETLIST=str(netlist.resolve()), CTRL_FLOW_DIR=str(FLOW_DIR))
         run(["make", "-f", str(self.flow_home / "Makefile"),
              f"FLOW_HOME={self.flow_home}", f"WORK_HOME={self.work}",
              f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", "NUM_CORES=2", "finish"],
@@ -171,15 +167,10 @@ def main(argv=None):
         if not netlist.is_file():
             raise FlowError(f"{netlist} is missing")
 
-        # the synthesized netlist first, which sets the acc window of each corner
-        before = {corner: flow.timing(corner, view, netlist, 0.0)
-                  for corner, (view, _) in CORNERS.items()}
-        windows = {corner: before[corner]["acc_skew"] + SETTLE_MARGIN_NS for corner in CORNERS}
+        before = {corner: flow.timing(corner, view, netlist) for corner, (view, _) in CORNERS.items()}
 
-        # The flow loads both corners at once, where one window must serve, so it
-        # takes the slow one, which is the wider.
         start = time.monotonic()
-        flow.place_and_route(netlist, max(windows.values()))
+        flow.place_and_route(netlist)
         seconds = time.monotonic() - start
 
         final = flow.results / "6_final.odb"
@@ -190,9 +181,9 @@ def main(argv=None):
         drc, antenna = route_violations(read(flow.logs / "5_2_route.log"))
         metrics = report_metrics(read(flow.logs / "6_report.json"))
 
-        after = {corner: flow.timing(corner, view, final, windows[corner], rc=rc)
-                 for corner, (view, rc) in CORNERS.items()}
-        flow.timing("typical", TYPICAL[0], final, windows["fast"], rc=TYPICAL[1])
+        after = {corner: flow.timing(corner, view, final, rc=rc) for corner, (view, rc) in CORNERS.items()}
+        # the SPICE view's wire at nominal RC, timed against the fast bounds
+        flow.timing("typical", TYPICAL[0], final, rc=TYPICAL[1], bounds="fast")
         shutil.copyfile(routed, flow.out / f"{DESIGN}_routed.v")
     except FlowError as error:
         print(f"ctrl_flow: error: {error}", file=sys.stderr)
@@ -205,10 +196,9 @@ def main(argv=None):
     print(f"route_drc_violations = {drc}")
     print(f"route_antenna_violations = {antenna}")
     for corner in CORNERS:
-        print(f"clk_to_output_{corner}_ns = {after[corner]['clk_to_output']:.4f}")
-        print(f"clk_to_output_{corner}_synth_ns = {before[corner]['clk_to_output']:.4f}")
-        print(f"acc_skew_{corner}_ns = {after[corner]['acc_skew']:.4f}")
-        print(f"acc_skew_{corner}_synth_ns = {before[corner]['acc_skew']:.4f}")
+        for name in ("capture_delay", "data_delay"):
+            print(f"{name}_{corner}_ns = {after[corner][name]:.4f}")
+            print(f"{name}_{corner}_synth_ns = {before[corner][name]:.4f}")
     print(f"area_um2 = {metrics['area_um2']:g}")
     print(f"cell_count = {metrics['cell_count']:g}")
     print(f"ctrl_flow: place and route took {seconds:.0f} s", file=sys.stderr)

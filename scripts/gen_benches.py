@@ -12,11 +12,18 @@ FIRST_EDGE = 5.0         # ns, rising clk of cycle 0
 INPUT_CHANGE = 6.0       # ns before a rising edge, while clk is low
 EDGE = 0.1               # ns, source edges into the pin buffers
 SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are read
+# the datasheet's input setup and hold against the rising edge, the worst of the five corners
+INPUT_SETUP = 0.75
+INPUT_HOLD = 0.26
+# the buf_2 pin drivers answer this much later than the clkbuf_4 on clk at ss, so the sources lead by
+# it and by half their ramp to place the pins at the limits
+DRIVER_SKEW = 0.04
 STEP = "50p"
 
 FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_access_ns", "write_time_ns",
-           "bl_diff_mv", "settle_margin_ns", "wl_sae_lead_ns", "stage_clk_acc_ns", "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns",
-           "stage_sae_dout_ns"]
+           "bl_diff_mv", "race_rise_ns", "race_fall_ns", "race_margin_ns", "inverter_pair_ns",
+           "race_margin_inverters", "pre_wd_ns", "pre_wl_ns", "wl_sae_lead_ns", "stage_clk_acc_ns",
+           "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns", "stage_sae_dout_ns"]
 
 DECK_TOP = """\
 .include ../circuits/bacsen.spice
@@ -108,8 +115,26 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def stimulus(cycles, end):
-    """Sources and pin buffers for clk, rst_n, en, we, addr and din."""
+def input_changes(cycles, setup=INPUT_SETUP, hold=INPUT_HOLD):
+    """When the inputs of each cycle arrive: every third access exactly a setup time before its edge,
+    the access after the next exactly a hold time after the edge before it, the others early."""
+    lead = EDGE / 2 + DRIVER_SKEW
+    changes = {}
+    for k in range(len(cycles)):
+        if k >= 3 and k % 3 == 0:
+            changes[k] = edge(k) - setup - lead
+        elif k >= 2 and k % 3 == 2:
+            changes[k] = edge(k - 1) + hold - lead
+        else:
+            changes[k] = edge(k) - INPUT_CHANGE
+    return changes
+
+
+def stimulus(cycles, end, changes=None):
+    """Sources and pin buffers for clk, rst_n, en, we, addr and din; changes gives the time at which
+    each cycle's inputs arrive."""
+    if changes is None:
+        changes = {k: edge(k) - INPUT_CHANGE for k in range(len(cycles))}
     count = len(cycles)
     clk = [(0, 0)]
     for k in range(count + 1):
@@ -120,7 +145,7 @@ def stimulus(cycles, end):
     levels.update({f"addr{i}": [] for i in range(4)})
     levels.update({f"din{i}": [] for i in range(BITS)})
     for k, (op, row, data) in enumerate(cycles):
-        change = edge(k) - INPUT_CHANGE
+        change = changes[k]
         en = 1 if op in ("write", "read") else 0
         we = 1 if op in ("write", "idle") else 0
         word = data if data is not None else 0
@@ -185,14 +210,14 @@ def initial_conditions(values):
     return lines
 
 
-def deck_head(title, cycles, end, start):
+def deck_head(title, cycles, end, start, changes=None):
     """Title, macro, pin drivers and the starting state of the cells and sense latches.
 
     The runs start from these initial conditions (uic). An operating point with every storage node held
     by .ic spent 15 minutes in gmin stepping at -40 C, and as long at every corner once the column was
     extracted, and the other nodes settle in the reset cycle before the first clock edge."""
     lines = [title, "", DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
-    lines += macro_instance() + [""] + stimulus(cycles, end) + [""]
+    lines += macro_instance() + [""] + stimulus(cycles, end, changes) + [""]
     lines += initial_conditions(start)
     lines += ["* sense amplifiers start precharged, with dout low"]
     for col in range(BITS):
@@ -218,10 +243,12 @@ def pattern_deck(cycles=None):
             first[row] = data
     start = [first.get(row, 0) ^ 0xFFFF for row in range(ROWS)]
 
-    lines = deck_head("* bacsen pattern: sixteen words written and read, every bit compared", cycles, end, start)
+    lines = deck_head("* bacsen pattern: sixteen words written and read, every bit compared", cycles, end, start,
+                      input_changes(cycles))
     lines.append("")
 
     saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)"]
+    saves += [f"v(xmacro.{name}_c{c})" for name in ("pre_n", "wd_en") for c in (0, BITS - 1)]
     saves += [f"v(xmacro.sae_c{c})" for c in range(BITS)]
     saves += [f"v(dout{i})" for i in range(BITS)]
     saves += [f"v(xmacro.wl1_{r}_c{c})" for r in range(ROWS) for c in range(BITS)]
@@ -241,7 +268,10 @@ def pattern_deck(cycles=None):
               "let access = 0",
               "let write_time = 0",
               "let bl_diff = 10",
-              "let settle = 10",
+              "let race_rise = 10",
+              "let race_fall = 10",
+              "let pre_wd = 10",
+              "let pre_wl = 10",
               "let lead = 10",
               ""]
 
@@ -251,8 +281,20 @@ def pattern_deck(cycles=None):
         t0 = edge(k)
         lines.append(f"* cycle {k}: {op} row {row}")
         if k > 0 and op in ("read", "write"):
-            lines += settle_checks(cycles, k)
+            lines += rise_race_checks(cycles, k)
+        if k > 0 and cycles[k - 1][0] in ("read", "write"):
+            lines += fall_race_checks(cycles, k)
+        if op == "write":
+            for col in (0, BITS - 1):
+                lines.append(f"meas tran pr_{k}_{col} when v(xmacro.pre_n_c{col})=half rise=1 td={t0:g}n")
+                lines.append(f"meas tran wr_{k}_{col} when v(xmacro.wd_en_c{col})=half rise=1 td={t0:g}n")
+                lines.append(f"let pre_wd = min(pre_wd, wr_{k}_{col} - pr_{k}_{col})")
         if op == "read":
+            # the read word line must open only on a bit line whose precharge is off
+            for col in (0, BITS - 1):
+                lines.append(f"meas tran po_{k}_{col} when v(xmacro.pre_n_c{col})=high rise=1 td={t0:g}n")
+                lines.append(f"meas tran wo_{k}_{col} when v(xmacro.wl1_{row}_c{col})=low rise=1 td={t0:g}n")
+                lines.append(f"let pre_wl = min(pre_wl, wo_{k}_{col} - po_{k}_{col})")
             word = memory[row]
             lines.append(f"meas tran clk_{k} when v(clk)=half rise=1 td={t0 - 1:g}n")
             for col in (0, BITS - 1):
@@ -332,7 +374,14 @@ def pattern_deck(cycles=None):
               "let read_access_ns = access * 1e9",
               "let write_time_ns = write_time * 1e9",
               "let bl_diff_mv = bl_diff * 1000",
-              "let settle_margin_ns = settle * 1e9",
+              "let race_rise_ns = race_rise * 1e9",
+              "let race_fall_ns = race_fall * 1e9",
+              "let race_margin_ns = min(race_rise_ns, race_fall_ns)",
+              "* the settled-enable pair xsn and xsi, acc to en_s, is the decoder's own two-inverter delay",
+              "let inverter_pair_ns = stage_acc_en_ns",
+              "let race_margin_inverters = 2 * race_margin_ns / inverter_pair_ns",
+              "let pre_wd_ns = pre_wd * 1e9",
+              "let pre_wl_ns = pre_wl * 1e9",
               "let wl_sae_lead_ns = lead * 1e9",
               ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
               ".endc", ".end", ""]
@@ -607,18 +656,44 @@ def registered(cycle):
     return values
 
 
-def settle_checks(cycles, k):
-    """en_s must rise after every registered output and predecoder line that changes in this cycle."""
-    t0 = edge(k)
+def captured_changes(cycles, k, decoder=True):
+    """Captured outputs, and the predecode lines when asked, that change from cycle k - 1 to cycle k."""
     before, after = registered(cycles[k - 1]), registered(cycles[k])
+    return [(name, after[name]) for name in after
+            if after[name] != before[name] and (decoder or not name.startswith("xdec."))]
+
+
+def rise_race_checks(cycles, k):
+    """Every captured output and predecode line that changes for this access must settle before en_s
+    rises. The latches open after the clk fall before the edge, so that is where the search starts."""
+    t0 = edge(k)
     lines = [f"meas tran en_{k} when v(xmacro.xdec.en_s)=half rise=1 td={t0:g}n"]
-    for name, value in after.items():
-        if value == before[name]:
-            continue
+    for name, value in captured_changes(cycles, k):
         label = name.replace("xdec.", "")
         direction = "rise" if value else "fall"
-        lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0:g}n")
-        lines.append(f"let settle = min(settle, en_{k} - s_{k}_{label})")
+        lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0 - PERIOD / 2:g}n")
+        lines.append(f"let race_rise = min(race_rise, en_{k} - s_{k}_{label})")
+    return lines
+
+
+def fall_race_checks(cycles, k):
+    """After the access of cycle k - 1, its word line at the far column must be below 10% of vdd, and
+    wd_en off after a write, before the first captured output moves (leaves 10% of its swing)."""
+    changing = captured_changes(cycles, k, decoder=False)
+    if not changing:
+        return []
+    fall = edge(k) - PERIOD / 2
+    op, row, _ = cycles[k - 1]
+    far = BITS - 1
+    lines = [f"meas tran wf_{k} when v(xmacro.wl1_{row}_c{far})=low fall=1 td={fall:g}n",
+             f"let closed_{k} = wf_{k}"]
+    if op == "write":
+        lines.append(f"meas tran df_{k} when v(xmacro.wd_en_c{far})=low fall=1 td={fall:g}n")
+        lines.append(f"let closed_{k} = max(closed_{k}, df_{k})")
+    for name, value in changing:
+        crossing = "low rise=1" if value else "high fall=1"
+        lines.append(f"meas tran m_{k}_{name} when v(xmacro.{name})={crossing} td={fall:g}n")
+        lines.append(f"let race_fall = min(race_fall, m_{k}_{name} - closed_{k})")
     return lines
 
 

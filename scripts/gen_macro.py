@@ -17,6 +17,7 @@ ROW_WIRE = 0.6           # a column pitch of row line or strobe, where no drawn 
 ADDRESS_WIRE = 10.0      # controller to predecoder
 COMMAND_WIRE = 10.0      # rd, wr and acc to the decoder
 DATA_WIRE = 5.0          # din_q to its write driver
+CAPTURE_WIRE = 15.0      # pre_n from the far column back to the controller, about 75 um
 
 # row lines and strobes between columns, one resistance a column pitch, from the drawn column
 COLUMN_PITCH = 4.52      # um, the bitcell's width
@@ -26,6 +27,7 @@ METAL1_SHEET = 0.125     # ohm a square, the kit's typical metal 1
 # with vdd between them, where the extraction gives 0.14 fF
 NEIGHBOUR_COUPLING = 0.14
 STROBES = ("pre_n", "sae", "wd_en")
+CAPTURE_TAP = f"pre_n_c{COLUMNS - 1}"
 # wd_en runs along the write drivers, which are not drawn
 UNDRAWN_LINES = ("wd_en",)
 
@@ -67,7 +69,10 @@ def macro():
         wrap(f".subckt bacsen {pins}"),
         "",
         "* controller",
-        wrap(f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {addr_q} {din_q} rd wr acc vdd vss bacsen_ctrl"),
+        "* The capture latches open on pre_n at the far column, which falls last, after the far word",
+        "* lines have crossed 10% of vdd on the same ladder, so no column sees a new address early.",
+        wrap(f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {CAPTURE_TAP} {addr_q} {din_q} rd wr acc "
+             "vdd vss bacsen_ctrl"),
         "",
         "* row decoder and column strobes",
         wrap(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd vss row_decoder"),
@@ -98,6 +103,7 @@ def controller_wire(ground="vss"):
     lines = [f"cwaddr{i} addr_q{i} {ground} {ADDRESS_WIRE:g}f" for i in range(4)]
     lines += [f"cw{name} {name} {ground} {COMMAND_WIRE:g}f" for name in ("rd", "wr", "acc")]
     lines += [f"cwdin{col} din_q{col} {ground} {DATA_WIRE:g}f" for col in range(COLUMNS)]
+    lines.append(f"cwcapture {CAPTURE_TAP} {ground} {CAPTURE_WIRE:g}f")
     return lines
 
 

@@ -12,13 +12,6 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__*_0
 opt_clean -purge
 
-# upsized output flops
-# Use x2 flops on the decoder loads. At 15 fF the x4 output stage loads its own
-# latch node, so its clock-to-low is slower than that of the x2.
-select -set output_flops o:addr_q o:rd %u o:wr %u %ci1:+\[Q\] t:sky130_fd_sc_hd__dfrtp_1 %i
-chtype -set sky130_fd_sc_hd__dfrtp_2 @output_flops
-select -clear
-
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 opt_clean -purge

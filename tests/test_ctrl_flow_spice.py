@@ -43,12 +43,13 @@ def test_view_is_the_routed_netlist(view):
     header = view.splitlines()[1].split()
     assert header[:4] == [".subckt", "bacsen_ctrl", "clk", "rst_n"]
     assert header[-5:] == ["rd", "wr", "acc", "vdd", "vss"]
-    # hold buffers of the flow, which the synthesized netlist lacks
-    assert " sc_buf_2" in view and ".subckt sc_buf_2 " in view
+    # the capture latches and their gate, and no hold buffer, since the datasheet's hold covers the latches
+    assert " sc_dlrtp_2" in view and " sc_nor2_4" in view
+    assert " sc_buf_" not in view
     caps = {line.split()[1]: line.split()[3] for line in view.splitlines() if line.startswith("cwire_")}
     assert len(caps) > 50
-    # the flop clock net crosses the block
-    assert 5 < float(caps["clk_buf"].rstrip("f")) < 50
+    # the latch gate net crosses the block
+    assert 5 < float(caps["capture_open"].rstrip("f")) < 50
 
 
 @pytest.mark.parametrize("name, level", LEVELS.items())
@@ -61,8 +62,7 @@ def test_outputs_follow_write_and_read(figures, name, level):
 
 
 def test_routed_delays_at_typical(figures):
-    # the extracted cells put the flops near their Liberty (about 0.6 ns to the slowest output)
+    # the capture gate and the latch from pre_n, about 0.45 ns in the typical Liberty
     assert 0.15 < figures["clk_to_acc_ns"] < 0.35
     for edge in ("rise", "fall"):
-        assert 0.35 < figures[f"clk_to_addr_q_{edge}_ns"] < 0.7
-        assert figures[f"clk_to_addr_q_{edge}_ns"] > figures["clk_to_acc_ns"]
+        assert 0.2 < figures[f"pre_to_addr_q_{edge}_ns"] < 0.8
