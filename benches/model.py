@@ -263,18 +263,19 @@ def row_deck(header, netlist, loads):
               f"meas tran c_close when v(xctrl.capture_open)=half fall=1 td={t0 - 1:g}n",
               "let t_close = (c_close - s_clk) * 1e9",
               f"meas tran c_pin when v(addr0)=half fall=1 td={t0 - 2:g}n"]
-    captured = [("addr_q0", "fall"), ("addr_q1", "fall"), ("addr_q2", "fall"), ("addr_q3", "fall"),
-                ("rd", "rise"), ("wr", "fall"), ("din_q0", "fall"), (f"din_q{far}", "fall")]
+    address = [(f"addr_q{i}", "fall") for i in range(4)]
+    command = [("rd", "rise"), ("wr", "fall"), ("din_q0", "fall"), (f"din_q{far}", "fall")]
     predecoded = [("xdec.p0n_0", "fall"), ("xdec.p0n_3", "rise"), ("xdec.p1n_0", "fall"), ("xdec.p1n_3", "rise")]
-    lines += ["let c_latch = 0", "let c_decoded = 0"]
-    for group, nodes in (("latch", captured), ("decoded", predecoded)):
+    lines += ["let c_address = 0", "let c_command = 0", "let c_decoded = 0"]
+    for group, nodes in (("address", address), ("command", command), ("decoded", predecoded)):
         for node, direction in nodes:
             label = node.replace("xdec.", "")
             lines.append(f"meas tran c_{label} when v({node})=half {direction}=1 td={t0 - 2:g}n")
             lines.append(f"let c_{group} = max(c_{group}, c_{label})")
-    lines += ["let t_latch = (c_latch - c_pin) * 1e9",
+    lines += ["let c_latch = max(c_address, c_command)",
+              "let t_latch = (c_latch - c_pin) * 1e9",
               "let t_capture = (max(c_latch, c_decoded) - c_pin) * 1e9",
-              "let t_predecode = (c_decoded - c_latch) * 1e9",
+              "let t_predecode = (c_decoded - c_address) * 1e9",
               "",
               "* pre_n at the far column after each clk edge, and the word line and wd_en off after clk falls",
               f"meas tran p_rise when v(pre_n_c{far})=half rise=1 td={t0 - 1:g}n",

@@ -2,22 +2,22 @@ set period 10.0
 
 # transistor figures of the macro at the corner of each Liberty view, in ns (slow ss, fast ff)
 array set ::ctrl_figure {
-    slow,setup 0.50 slow,hold 0.50 slow,pre_rise 1.00 slow,pre_fall 1.50 slow,closed 1.00
-    slow,acc_en 0.15 slow,predecode 0.20 slow,pair 0.15 slow,pre_slew 0.10
-    fast,setup 0.20 fast,hold 0.20 fast,pre_rise 0.50 fast,pre_fall 0.70 fast,closed 0.50
-    fast,acc_en 0.06 fast,predecode 0.08 fast,pair 0.06 fast,pre_slew 0.05
+    slow,setup 0.786 slow,hold 0.262 slow,pre_rise 0.958 slow,pre_fall 3.099 slow,closed 2.302
+    slow,acc_en 0.169 slow,predecode 0.178 slow,pair 0.169 slow,pre_slew 0.194
+    fast,setup 0.298 fast,hold 0.126 fast,pre_rise 0.443 fast,pre_fall 1.439 fast,closed 1.084
+    fast,acc_en 0.084 fast,predecode 0.096 fast,pair 0.084 fast,pre_slew 0.114
 }
 
-# The flow loads both views at once and takes the tighter bound of the two; the
-# timing script runs one view a session and names it.
+# The timing script runs one view a session and names it. The flow loads both
+# views with one set of bounds, so it takes the slow figures: the slow view binds
+# every setup check, and a buffer that repairs its hold covers the fast view too.
 proc bound {name} {
     upvar #0 ::ctrl_figure figure
+    set corner slow
     if {[info exists ::env(CTRL_CORNER)]} {
-        return $figure($::env(CTRL_CORNER),$name)
+        set corner $::env(CTRL_CORNER)
     }
-    set tight {setup max pre_rise max pre_fall min closed max acc_en min predecode max pair max
-               hold min pre_slew max}
-    return [tcl::mathfunc::[dict get $tight $name] $figure(slow,$name) $figure(fast,$name)]
+    return $figure($corner,$name)
 }
 
 create_clock -name clk -period $period [get_ports clk]
@@ -51,9 +51,11 @@ set data_outputs [get_ports {addr_q[*] din_q[*] rd wr}]
 set_load 0.015 [get_ports {addr_q[*]}]
 set_load 0.010 [get_ports {din_q[*] rd wr acc}]
 
-# Every captured output must settle through the predecoder two inverter delays
-# before en_s rises, which is acc plus the settled-enable pair.
-set_output_delay -clock acc -max [expr {[bound predecode] + [bound pair] - [bound acc_en]}] $data_outputs
+# Every captured output, and each predecode line after the address, must settle
+# two inverter delays (the settled-enable pair) before en_s rises.
+set_output_delay -clock acc -max [expr {[bound predecode] + [bound pair] - [bound acc_en]}] \
+    [get_ports {addr_q[*]}]
+set_output_delay -clock acc -max [expr {[bound pair] - [bound acc_en]}] [get_ports {din_q[*] rd wr}]
 
 # After clk falls, no captured output may move before the word lines are below
 # 10% of vdd and wd_en is off.

@@ -15,8 +15,13 @@ module bacsen_ctrl (
 
     logic clk_buf;
     logic capture_open;
-    logic gate_en;
+    logic window;
     logic rd_next;
+    logic        en_held;
+    logic        we_held;
+    logic        we_n;
+    logic [3:0]  addr_held;
+    logic [15:0] din_held;
     logic wr_next;
 
     // clkbuf_16 keeps the edge that closes the latches under 0.1 ns at ss
@@ -35,12 +40,55 @@ module bacsen_ctrl (
         .Y(capture_open)
     );
 
-    assign rd_next = en & ~we;
-    assign wr_next = en & we;
+    // Every input reaches its latch through a buffer, so that it holds past the
+    // closing edge by the buffer's delay in the slow Liberty view, where the clock
+    // buffer and capture gate are slower than on the transistors.
+    sky130_fd_sc_hd__buf_1 enable_hold (
+        .A(en),
+        .X(en_held)
+    );
+
+    sky130_fd_sc_hd__buf_1 write_hold (
+        .A(we),
+        .X(we_held)
+    );
+
+    // rd takes an inverter and an and2, which pass a falling we 0.25 ns sooner at ss
+    // than a nor2b, whose two series pFETs set the setup time
+    sky130_fd_sc_hd__inv_1 read_hold (
+        .A(we),
+        .Y(we_n)
+    );
+
+    sky130_fd_sc_hd__and2_1 read_command (
+        .A(en_held),
+        .B(we_n),
+        .X(rd_next)
+    );
+
+    sky130_fd_sc_hd__and2_1 write_command (
+        .A(en_held),
+        .B(we_held),
+        .X(wr_next)
+    );
+
+    for (genvar i = 0; i < 4; i++) begin : address_hold
+        sky130_fd_sc_hd__buf_1 buffer (
+            .A(addr[i]),
+            .X(addr_held[i])
+        );
+    end
+
+    for (genvar i = 0; i < 16; i++) begin : data_hold
+        sky130_fd_sc_hd__buf_1 buffer (
+            .A(din[i]),
+            .X(din_held[i])
+        );
+    end
 
     for (genvar i = 0; i < 4; i++) begin : address_latch
         sky130_fd_sc_hd__dlrtp_2 latch (
-            .D(addr[i]),
+            .D(addr_held[i]),
             .GATE(capture_open),
             .RESET_B(rst_n),
             .Q(addr_q[i])
@@ -49,7 +97,7 @@ module bacsen_ctrl (
 
     for (genvar i = 0; i < 16; i++) begin : data_latch
         sky130_fd_sc_hd__dlrtp_1 latch (
-            .D(din[i]),
+            .D(din_held[i]),
             .GATE(capture_open),
             .RESET_B(rst_n),
             .Q(din_q[i])
@@ -72,14 +120,18 @@ module bacsen_ctrl (
 
     // access window
     // The gate takes en itself because its latch closes at the edge that closes the
-    // capture latches; a captured enable would run every access a cycle late.
-    // rst_n holds the window shut while the controller is in reset.
-    assign gate_en = en & rst_n;
-
+    // capture latches; a captured enable would run every access a cycle late. rst_n
+    // holds acc low after the gate, so en reaches the gate's latch through no logic.
     sky130_fd_sc_hd__dlclkp_2 access_gate (
         .CLK(clk_buf),
-        .GATE(gate_en),
-        .GCLK(acc)
+        .GATE(en),
+        .GCLK(window)
+    );
+
+    sky130_fd_sc_hd__and2_4 access_reset (
+        .A(window),
+        .B(rst_n),
+        .X(acc)
     );
 
 endmodule

@@ -127,7 +127,12 @@ class Flow:
         return self.out / f"{DESIGN}.v"
 
     def timing(self, name, view, design, rc=None, bounds=None):
-        """One Liberty view in one session; bounds names the corner whose figures the constraints take."""
+        """One Liberty view in one session; bounds names the corner whose figures the constraints take,
+        by default the corner of that view."""
+        if bounds is None:
+            bounds = next((corner for corner, (liberty, _) in CORNERS.items() if liberty == view), None)
+            if bounds is None:
+                raise FlowError(f"no corner has the Liberty view {view}, so no bounds are named")
         lef = self.flow_home / "platforms" / PLATFORM / "lef"
         env = dict(os.environ,
                    CTRL_DESIGN=str(design),
@@ -135,7 +140,7 @@ class Flow:
                    CTRL_TECH_LEF=str(lef / "sky130_fd_sc_hd.tlef"),
                    CTRL_CELL_LEF=str(lef / "sky130_fd_sc_hd_merged.lef"),
                    CTRL_SDC=str(FLOW_DIR / "bacsen_ctrl.sdc"),
-                   CTRL_CORNER=bounds or name)
+                   CTRL_CORNER=bounds)
         stage = "routed" if rc else "synth"
         if rc:
             env["CTRL_RCX_RULES"] = str(self.rules / f"rules.openrcx.sky130A.{rc}.calibre")

@@ -13,16 +13,16 @@ INPUT_CHANGE = 6.0       # ns before a rising edge, while clk is low
 EDGE = 0.1               # ns, source edges into the pin buffers
 SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are read
 # the datasheet's input setup and hold against the rising edge, the worst of the five corners
-INPUT_SETUP = 0.75
-INPUT_HOLD = 0.26
+INPUT_SETUP = 0.79
+INPUT_HOLD = 0.27
 # the buf_2 pin drivers answer this much later than the clkbuf_4 on clk at ss, so the sources lead by
 # it and by half their ramp to place the pins at the limits
-DRIVER_SKEW = 0.04
+DRIVER_SKEW = 0.03
 STEP = "50p"
 
 FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_access_ns", "write_time_ns",
            "bl_diff_mv", "race_rise_ns", "race_fall_ns", "race_margin_ns", "inverter_pair_ns",
-           "race_margin_inverters", "pre_wd_ns", "pre_wl_ns", "wl_sae_lead_ns", "stage_clk_acc_ns",
+           "race_margin_inverters", "pre_wd_ns", "pre_wl_ns", "capture_delay_ns", "wl_sae_lead_ns", "stage_clk_acc_ns",
            "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns", "stage_sae_dout_ns"]
 
 DECK_TOP = """\
@@ -115,13 +115,17 @@ def pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
+def arrives_late(k):
+    return k >= 3 and k % 3 == 0
+
+
 def input_changes(cycles, setup=INPUT_SETUP, hold=INPUT_HOLD):
-    """When the inputs of each cycle arrive: every third access exactly a setup time before its edge,
-    the access after the next exactly a hold time after the edge before it, the others early."""
+    """When the inputs of each cycle arrive: every third cycle exactly a setup time before its edge,
+    the cycle after the next exactly a hold time after the edge before it, the others early."""
     lead = EDGE / 2 + DRIVER_SKEW
     changes = {}
     for k in range(len(cycles)):
-        if k >= 3 and k % 3 == 0:
+        if arrives_late(k):
             changes[k] = edge(k) - setup - lead
         elif k >= 2 and k % 3 == 2:
             changes[k] = edge(k - 1) + hold - lead
@@ -272,6 +276,7 @@ def pattern_deck(cycles=None):
               "let race_fall = 10",
               "let pre_wd = 10",
               "let pre_wl = 10",
+              "let capture = 0",
               "let lead = 10",
               ""]
 
@@ -284,6 +289,8 @@ def pattern_deck(cycles=None):
             lines += rise_race_checks(cycles, k)
         if k > 0 and cycles[k - 1][0] in ("read", "write"):
             lines += fall_race_checks(cycles, k)
+            if not arrives_late(k):
+                lines += capture_checks(cycles, k)
         if op == "write":
             for col in (0, BITS - 1):
                 lines.append(f"meas tran pr_{k}_{col} when v(xmacro.pre_n_c{col})=half rise=1 td={t0:g}n")
@@ -382,6 +389,7 @@ def pattern_deck(cycles=None):
               "let race_margin_inverters = 2 * race_margin_ns / inverter_pair_ns",
               "let pre_wd_ns = pre_wd * 1e9",
               "let pre_wl_ns = pre_wl * 1e9",
+              "let capture_delay_ns = capture * 1e9",
               "let wl_sae_lead_ns = lead * 1e9",
               ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
               ".endc", ".end", ""]
@@ -673,6 +681,21 @@ def rise_race_checks(cycles, k):
         direction = "rise" if value else "fall"
         lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0 - PERIOD / 2:g}n")
         lines.append(f"let race_rise = min(race_rise, en_{k} - s_{k}_{label})")
+    return lines
+
+
+def capture_checks(cycles, k):
+    """The latest captured output after pre_n falls at the far column and opens the latches, for
+    inputs that arrived before it."""
+    changing = captured_changes(cycles, k, decoder=False)
+    if not changing:
+        return []
+    fall = edge(k) - PERIOD / 2
+    lines = [f"meas tran pf_{k} when v(xmacro.pre_n_c{BITS - 1})=half fall=1 td={fall:g}n"]
+    for name, value in changing:
+        direction = "rise" if value else "fall"
+        lines.append(f"meas tran q_{k}_{name} when v(xmacro.{name})=half {direction}=1 td={fall:g}n")
+        lines.append(f"let capture = max(capture, q_{k}_{name} - pf_{k})")
     return lines
 
 

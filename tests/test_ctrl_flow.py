@@ -22,12 +22,11 @@ def text(name):
 # timing figures
 
 def test_timing_figures_are_read():
-    values = ctrl_flow.parse_figures(text("timing.log"), ctrl_flow.TIMING_NAMES)
-    assert values == {"setup_slack": -0.5225, "hold_slack": 0.0788,
-                      "clk_to_output": 1.3725, "acc_skew": 0.652}
+    values = ctrl_flow.parse_figures(text("capture_timing.log"), ctrl_flow.TIMING_NAMES)
+    assert values == {"setup_slack": 0.0, "hold_slack": 0.0327, "capture_delay": 2.0142, "data_delay": 1.2466}
 
 
-@pytest.mark.parametrize("case", ["timing_garbled.log", "timing_missing.log"])
+@pytest.mark.parametrize("case", ["capture_timing_garbled.log", "capture_timing_missing.log"])
 def test_bad_timing_log_fails(case):
     with pytest.raises(ctrl_flow.FlowError):
         ctrl_flow.parse_figures(text(case), ctrl_flow.TIMING_NAMES)
@@ -35,14 +34,14 @@ def test_bad_timing_log_fails(case):
 
 @pytest.mark.parametrize("line", ["hold_slack = nan", "hold_slack = 0.1ns", "hold_slack = "])
 def test_unreadable_value_fails(line):
-    log = text("timing.log").replace("hold_slack = 0.0788", line)
+    log = text("capture_timing.log").replace("hold_slack = 0.0327", line)
     with pytest.raises(ctrl_flow.FlowError, match="hold_slack"):
         ctrl_flow.parse_figures(log, ctrl_flow.TIMING_NAMES)
 
 
 def test_figure_printed_twice_fails():
     with pytest.raises(ctrl_flow.FlowError, match="twice"):
-        ctrl_flow.parse_figures(text("timing.log") + "setup_slack = 0.3\n", ctrl_flow.TIMING_NAMES)
+        ctrl_flow.parse_figures(text("capture_timing.log") + "setup_slack = 0.3\n", ctrl_flow.TIMING_NAMES)
 
 
 # route violations and the final report
@@ -131,28 +130,28 @@ def flow(tmp_path_factory):
     return ctrl_flow.Flow(tmp_path_factory.mktemp("timing"))
 
 
-def test_acc_window_moves_the_slack_not_the_skew(flow):
+def test_bounds_follow_the_named_corner(flow):
+    # the slow view's hold (0.259 ns) against the fast one's (0.124 ns) on the same fast Liberty
     view = ctrl_flow.CORNERS["fast"][0]
-    narrow = flow.timing("narrow", view, NETLIST, 0.0)
-    wide = flow.timing("wide", view, NETLIST, 0.5)
-    assert wide["acc_skew"] == pytest.approx(narrow["acc_skew"], abs=1e-4)
-    assert narrow["acc_skew"] > 0.05
-    # with no window, the lag behind acc is the worst setup path
-    assert narrow["setup_slack"] == pytest.approx(-narrow["acc_skew"], abs=1e-4)
-    assert wide["setup_slack"] > narrow["setup_slack"] + 0.2
+    own = flow.timing("own", view, NETLIST)
+    slow = flow.timing("slow_bounds", view, NETLIST, bounds="slow")
+    assert slow["hold_slack"] - own["hold_slack"] == pytest.approx(0.259 - 0.124, abs=0.005)
+    # and the slow view's slower pre_n edge (0.194 against 0.115 ns) into the capture gate
+    assert slow["capture_delay"] > own["capture_delay"] + 0.01
 
 
 def test_slow_corner_is_slower(flow):
-    slow = flow.timing("slow", ctrl_flow.CORNERS["slow"][0], NETLIST, 0.0)
-    fast = flow.timing("fast", ctrl_flow.CORNERS["fast"][0], NETLIST, 0.0)
-    assert 2 < slow["clk_to_output"] / fast["clk_to_output"] < 4
+    slow = flow.timing("slow", ctrl_flow.CORNERS["slow"][0], NETLIST)
+    fast = flow.timing("fast", ctrl_flow.CORNERS["fast"][0], NETLIST)
+    for name in ("capture_delay", "data_delay"):
+        assert 2 < slow[name] / fast[name] < 5, name
 
 
 @pytest.mark.parametrize("port", ["addr_q[0]", "wr"])
-def test_heaviest_output_sets_clk_to_output(flow, tmp_path, port):
+def test_heaviest_output_sets_the_delays(flow, tmp_path, port):
     # a large load on the first or the last output of the loop
     view = ctrl_flow.CORNERS["fast"][0]
-    base = flow.timing("base", view, NETLIST, 0.0)
+    base = flow.timing("base", view, NETLIST)
     sdc = tmp_path / "heavy.sdc"
     sdc.write_text(f"source {ROOT / 'flow' / 'bacsen_ctrl.sdc'}\nset_load 0.2 [get_ports {{{port}}}]\n")
     original = ctrl_flow.FLOW_DIR
@@ -161,8 +160,8 @@ def test_heaviest_output_sets_clk_to_output(flow, tmp_path, port):
         os.symlink(original / "timing.tcl", tmp_path / "flow" / "timing.tcl")
         os.symlink(sdc, tmp_path / "flow" / "bacsen_ctrl.sdc")
         ctrl_flow.FLOW_DIR = tmp_path / "flow"
-        heavy = flow.timing(f"heavy_{port[0]}", view, NETLIST, 0.0)
+        heavy = flow.timing(f"heavy_{port[0]}", view, NETLIST)
     finally:
         ctrl_flow.FLOW_DIR = original
-    assert heavy["clk_to_output"] > base["clk_to_output"] + 0.3
-    assert heavy["acc_skew"] > base["acc_skew"] + 0.3
+    assert heavy["capture_delay"] > base["capture_delay"] + 0.3
+    assert heavy["data_delay"] > base["data_delay"] + 0.3

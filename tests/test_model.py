@@ -184,3 +184,37 @@ def test_bench_refuses_an_unknown_process(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
     assert model.main() == 1
+
+
+# input setup and hold from the row deck's figures
+
+ROW = {"t_capture": 1.0, "t_settle": 0.2, "t_clk_en": 0.7, "t_latch": 0.9, "t_close": 0.25}
+
+
+def test_setup_from_the_latch_when_it_closes_first():
+    # through the latch before it closes: 0.9 - 0.25; ahead of en_s by the pair: 1.0 + 0.2 - 0.7
+    assert model.input_window(ROW) == pytest.approx((0.65, 0.25))
+
+
+def test_setup_from_en_s_when_the_predecoder_is_slower():
+    row = dict(ROW, t_capture=1.4)
+    assert model.input_window(row) == pytest.approx((0.9, 0.25))
+
+
+def test_hold_follows_the_closing_gate():
+    row = dict(ROW, t_close=0.4)
+    setup, hold = model.input_window(row)
+    assert (setup, hold) == pytest.approx((0.5, 0.4))
+
+
+@pytest.mark.parametrize("edit", [{"t_close": -0.1}, {"t_latch": 0.0}, {"t_capture": float("nan")}])
+def test_window_from_bad_figures_fails(edit):
+    with pytest.raises(model.MeasureError):
+        model.input_window(dict(ROW, **edit))
+
+
+def test_window_without_a_figure_fails():
+    row = dict(ROW)
+    del row["t_clk_en"]
+    with pytest.raises(model.MeasureError):
+        model.input_window(row)

@@ -19,14 +19,19 @@ WORDS = bench.choose_data()
 CYCLES = bench.pattern_cycles(WORDS)
 READS = [k for k, (op, _, _) in enumerate(CYCLES) if op == "read"]
 
-# planted times after the clk edge, in ns
-REGISTERED = 0.4
+# planted times after the clk edge, in ns; the captured outputs move in the low phase before it
+REGISTERED = -3.4
 ACC = 0.2
 ENABLE = 1.0
 WORD_LINE = 1.5
 STROBE = 2.5
 WRITE = 0.7
 DROP = 0.2
+WL_FALL = 5.5
+PRE_RISE = 0.6
+PRE_FALL = 6.4
+WD_RISE = 1.1
+WD_FALL = 5.6
 
 
 @dataclass
@@ -40,6 +45,8 @@ class Plan:
     drop_at: dict = field(default_factory=dict)
     write_at: dict = field(default_factory=dict)
     settle_at: dict = field(default_factory=dict)
+    pre_at: dict = field(default_factory=dict)
+    wd_at: dict = field(default_factory=dict)
     wrong_read: tuple = None
     flipped_cell: tuple = None
     glitch: tuple = None
@@ -105,6 +112,22 @@ def stand_in(plan):
         for tap in taps:
             lines += source(f"v{name}{tap}", f"{name}{tap}", 0.0, changes)
 
+    # precharge release and write drivers at the near and far columns
+    writes = [k for k in active if CYCLES[k][0] == "write"]
+    for col in (0, bench.BITS - 1):
+        if plan.missing != "pre_n":
+            changes = []
+            for k in active:
+                changes += [(bench.edge(k) + plan.pre_at.get((k, col), PRE_RISE), 0.5, VDD),
+                            (bench.edge(k) + PRE_FALL, 0.5, 0.0)]
+            lines += source(f"vpre_n_c{col}", f"pre_n_c{col}", 0.0, changes)
+        if plan.missing != "wd_en":
+            changes = []
+            for k in writes:
+                changes += [(bench.edge(k) + plan.wd_at.get((k, col), WD_RISE), 0.5, VDD),
+                            (bench.edge(k) + WD_FALL, 0.5, 0.0)]
+            lines += source(f"vwd_en_c{col}", f"wd_en_c{col}", 0.0, changes)
+
     # word lines at every column
     for row in range(bench.ROWS):
         for col in range(bench.BITS):
@@ -112,7 +135,7 @@ def stand_in(plan):
             for k in active:
                 if CYCLES[k][1] == row:
                     rise = plan.wl_at.get((k, col), WORD_LINE)
-                    changes += [(bench.edge(k) + rise, 0.5, VDD), (bench.edge(k) + 5.0, 0.5, 0.0)]
+                    changes += [(bench.edge(k) + rise, 0.5, VDD), (bench.edge(k) + WL_FALL, 0.5, 0.0)]
             lines += source(f"vwl1_{row}_c{col}", f"wl1_{row}_c{col}", 0.0, changes)
 
     # registered outputs outside the decoder
@@ -264,15 +287,38 @@ def valid_run(plan, folder):
     return figures
 
 
+# crossings of a planted edge: 10% of a falling line and 10% or 90% of a moving output are 0.04 ns
+# from its 50% point, one way or the other
+SHIFT = 0.4 * RAMP
+
+
+def race_fall(registered):
+    """Least time from the word line (after a read) or wd_en (after a write) at 10% to the first
+    captured output leaving 10% of its swing, when every output moves at the same time."""
+    move = bench.PERIOD + registered - SHIFT
+    after = {CYCLES[k - 1][0] for k in range(1, len(CYCLES)) if CYCLES[k - 1][0] in ("read", "write")
+             and bench.captured_changes(CYCLES, k, decoder=False)}
+    closed = {"read": WL_FALL + SHIFT, "write": WD_FALL + SHIFT}
+    return min(move - closed[op] for op in after)
+
+
 # the second case holds a bit-line swing above 1 V, which a low starting value of the minimum would clip
-@pytest.mark.parametrize("access, drop, write, registered", [(3.2, 0.2, 0.7, 0.4), (5.7, 1.5, 1.2, 0.75)])
+@pytest.mark.parametrize("access, drop, write, registered", [(3.2, 0.2, 0.7, -3.4), (5.7, 1.5, 1.2, -2.9)])
 def test_perfect_macro(tmp_path, access, drop, write, registered):
     figures = valid_run(Plan(access=access, drop=drop, write=write, registered=registered), tmp_path)
     assert figures["bit_errors"] == 0
     assert figures["read_access_ns"] == pytest.approx(access, rel=0.02)
     assert figures["write_time_ns"] == pytest.approx(write, rel=0.02)
     assert figures["bl_diff_mv"] == pytest.approx(drop * 1000, rel=0.02)
-    assert figures["settle_margin_ns"] == pytest.approx(ENABLE - registered, rel=0.02)
+    rise, fall = ENABLE - registered, race_fall(registered)
+    assert figures["race_rise_ns"] == pytest.approx(rise, rel=0.02)
+    assert figures["race_fall_ns"] == pytest.approx(fall, rel=0.02)
+    assert figures["race_margin_ns"] == pytest.approx(min(rise, fall), rel=0.02)
+    assert figures["inverter_pair_ns"] == pytest.approx(ENABLE - ACC, rel=0.02)
+    assert figures["race_margin_inverters"] == pytest.approx(2 * min(rise, fall) / (ENABLE - ACC), rel=0.02)
+    assert figures["pre_wd_ns"] == pytest.approx(WD_RISE - PRE_RISE, rel=0.02)
+    assert figures["pre_wl_ns"] == pytest.approx(WORD_LINE - PRE_RISE - 2 * SHIFT, rel=0.02)
+    assert figures["capture_delay_ns"] == pytest.approx(bench.PERIOD + registered - PRE_FALL, rel=0.02)
     stages = {"stage_clk_acc_ns": ACC, "stage_acc_en_ns": ENABLE - ACC, "stage_en_wl_ns": WORD_LINE - ENABLE,
               "stage_wl_sae_ns": STROBE - WORD_LINE, "stage_sae_dout_ns": access - STROBE,
               "wl_sae_lead_ns": STROBE - WORD_LINE}
@@ -308,18 +354,31 @@ def worst_cases():
     early, late = writes[2], writes[12]
     settled = [bench.registered(cycle) for cycle in CYCLES]
     names = {k: next(name for name in settled[k] if settled[k][name] != settled[k - 1][name]) for k in (early, late)}
+    # accesses right after a write, and a captured output that moves for each
+    after = [k for k in range(2, len(CYCLES)) if CYCLES[k - 1][0] == "write"
+             and bench.captured_changes(CYCLES, k, decoder=False)]
+    moving = {k: bench.captured_changes(CYCLES, k, decoder=False)[0][0] for k in (after[1], after[-1])}
+    fall = bench.PERIOD - SHIFT - WD_FALL - SHIFT
+    # inputs that arrive before the latches open, after an access
+    opened = [k for k in range(2, len(CYCLES)) if CYCLES[k - 1][0] in ("read", "write") and not bench.arrives_late(k)
+              and bench.captured_changes(CYCLES, k, decoder=False)]
+    opening = {k: bench.captured_changes(CYCLES, k, decoder=False)[-1][0] for k in (opened[2], opened[-2])}
     return {
         "read_access_ns": ("access_at", [(first, changing_bit(first)), (second, changing_bit(second))], (4.1, 4.6), 4.6),
         "bl_diff_mv": ("drop_at", [(first, one), (second, zero)], (0.12, 0.15), 120.0),
         "write_time_ns": ("write_at", [(early, flipped_bit(early)), (late, flipped_bit(late))], (0.9, 1.3), 1.3),
-        "settle_margin_ns": ("settle_at", [(k, names[k]) for k in (early, late)], (0.7, 0.55), ENABLE - 0.7),
+        "race_rise_ns": ("settle_at", [(k, names[k]) for k in (early, late)], (-0.7, -0.55), ENABLE + 0.55),
+        "race_fall_ns": ("settle_at", [(k, moving[k]) for k in moving], (-4.0, -3.8), fall - 4.0),
+        "capture_delay_ns": ("settle_at", list(opening.items()), (-3.3, -3.1), bench.PERIOD - 3.1 - PRE_FALL),
+        "pre_wd_ns": ("wd_at", [(early, 0), (late, bench.BITS - 1)], (0.9, 0.75), 0.75 - PRE_RISE),
+        "pre_wl_ns": ("pre_at", [(first, 0), (second, bench.BITS - 1)], (0.9, 1.1), WORD_LINE - 1.1 - 2 * SHIFT),
         "wl_sae_lead_ns": ("wl_at", [(first, 0), (second, bench.BITS - 1)], (1.7, 2.1), STROBE - 2.1),
     }
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["in_order", "swapped"])
-@pytest.mark.parametrize("figure", ["read_access_ns", "bl_diff_mv", "write_time_ns", "settle_margin_ns",
-                                    "wl_sae_lead_ns"])
+@pytest.mark.parametrize("figure", ["read_access_ns", "bl_diff_mv", "write_time_ns", "race_rise_ns", "race_fall_ns",
+                                    "capture_delay_ns", "pre_wd_ns", "pre_wl_ns", "wl_sae_lead_ns"])
 def test_worst_of_two(tmp_path, figure, swap):
     key, places, values, worst = worst_cases()[figure]
     if swap:
@@ -327,6 +386,23 @@ def test_worst_of_two(tmp_path, figure, swap):
     figures = valid_run(Plan(**{key: dict(zip(places, values))}), tmp_path)
     assert figures[figure] == pytest.approx(worst, rel=0.02)
     assert figures["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("line", ["pre_n", "wd_en"])
+def test_missing_strobe_voids_the_run(tmp_path, line):
+    figures, faults = simulate(Plan(missing=line), tmp_path)
+    assert any(f"no such vector as 'v(xmacro.{line}_c" in fault for fault in faults)
+
+
+def test_input_changes_sit_at_the_limits():
+    changes = bench.input_changes(CYCLES, setup=0.7, hold=0.3)
+    lead = bench.EDGE / 2 + bench.DRIVER_SKEW
+    assert changes[3] == pytest.approx(bench.edge(3) - 0.7 - lead)
+    assert changes[5] == pytest.approx(bench.edge(4) + 0.3 - lead)
+    assert changes[4] == pytest.approx(bench.edge(4) - bench.INPUT_CHANGE)
+    # every input still moves once a cycle, in order
+    times = [changes[k] for k in range(len(CYCLES))]
+    assert times == sorted(times)
 
 
 def test_missing_node_voids_the_run(tmp_path):
