@@ -46,10 +46,14 @@ set_input_delay -clock clk -min [bound hold] $data_inputs
 # removal check is dropped and recovery is kept
 set_false_path -hold -from [get_ports rst_n]
 
-# loads from the gate widths of the decoder and write driver, with short wire
+# the macro's loads: the gate widths of the decoder and write driver at 1.26 fF a um
+# (the slow view's inv_1 input), with the macro's wire estimates
 set data_outputs [get_ports {addr_q[*] din_q[*] rd wr}]
-set_load 0.015 [get_ports {addr_q[*]}]
-set_load 0.010 [get_ports {din_q[*] rd wr acc}]
+set_load 0.0257 [get_ports {addr_q[*]}]
+set_load 0.0169 [get_ports rd]
+set_load 0.0195 [get_ports wr]
+set_load 0.0119 [get_ports {din_q[*]}]
+set_load 0.0157 [get_ports acc]
 
 # Every captured output, and each predecode line after the address, must settle
 # two inverter delays (the settled-enable pair) before en_s rises.
