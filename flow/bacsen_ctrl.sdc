@@ -2,10 +2,10 @@ set period 10.0
 
 # transistor figures of the macro at the corner of each Liberty view, in ns (slow ss, fast ff)
 array set ::ctrl_figure {
-    slow,setup 0.786 slow,hold 0.262 slow,pre_rise 0.958 slow,pre_fall 3.099 slow,closed 2.302
-    slow,acc_en 0.169 slow,predecode 0.178 slow,pair 0.169 slow,pre_slew 0.194
-    fast,setup 0.298 fast,hold 0.126 fast,pre_rise 0.443 fast,pre_fall 1.439 fast,closed 1.084
-    fast,acc_en 0.084 fast,predecode 0.096 fast,pair 0.084 fast,pre_slew 0.114
+    slow,setup 0.795 slow,hold 0.263 slow,pre_rise 0.960 slow,pre_fall 3.100 slow,closed 2.303
+    slow,acc_en 0.169 slow,predecode 0.168 slow,pair 0.169 slow,pre_slew 0.195
+    fast,setup 0.299 fast,hold 0.126 fast,pre_rise 0.444 fast,pre_fall 1.439 fast,closed 1.084
+    fast,acc_en 0.084 fast,predecode 0.091 fast,pair 0.084 fast,pre_slew 0.115
 }
 
 # The timing script runs one view a session and names it. The flow loads both
