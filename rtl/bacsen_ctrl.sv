@@ -13,16 +13,16 @@ module bacsen_ctrl (
     output logic        acc
 );
 
-    logic clk_buf;
-    logic capture_open;
-    logic window;
-    logic rd_next;
+    logic        clk_buf;
+    logic        capture_open;
+    logic        window;
     logic        en_held;
     logic        we_held;
     logic        we_n;
+    logic        rd_next;
+    logic        wr_next;
     logic [3:0]  addr_held;
     logic [15:0] din_held;
-    logic wr_next;
 
     // clkbuf_16 keeps the edge that closes the latches under 0.1 ns at ss
     sky130_fd_sc_hd__clkbuf_16 clock_buffer (
@@ -119,9 +119,9 @@ module bacsen_ctrl (
     );
 
     // access window
-    // The gate takes en itself because its latch closes at the edge that closes the
-    // capture latches; a captured enable would run every access a cycle late. rst_n
-    // holds acc low after the gate, so en reaches the gate's latch through no logic.
+    // The gate takes en itself. A flop's copy would run every access a cycle late, and
+    // the latched copy would lengthen the setup time by the latch. rst_n holds acc low
+    // after the gate, so en reaches the gate's latch through no logic.
     sky130_fd_sc_hd__dlclkp_2 access_gate (
         .CLK(clk_buf),
         .GATE(en),

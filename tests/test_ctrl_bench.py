@@ -75,7 +75,7 @@ def test_other_seed_and_timing_file(tmp_path):
 # the gate from the registered enable, caught by the model's outputs as well as at the controller
 def test_registered_enable_is_caught(tmp_path):
     folder = copy_tree(tmp_path)
-    patch = ROOT / "tests" / "faults" / "ctrl_gate_registered_enable.patch"
+    patch = CASES / "ctrl_gate_registered_enable.patch"
     subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=folder, check=True)
     values = figures(folder)
     assert values["controller_failures"] > 100
@@ -115,8 +115,12 @@ def test_dout_moving_without_a_read_is_caught(tmp_path):
 
 # a controller that ignores rst_n runs the accesses requested in reset
 def test_access_in_reset_is_caught(tmp_path):
-    folder = copy_tree(tmp_path, [("rtl/bacsen_ctrl.sv", "if (!rst_n) begin", "if (1'b0) begin"),
-                                  ("rtl/bacsen_ctrl.sv", "assign gate_en = en & rst_n;", "assign gate_en = en;")])
+    latches = [f"{indent}.D({d}),\n{indent}.GATE(capture_open),\n{indent}.RESET_B(rst_n),"
+               for indent, d in ((" " * 12, "addr_held[i]"), (" " * 12, "din_held[i]"), (" " * 8, "rd_next"),
+                                 (" " * 8, "wr_next"))]
+    edits = [("rtl/bacsen_ctrl.sv", latch, latch.replace("RESET_B(rst_n)", "RESET_B(1'b1)")) for latch in latches]
+    edits.append(("rtl/bacsen_ctrl.sv", "        .B(rst_n),\n", "        .B(1'b1),\n"))
+    folder = copy_tree(tmp_path, edits)
     values = figures(folder)
     assert values["memory_failures"] > 0
     assert values["controller_failures"] > 0
