@@ -43,9 +43,10 @@ def test_view_is_the_routed_netlist(view):
     header = view.splitlines()[1].split()
     assert header[:4] == [".subckt", "bacsen_ctrl", "clk", "rst_n"]
     assert header[-5:] == ["rd", "wr", "acc", "vdd", "vss"]
-    # the capture latches and their gate, and no hold buffer, since the datasheet's hold covers the latches
-    assert " sc_dlrtp_2" in view and " sc_nor2_4" in view
-    assert " sc_buf_" not in view
+    # the capture latches and their gate, and one hold buffer for each of en, we, addr and din
+    assert " sc_dlrtp_" in view and " sc_nor2_4" in view
+    buffers = [line for line in view.splitlines() if line.startswith("x") and line.endswith(" sc_buf_1")]
+    assert len(buffers) == 22
     caps = {line.split()[1]: line.split()[3] for line in view.splitlines() if line.startswith("cwire_")}
     assert len(caps) > 50
     # the latch gate net crosses the block
@@ -62,7 +63,7 @@ def test_outputs_follow_write_and_read(figures, name, level):
 
 
 def test_routed_delays_at_typical(figures):
-    # the capture gate and the latch from pre_n, about 0.45 ns in the typical Liberty
-    assert 0.15 < figures["clk_to_acc_ns"] < 0.35
+    # the clock buffer, the gate and the reset and2 to acc; the capture gate and the latch from pre_n
+    assert 0.25 < figures["clk_to_acc_ns"] < 0.45
     for edge in ("rise", "fall"):
         assert 0.2 < figures[f"pre_to_addr_q_{edge}_ns"] < 0.8
