@@ -701,17 +701,19 @@ def capture_checks(cycles, k):
 
 def fall_race_checks(cycles, k):
     """After the access of cycle k - 1, its word line at the far column must be below 10% of vdd, and
-    wd_en off after a write, before the first captured output moves (leaves 10% of its swing)."""
+    wd_en off after a write, before the first captured output moves (leaves 10% of its swing) after
+    clk falls. A read word line closes before clk falls, so the closes are sought from the access's
+    own edge."""
     changing = captured_changes(cycles, k, decoder=False)
     if not changing:
         return []
-    fall = edge(k) - PERIOD / 2
+    start, fall = edge(k - 1), edge(k) - PERIOD / 2
     op, row, _ = cycles[k - 1]
     far = BITS - 1
-    lines = [f"meas tran wf_{k} when v(xmacro.wl1_{row}_c{far})=low fall=1 td={fall:g}n",
+    lines = [f"meas tran wf_{k} when v(xmacro.wl1_{row}_c{far})=low fall=1 td={start:g}n",
              f"let closed_{k} = wf_{k}"]
     if op == "write":
-        lines.append(f"meas tran df_{k} when v(xmacro.wd_en_c{far})=low fall=1 td={fall:g}n")
+        lines.append(f"meas tran df_{k} when v(xmacro.wd_en_c{far})=low fall=1 td={start:g}n")
         lines.append(f"let closed_{k} = max(closed_{k}, df_{k})")
     for name, value in changing:
         crossing = "low rise=1" if value else "high fall=1"
