@@ -211,7 +211,7 @@ def ladder(name, tap_load):
 LATE_INPUT = 1.0
 
 ROW_NAMES = ["t_clk_acc", "t_settle", "t_en_wl", "t_wl_sae", "t_clk_en", "t_close", "t_latch", "t_capture",
-             "t_predecode", "t_pre_rise", "t_pre_fall", "t_pre_slew", "t_closed"]
+             "t_predecode", "t_pre_rise", "t_pre_fall", "t_pre_slew", "t_closed", "t_open", "t_opened"]
 
 
 def row_deck(header, netlist, loads):
@@ -289,7 +289,13 @@ def row_deck(header, netlist, loads):
               "let t_pre_rise = (p_rise - s_clk) * 1e9",
               "let t_pre_slew = (p_high - p_low) * 1e9",
               "let t_pre_fall = (p_fall - f_clk) * 1e9",
-              "let t_closed = max(w_off - f_clk, d_off - fw_clk) * 1e9"]
+              "let t_closed = max(w_off - f_clk, d_off - fw_clk) * 1e9",
+              "",
+              "* the latches opening after the read: the capture gate, then rd falling for the idle cycle",
+              "meas tran o_gate when v(xctrl.capture_open)=half rise=1 td=$&p_fall",
+              "meas tran o_rd when v(rd)=half fall=1 td=$&p_fall",
+              "let t_open = (o_gate - p_fall) * 1e9",
+              "let t_opened = (o_rd - p_fall) * 1e9"]
     for name in ROW_NAMES:
         lines.append(f'echo "{name} = $&{name}"')
     lines += [".endc", ".end", ""]
