@@ -2,8 +2,11 @@
 """Types out the regular benches: pattern.sp and power.sp from a cycle list, and leakage.sp."""
 
 import random
+import re
 import sys
 from pathlib import Path
+
+import gen_macro
 
 ROWS = 16
 BITS = 16
@@ -347,8 +350,10 @@ def power_cycles(word=0x5AC3, row=5, pairs=5):
     return cycles
 
 
-def power_deck():
-    cycles = power_cycles()
+def power_deck(cycles=None, warmup=1):
+    """warmup is the number of write and read pairs ahead of the window."""
+    if cycles is None:
+        cycles = power_cycles()
     end = edge(len(cycles))
     written = [op for op in cycles if op[0] == "write"]
     row = written[0][1]
@@ -356,12 +361,22 @@ def power_deck():
     start[row] = written[0][2] ^ 0xFFFF
 
     lines = deck_head("* bacsen supply power: one word written and read with opposite data in turn", cycles, end, start)
-    lines += ["", ".save v(vdd) i(vmacro) " + " ".join(f"v(dout{i})" for i in range(BITS)), "",
-              f".tran {STEP} {end:g}n uic", "", ".control", "run",
-              "meas tran supply find v(vdd) at=1n",
-              "let high = supply * 0.9",
-              "let low = supply * 0.1",
-              "let read_errors = 0", ""]
+    text = "\n".join(lines).replace(DECK_TOP.rstrip(), ".include ../circuits/bacsen_split.spice")
+    text = re.sub(r"(\nxmacro [^\n]*(?:\n\+ [^\n]*)*) bacsen$", r"\1 bacsen_split", text, count=1, flags=re.M)
+    lines = text.split("\n")
+
+    first = 1 + 2 * warmup
+    window = list(range(first, len(cycles)))
+    blocks = [block for block, _ in gen_macro.SUPPLY_BLOCKS]
+    meters = {block: f"i(v.xmacro.{gen_macro.supply_source(block)})" for block in blocks}
+    meters["total"] = "drawn"
+    saves = ["v(vdd)", "i(vmacro)"] + [meters[block] for block in blocks] + [f"v(dout{i})" for i in range(BITS)]
+    lines += [""] + wrap(".save " + " ".join(saves))
+    lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run", "let drawn = -i(vmacro)"]
+
+    # every measure starts at a sentinel, because a failed meas keeps the value it had before
+    measured = ["supply", "current"]
+    body = []
     memory = {}
     for k, (op, r, data) in enumerate(cycles):
         if op == "write":
@@ -370,20 +385,55 @@ def power_deck():
             continue
         t0 = edge(k)
         for bit in range(BITS):
-            lines.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
+            measured.append(f"d_{k}_{bit}")
+            body.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
             test = "lt high" if (memory[r] >> bit) & 1 else "gt low"
-            lines.append(f"let read_errors = read_errors + (d_{k}_{bit} {test})")
-    # the first write and read pair warms the sense latches and the bit lines
-    begin = edge(3)
+            body.append(f"let read_errors = read_errors + (d_{k}_{bit} {test})")
+
+    body += ["", "* charge of each block in each cycle of the window"]
+    for k in window:
+        for block, meter in meters.items():
+            measured.append(f"q_{block}_{k}")
+            body.append(f"meas tran q_{block}_{k} integ {meter} from={edge(k):g}n to={edge(k + 1):g}n")
+
+    reads = [k for k in window if cycles[k][0] == "read"]
+    writes = [k for k in window if cycles[k][0] == "write"]
+    if not reads or not writes or len(reads) != len(writes):
+        raise ValueError("the power window must hold whole write and read pairs")
+    figures = []
+    body += ["", "* energy per read and per write, in pJ"]
+    for block in meters:
+        suffix = "" if block == "total" else f"_{block}"
+        for op, ks in (("read", reads), ("write", writes)):
+            name = f"energy_{op}{suffix}_pj"
+            total = " + ".join(f"q_{block}_{k}" for k in ks)
+            body.append(f"let {name} = ({total}) / {len(ks)} * supply * 1e12")
+            figures.append(name)
+    split = " + ".join(f"energy_read_{block}_pj + energy_write_{block}_pj" for block in blocks)
+    body += [f"let split_mw = ({split}) / {2 * PERIOD:g}",
+             "let split_gap_pct = (split_mw - avg_mw) / avg_mw * 100"]
+    figures += ["split_mw", "split_gap_pct"]
+
+    lines += [f"let {name} = -1e3" for name in measured]
+    lines += ["meas tran supply find v(vdd) at=1n",
+              "let high = supply * 0.9",
+              "let low = supply * 0.1",
+              "let read_errors = 0",
+              "let unmeasured = 0", ""]
+    lines += ["* average over the window's whole write and read pairs",
+              f"meas tran current avg i(vmacro) from={edge(first):g}n to={end:g}n",
+              "let avg_mw = -current * supply * 1000", ""]
+    lines += body
+    lines += ["", "* a measure still at its sentinel failed"]
+    lines += [f"let unmeasured = unmeasured + ({name} lt -1e2)" for name in measured]
     lines += ["",
-              "* average over whole write and read pairs after the first",
-              f"meas tran current avg i(vmacro) from={begin:g}n to={end:g}n",
-              "let avg_mw = -current * supply * 1000",
               'echo "read_errors = $&read_errors"',
-              "if read_errors eq 0",
-              '  echo "avg_mw = $&avg_mw"',
-              "else",
-              '  echo "a read failed, so the power figure is withheld"',
+              'echo "unmeasured = $&unmeasured"',
+              "if read_errors eq 0 and unmeasured eq 0",
+              '  echo "avg_mw = $&avg_mw"']
+    lines += [f'  echo "{name} = $&{name}"' for name in figures]
+    lines += ["else",
+              '  echo "a read or a measure failed, so no power figure is printed"',
               "end",
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out circuits/column.spice and circuits/bacsen.spice, the regular parts of the macro."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -130,10 +131,54 @@ def wrap(text, width=100):
     return "\n+ ".join(out)
 
 
+# supply of each block in the split copy, by instance name
+SUPPLY_BLOCKS = (("controller", "xctrl"), ("decoder", "xdec"), ("column", "xcol"), ("write_driver", "xwd"))
+
+
+def supply_source(block):
+    return f"vsupply_{block}"
+
+
+def split_macro():
+    """The macro with each block's supply through its own 0 V source, for the power bench's split."""
+    cards = []
+    for line in macro().split("\n"):
+        if line.startswith("+ "):
+            cards[-1] += " " + line[2:]
+        else:
+            cards.append(line)
+
+    lines = []
+    for card in cards:
+        words = card.split()
+        if card.startswith("* bacsen macro"):
+            lines.append(card + ", each block's supply through its own 0 V source")
+            continue
+        if words[:2] == [".subckt", "bacsen"]:
+            words[1] = "bacsen_split"
+            lines.append(wrap(" ".join(words)))
+            lines += ["", "* supply ammeters"]
+            lines += [f"{supply_source(block)} vdd vdd_{block} 0" for block, _ in SUPPLY_BLOCKS]
+            continue
+        if card == ".ends bacsen":
+            lines.append(".ends bacsen_split")
+            continue
+        if card.startswith("*") or "vdd" not in words[1:]:
+            lines.append(card)
+            continue
+        block = next((block for block, prefix in SUPPLY_BLOCKS if re.fullmatch(prefix + r"\d*", words[0])), None)
+        if block is None:
+            raise ValueError(f"{words[0]} draws from vdd but belongs to no supply block")
+        words = [f"vdd_{block}" if word == "vdd" else word for word in words]
+        lines.append(wrap(" ".join(words)))
+    return "\n".join(lines)
+
+
 def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
     (root / "circuits" / "column.spice").write_text(column())
     (root / "circuits" / "bacsen.spice").write_text(macro())
+    (root / "circuits" / "bacsen_split.spice").write_text(split_macro())
 
 
 if __name__ == "__main__":
