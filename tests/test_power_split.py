@@ -85,7 +85,7 @@ def deck(cycles, warmup, **faults):
     return "\n".join(top + body)
 
 
-def simulate(folder, cycles=None, warmup=1, **faults):
+def simulate(folder, cycles=None, warmup=0, **faults):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     cycles = cycles or bench.power_cycles()
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,7 +102,7 @@ def expected_power():
     return sum(READ[block] + WRITE[block] for block in BLOCKS) / (2 * bench.PERIOD)
 
 
-@pytest.mark.parametrize("warmup, pairs", [(1, 5), (0, 4)])
+@pytest.mark.parametrize("warmup, pairs", [(0, 4), (1, 5)])
 def test_planted_energies(tmp_path, warmup, pairs):
     figures = simulate(tmp_path, bench.power_cycles(pairs=pairs), warmup)
     assert figures["read_errors"] == 0 and figures["unmeasured"] == 0
