@@ -150,9 +150,9 @@ xt12 t11 t12 vdd vss dec_track
 * word-line enable
 * rd_win is settled before en_s rises, so en_s alone sets the read edge
 xrdn rd rd_n vdd vss dec_inv wn=0.5 wp=1
-* a read word line closes from sae, four gates after it, so the low bit line stops well short of a
-* full discharge; the floating lines keep their differential while the amplifier decides
-xrw rd_n sae rd_win vdd vss dec_nor2 wn=0.5 wp=2
+* a read word line closes at the second tracking stage, soon after sae, so the low bit line stops
+* short of a full discharge
+xrw rd_n t2 rd_win vdd vss dec_nor2 wn=0.5 wp=2
 * writes wait for the driven bit line to fall
 xwrn wr wr_n vdd vss dec_inv wn=0.5 wp=1
 xt2n t2 t2n vdd vss dec_inv wn=0.5 wp=1
