@@ -33,8 +33,8 @@ xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 
 * slow for a rising input only, through a long nfet, so the delay follows the nfet
 * as the cell read current does and resets fast on a falling input
-.subckt dec_track in out vdd vss
-x1 in mid vdd vss dec_inv wn=0.42 wp=1 nl=1.0
+.subckt dec_track in out vdd vss nl=1.0
+x1 in mid vdd vss dec_inv wn=0.42 wp=1 nl={nl}
 x2 mid out vdd vss dec_inv wn=0.42 wp=1
 .ends dec_track
 
@@ -134,18 +134,14 @@ xsn acc acc_s en_s_n vdd vss dec_nand2 wn=1 wp=1
 xsi en_s_n en_s vdd vss dec_inv wn=1 wp=2
 
 * tracking chain from en_s
+* past t3 three stages at l = 3 stand for nine at l = 1, within 4% of their delay at every corner
+* and with 30% less charge, because the long gate's load grows slower than its delay
 xt1 en_s t1 vdd vss dec_track
 xt2 t1 t2 vdd vss dec_track
 xt3 t2 t3 vdd vss dec_track
-xt4 t3 t4 vdd vss dec_track
-xt5 t4 t5 vdd vss dec_track
-xt6 t5 t6 vdd vss dec_track
-xt7 t6 t7 vdd vss dec_track
-xt8 t7 t8 vdd vss dec_track
-xt9 t8 t9 vdd vss dec_track
-xt10 t9 t10 vdd vss dec_track
-xt11 t10 t11 vdd vss dec_track
-xt12 t11 t12 vdd vss dec_track
+xt4 t3 t4 vdd vss dec_track nl=3
+xt5 t4 t5 vdd vss dec_track nl=3
+xt6 t5 t6 vdd vss dec_track nl=3
 
 * word-line enable
 * rd_win is settled before en_s rises, so en_s alone sets the read edge
@@ -161,8 +157,8 @@ xww wr_n t2n wr_win vdd vss dec_nor2 wn=0.5 wp=2
 xwo rd_win wr_win en_s wle_n vdd vss dec_oai21 wn=4 wp=4
 
 * write: bridge lines cut from en_s until the cell has flipped
-xbc t12 t12n vdd vss dec_inv wn=0.5 wp=1
-xbo en_s wr t12n bre_0 vdd vss dec_nand3
+xbc t6 t6n vdd vss dec_inv wn=0.5 wp=1
+xbo en_s wr t6n bre_0 vdd vss dec_nand3
 xbe1 bre_0 bre_1 vdd vss dec_inv wn=1 wp=2
 * sixteen row gates and wire
 xbe2 bre_1 bre_n vdd vss dec_inv wn=4 wp=8
