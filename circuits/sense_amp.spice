@@ -6,7 +6,7 @@
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, gates on the bit lines
-* pair and latch nfets are sized together for about 8 mV of offset sigma against the 9 mV budget,
+* pair and latch nfets are sized together for about 7.5 mV of offset sigma against the 9 mV budget,
 * since their area sets the charge that every read restores
 xinp mid_set bl tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xinn mid_reset blb tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
