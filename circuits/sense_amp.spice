@@ -6,16 +6,15 @@
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, gates on the bit lines
-* pair and latch nfets are sized together for about 7.5 mV of offset sigma against the 9 mV budget,
-* since their area sets the charge that every read restores
-xinp mid_set bl tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xinn mid_reset blb tail vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* long and wide for about 4 mV of offset sigma, and kept at this area because its gates load the bit lines
+xinp mid_set bl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn mid_reset blb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
 * the nfets refer to the input at about 0.95 times their threshold shift, so they get the most area
 * the pfets refer at about 0.12 beside these nfets and stay short, since at l = 0.2 the latch stalls at ss, -40 c
-xlnset set_n reset_n mid_set vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xlnreset reset_n set_n mid_reset vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.3 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xlnset set_n reset_n mid_set vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnreset reset_n set_n mid_reset vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlpset set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpreset reset_n set_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

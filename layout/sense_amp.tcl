@@ -5,7 +5,7 @@
 
 # input pair and latch nfets: w and l of one finger; the pair strip holds two fingers
 # of inp and two of inn, the latch strip four of lnset and four of lnreset
-set finger_w 1.4
+set finger_w 2.0
 set pair_l 0.5
 set latch_l 0.3
 
