@@ -12,10 +12,12 @@ vsupply_column vdd vdd_column 0
 vsupply_write_driver vdd vdd_write_driver 0
 
 * controller
+* The capture latches open on pre_n at the far column, which falls last, after the far word
+* lines have crossed 10% of vdd on the same ladder, so no column sees a new address early.
 xctrl clk rst_n en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9
-+ din10 din11 din12 din13 din14 din15 addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3
-+ din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 rd wr acc
-+ vdd_controller vss bacsen_ctrl
++ din10 din11 din12 din13 din14 din15 pre_n_c15 addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2
++ din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 rd
++ wr acc vdd_controller vss bacsen_ctrl
 
 * row decoder and column strobes
 xdec addr_q0 addr_q1 addr_q2 addr_q3 rd wr acc wl1_0 wl1_1 wl1_2 wl1_3 wl1_4 wl1_5 wl1_6 wl1_7 wl1_8
@@ -1012,4 +1014,5 @@ cwdin12 din_q12 vss 5f
 cwdin13 din_q13 vss 5f
 cwdin14 din_q14 vss 5f
 cwdin15 din_q15 vss 5f
+cwcapture pre_n_c15 vss 15f
 .ends bacsen_split
