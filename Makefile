@@ -83,7 +83,7 @@ READPATH_SAMPLES ?= 100
 
 readpath_mismatch:
 	@status=0; for corner in fs ss; do \
-		signoff sim signoff/column.toml readpath --corner $$corner --samples $(READPATH_SAMPLES) -j 2 \
+		signoff sim signoff/column.toml readpath --corner $$corner --samples $(READPATH_SAMPLES) -j 3 \
 			--out $(READPATH_OUT)/$$corner > $(READPATH_OUT)-$$corner.log 2>&1 || status=1; \
 		echo "$$corner:"; \
 		$(PYTHON) benches/readpath_stats.py $(READPATH_OUT)/$$corner/spec/readpath --samples $(READPATH_SAMPLES) || status=1; \

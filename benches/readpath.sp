@@ -7,19 +7,31 @@
 * the extracted column carries its own bit-line wire; 10f stands for it on the schematic
 .param bitline_wire=0
 
-* value is the far cell's content, the other fifteen cells hold its complement
-* mode 0 reads the far cell, mode 1 holds the word lines low and feeds the bit lines through 10 kohm
+* value is written to the far cell before its read, and the other fifteen cells hold its complement
+* mode 0 writes and reads the far cell, mode 1 holds the word lines low and feeds the bit lines through 10 kohm
 .param value=1
 .param mode=0
 .param dv=0
 .param lead=0.16n
 
+* write cycle, then the read a cycle later, placed as in the column bench
+* br_15 rises while the word line is still high, and precharge returns only after it is low
+.param t_cycle=10n
 .param t_pre_off=0.4n
+.param t_pre_on=6.6n
+.param t_write_on=1.2n
+.param t_write_off=6.3n
+.param t_bridge_on=3.5n
+.param t_write_wl=1.7n
+.param t_write_wl_off=5.2n
 .param t_read_wl=1.6n
-.param t_sae={(1 - mode) * (t_read_wl + lead) + mode * 4n}
+.param t_sae={(1 - mode) * (t_cycle + t_read_wl + lead) + mode * 4n}
 .param t_read_wl_off={t_read_wl + lead + 0.5n}
-.param wl_high={(1 - mode) * vdd}
+.param active_high={(1 - mode) * vdd}
 .param r_source={10k + (1 - mode) * 1e12}
+
+* the far cell starts at the complement of the write, and at value where nothing is written
+.param start={mode * value + (1 - mode) * (1 - value)}
 
 * device
 vsupply vdd 0 {vdd}
@@ -35,33 +47,42 @@ xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 10f
 
 * offset source
-* 1e12 ohm in mode 0 leaves the bit lines to the cell
+* 1e12 ohm in mode 0 leaves the bit lines to the cell and the write driver
 vsrc_bl src_bl 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(-dv, 0)})
 vsrc_blb src_blb 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(dv, 0)})
 rsource_bl src_bl bl {r_source}
 rsource_blb src_blb blb {r_source}
 
 * row lines and strobes, driven and loaded as in the column bench
-vsrc_wl src_wl 0 pwl(0 0 {t_read_wl} 0 {t_read_wl+edge} {wl_high} {t_read_wl_off} {wl_high} {t_read_wl_off+edge} 0)
+* in mode 1 every write edge and the read word line have no height, so only the precharge release remains
+vsrc_wl src_wl 0 pwl(0 0
++ {t_write_wl} 0 {t_write_wl+edge} {active_high} {t_write_wl_off} {active_high} {t_write_wl_off+edge} 0
++ {t_cycle+t_read_wl} 0 {t_cycle+t_read_wl+edge} {active_high} {t_cycle+t_read_wl_off} {active_high} {t_cycle+t_read_wl_off+edge} 0)
+vsrc_br src_br 0 pwl(0 {vdd} {t_write_on} {vdd} {t_write_on+edge} {mode*vdd} {t_bridge_on} {mode*vdd} {t_bridge_on+edge} {vdd})
 xbuf_wl1 src_wl 0 0 vdd vdd wl1_15 sky130_fd_sc_hd__buf_2
 xbuf_wl2 src_wl 0 0 vdd vdd wl2_15 sky130_fd_sc_hd__buf_2
-xbuf_br vdd 0 0 vdd vdd br_15 sky130_fd_sc_hd__buf_4
+xbuf_br src_br 0 0 vdd vdd br_15 sky130_fd_sc_hd__buf_4
 cload_wl1 wl1_15 0 15f
 cload_wl2 wl2_15 0 16f
 cload_br br_15 0 40f
-vsrc_pre src_pre 0 pwl(0 0 {t_pre_off} 0 {t_pre_off+edge} {vdd})
+vsrc_pre src_pre 0 pwl(0 0 {t_pre_off} 0 {t_pre_off+edge} {vdd} {t_pre_on} {vdd} {t_pre_on+edge} {mode*vdd}
++ {t_cycle+t_pre_off} {mode*vdd} {t_cycle+t_pre_off+edge} {vdd})
 vsrc_sae src_sae 0 pwl(0 0 {t_sae} 0 {t_sae+edge} {vdd})
+vsrc_wd src_wd 0 pwl(0 0 {t_write_on} 0 {t_write_on+edge} {active_high} {t_write_off} {active_high} {t_write_off+edge} 0)
 xbuf_pre src_pre 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_12
 xbuf_sae src_sae 0 0 vdd vdd sae sky130_fd_sc_hd__buf_16
-xbuf_wd 0 0 0 vdd vdd wd_en sky130_fd_sc_hd__buf_12
-xbuf_data 0 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
+xbuf_wd src_wd 0 0 vdd vdd wd_en sky130_fd_sc_hd__buf_12
 cload_pre pre_n 0 80f
 cload_sae sae 0 135f
 cload_wd wd_en 0 90f
+
+* write data, held for the whole run, and low in mode 1
+vsrc_data src_data 0 {value*(1-mode)*vdd}
+xbuf_data src_data 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
 cload_data data 0 5f
 
-* far cell at value, the rest at its complement, dout at the complement of the read
-.ic v(xcol.xcell15.q)={value*vdd} v(xcol.xcell15.a)={value*vdd} v(xcol.xcell15.qb)={(1-value)*vdd} v(xcol.xcell15.b)={(1-value)*vdd}
+* every cell at the complement of value, the far cell at start, dout at the complement of the read
+.ic v(xcol.xcell15.q)={start*vdd} v(xcol.xcell15.a)={start*vdd} v(xcol.xcell15.qb)={(1-start)*vdd} v(xcol.xcell15.b)={(1-start)*vdd}
 .ic v(xcol.xcell0.q)={(1-value)*vdd} v(xcol.xcell0.a)={(1-value)*vdd} v(xcol.xcell0.qb)={value*vdd} v(xcol.xcell0.b)={value*vdd}
 .ic v(xcol.xcell1.q)={(1-value)*vdd} v(xcol.xcell1.a)={(1-value)*vdd} v(xcol.xcell1.qb)={value*vdd} v(xcol.xcell1.b)={value*vdd}
 .ic v(xcol.xcell2.q)={(1-value)*vdd} v(xcol.xcell2.a)={(1-value)*vdd} v(xcol.xcell2.qb)={value*vdd} v(xcol.xcell2.b)={value*vdd}
@@ -80,14 +101,15 @@ cload_data data 0 5f
 .ic v(xcol.xsense.q)={(1-value)*vdd} v(xcol.xsense.q_n)={value*vdd}
 
 .save v(dout) v(vdd) v(bl) v(blb) v(sae) v(wl1_15) v(xcol.xsense.set_n) v(xcol.xsense.reset_n)
++ v(xcol.xcell15.a) v(xcol.xcell15.b) v(xcol.xcell15.q) v(xcol.xcell15.qb)
 
 .control
 let failed = 0
 
 * a vector made after the first tran vanishes at the next, so those that outlive a transient are made here
 * the control language reads > and < as redirection, so comparisons are spelled gt and lt
-compose leads values 80p 120p 160p 200p 240p
-let lead_count = 5
+compose leads values 140p 230p 320p
+let lead_count = length(leads)
 let index = 0
 let which = 0
 let lead_ps = 0
@@ -97,12 +119,17 @@ let dout_end = -1
 let t_wl = -1
 let t_sae = -1
 let diff = 10
-let diffs_high = vector(5)
-let diffs_low = vector(5)
-let wrong_high = vector(5)
-let wrong_low = vector(5)
-let leads_ps_high = vector(5)
-let leads_ps_low = vector(5)
+let diffs_high = vector(lead_count)
+let diffs_low = vector(lead_count)
+let wrong_high = vector(lead_count)
+let wrong_low = vector(lead_count)
+let leads_ps_high = vector(lead_count)
+let leads_ps_low = vector(lead_count)
+let gates_high = vector(lead_count)
+let gates_low = vector(lead_count)
+let gate = -1
+let q_written = -1
+let qb_written = -1
 let low = -0.08
 let high = 0.08
 let steps = 12
@@ -113,7 +140,8 @@ let set_end = -1
 let reset_end = -1
 let decided_high = 0
 
-* reads of the far cell at each lead, high then low
+* writes and reads of the far cell at each lead, high then low
+* the read starts with the word line's second rise, and the pull-down's gate is the far cell's high input
 while index lt lead_count
   let which = 0
   while which lt 2
@@ -123,22 +151,36 @@ while index lt lead_count
     alterparam lead=$&lead_value
     alterparam value=$&cell_value
     reset
-    tran 20p 4n
+    tran 20p 14n
 
     let supply = -1
     let dout_end = -1
     let t_wl = -1
     let t_sae = -1
     let diff = 10
-    meas tran supply find v(vdd) at=3.9n
+    let gate = -1
+    let q_written = -1
+    let qb_written = -1
+    meas tran supply find v(vdd) at=13.9n
     let half = supply / 2
     let bl_diff = v(bl) - v(blb)
-    meas tran dout_end find v(dout) at=3.9n
-    meas tran t_wl when v(wl1_15)=$&half rise=1
+    meas tran dout_end find v(dout) at=13.9n
+    meas tran q_written find v(xcol.xcell15.q) at=9.9n
+    meas tran qb_written find v(xcol.xcell15.qb) at=9.9n
+    meas tran t_wl when v(wl1_15)=$&half rise=2
     meas tran t_sae when v(sae)=$&half rise=1
     meas tran diff find bl_diff when v(sae)=$&half rise=1
-    if (supply lt 1) | (dout_end lt -0.5) | (t_wl lt 0) | (t_sae lt 0) | (diff gt 5)
+    if which eq 0
+      meas tran gate find v(xcol.xcell15.a) when v(wl1_15)=$&half rise=2
+    else
+      meas tran gate find v(xcol.xcell15.b) when v(wl1_15)=$&half rise=2
+    end
+    if (supply lt 1) | (dout_end lt -0.5) | (t_wl lt 10e-9) | (t_sae lt t_wl) | (diff gt 5) | (gate lt 0)
       echo "Error: a read measure failed at lead $&lead_value"
+      let failed = 1
+    end
+    if (q_written lt -0.5) | (qb_written lt -0.5) | ((q_written gt qb_written) ne cell_value)
+      echo "Error: the write did not leave $&cell_value in the far cell at lead $&lead_value"
       let failed = 1
     end
 
@@ -146,10 +188,12 @@ while index lt lead_count
       let diffs_high[index] = diff
       let wrong_high[index] = dout_end lt half
       let leads_ps_high[index] = (t_sae - t_wl) * 1e12
+      let gates_high[index] = gate
     else
       let diffs_low[index] = diff
       let wrong_low[index] = dout_end gt half
       let leads_ps_low[index] = (t_sae - t_wl) * 1e12
+      let gates_low[index] = gate
     end
     let which = which + 1
   end
@@ -226,6 +270,8 @@ if failed eq 0
     let wrong_l = wrong_low[index]
     let lead_h = leads_ps_high[index]
     let lead_l = leads_ps_low[index]
+    let gate_h = gates_high[index] * 1000
+    let gate_l = gates_low[index] * 1000
     echo "wl_sae_high_ps_lead$&lead_name = $&lead_h"
     echo "wl_sae_low_ps_lead$&lead_name = $&lead_l"
     echo "diff_high_mv_lead$&lead_name = $&diff_high"
@@ -234,6 +280,8 @@ if failed eq 0
     echo "margin_low_mv_lead$&lead_name = $&margin_low"
     echo "wrong_high_lead$&lead_name = $&wrong_h"
     echo "wrong_low_lead$&lead_name = $&wrong_l"
+    echo "gate_high_mv_lead$&lead_name = $&gate_h"
+    echo "gate_low_mv_lead$&lead_name = $&gate_l"
     let index = index + 1
   end
 end

@@ -41,6 +41,41 @@ def test_known_margins(tmp_path):
     assert second["errors"] == 0
 
 
+# known answer: differentials in each read's own sense, leads at the lines and the pull-down's gate
+def test_known_differentials_and_gates(tmp_path):
+    first, second = readpath_stats.summarize(samples(tmp=tmp_path))
+    assert first["high"]["diff_mv"] == pytest.approx((41.5 + 58.0 + 80.25) / 3)
+    assert first["low"]["diff_mv"] == pytest.approx((88.5 + 112.0 + 129.75) / 3)
+    assert second["high"]["diff_mv"] == pytest.approx((201.5 + 218.0 + 240.25) / 3)
+    assert first["high"]["lead_ps"] == pytest.approx(77.0)
+    assert first["low"]["lead_ps"] == pytest.approx(78.0)
+    assert first["lines_ps"] == pytest.approx(77.5)
+    assert first["high"]["gate_mv"] == pytest.approx(920.0)
+    assert second["low"]["gate_mv"] == pytest.approx(890.0)
+
+
+# 6 lies 3/8 of the way from the ratio of 3 at 77.5 ps to that of 11 at 157.5 ps
+def test_required_lead_is_interpolated(tmp_path):
+    rows = readpath_stats.summarize(samples(tmp=tmp_path))
+    lead, diff = readpath_stats.required_lead(rows)
+    assert lead == pytest.approx(107.5)
+    assert diff == pytest.approx((41.5 + 58.0 + 80.25) / 3 + 160.0 * 30.5 / 80)
+    assert readpath_stats.required_lead(rows, ratio=12.0) is None
+    assert readpath_stats.required_lead(rows, ratio=2.0) is None
+    assert readpath_stats.required_lead(list(reversed(rows)))[0] == pytest.approx(107.5)
+
+
+# the smaller read sets the differential, whichever stored value it is, and a lead outside gives none
+def test_differential_at_lead_in_both_orders(tmp_path):
+    rows = readpath_stats.summarize(samples(tmp=tmp_path))
+    swapped = readpath_stats.summarize(samples(swap=True, tmp=tmp_path / "swapped"))
+    high_at_117 = (41.5 + 58.0 + 80.25) / 3 + 160.0 * 40 / 80
+    assert readpath_stats.differential_at(rows, 117.0) == pytest.approx(high_at_117)
+    assert swapped[0]["low"]["diff_mv"] == pytest.approx(-(41.5 + 58.0 + 80.25) / 3)
+    assert readpath_stats.differential_at(rows, 60.0) is None
+    assert readpath_stats.differential_at(rows, 157.8) is None
+
+
 # the worse side is found whichever stored value it belongs to
 def test_worst_side_in_both_orders(tmp_path):
     rows = readpath_stats.summarize(samples(swap=True, tmp=tmp_path))
@@ -54,8 +89,26 @@ def test_command_line_names_the_passing_lead(tmp_path, capsys):
     folder = lay_out(tmp_path / "run", ["sample1.log", "sample2.log", "sample3.log"])
     assert readpath_stats.main([str(folder), "--samples", "3"]) == 0
     out = capsys.readouterr().out
-    assert "| 80 | 78 | 2 | 60.0 / 20.0 | 110.0 / 20.0 | 3.00 (high) |" in out
+    assert "| 80 | 78 | 2 | 59.9 / 110.1 | 20.0 / 20.0 | 3.00 / 5.50 | 920 / 890 |" in out
+    assert "reaches 6 at 108 ps at the lines, with 121 mV" in out
     assert out.strip().endswith("at least 6: 160")
+
+
+def test_command_line_differential_at_a_lead(tmp_path, capsys):
+    folder = lay_out(tmp_path / "run", ["sample1.log", "sample2.log", "sample3.log"])
+    assert readpath_stats.main([str(folder), "--samples", "3", "--at", "117", "--at", "300"]) == 0
+    out = capsys.readouterr().out
+    assert "differential at 117 ps at the lines: 140 mV" in out
+    assert "differential at 300 ps at the lines: outside the leads" in out
+
+
+# a failed run is counted and named, the others still give the table, and the run does not pass
+def test_failed_run_is_counted(tmp_path, capsys):
+    folder = lay_out(tmp_path / "run", ["sample1.log", "sample2.log", "sample3.log", "failed.log"])
+    assert readpath_stats.main([str(folder), "--samples", "4"]) == 1
+    captured = capsys.readouterr()
+    assert "4 samples, 1 failed" in captured.out
+    assert "ss_sample_4" in captured.err
 
 
 @pytest.mark.parametrize("names, count", [
@@ -63,6 +116,8 @@ def test_command_line_names_the_passing_lead(tmp_path, capsys):
     pytest.param(["sample1.log", "sample2.log", "missing.log"], 3, id="missing_margin"),
     pytest.param(["sample1.log", "sample2.log"], 3, id="missing_run"),
     pytest.param(["sample1.log"], 1, id="single_sample"),
+    pytest.param(["sample1.log", "sample2.log", "cut.log"], 3, id="cut_log"),
+    pytest.param(["sample1.log", "failed.log", "failed.log"], 3, id="one_good_run"),
 ])
 def test_broken_input_fails(tmp_path, names, count):
     folder = lay_out(tmp_path / "run", names)
@@ -72,8 +127,9 @@ def test_broken_input_fails(tmp_path, names, count):
 def test_run_without_offset_fails(tmp_path):
     folder = lay_out(tmp_path / "run", ["sample1.log", "sample2.log", "sample3.log"])
     log = folder / "ss_sample_2" / "run.log"
-    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("offset_mv")))
-    with pytest.raises(readpath_stats.BadInput, match="no offset_mv"):
+    log.write_text("".join(line for line in log.read_text().splitlines(True)
+                           if not line.startswith(("offset_mv", "wl_", "diff_", "margin_", "wrong_", "gate_"))))
+    with pytest.raises(readpath_stats.FailedRun, match="no offset_mv"):
         readpath_stats.read_sample(log)
 
 
