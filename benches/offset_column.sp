@@ -54,10 +54,17 @@ let failed = 0
 
 * vectors made after the first analysis live in its plot and vanish at the next, so every one is made here
 * the control language reads > and < as redirection, so comparisons are spelled gt, lt and eq
+let range = 0.08
+let resolution = 2 * range / 4096
+let window_first = 0.02
+let window_second = 0.005
+let trial_limit = 40
 let low = 0
 let high = 0
-let steps = 12
-let trials = steps + 4
+let low_tested = 0
+let high_tested = 0
+let stage = 0
+let following = 0
 let value = 0
 let offset = 0
 let state = 0
@@ -89,29 +96,46 @@ if (cin lt 1e-15) | (cin gt 1e-12)
 end
 
 * offset after a previous result of 0, then of 1
+* the search starts in a window around the expected offset and leaves it only if the offset lies
+* outside; its last bracket is 0.039 mV wide, as that of a bisection over 160 mV in 12 steps
 let state = 0
 while state lt 2
   alterparam previous=$&state
-  let low = -0.08
-  let high = 0.08
+  if state eq 0
+    let low = -window_first
+    let high = window_first
+  else
+    let low = after_low - window_second
+    let high = after_low + window_second
+  end
+  if low lt -range
+    let low = -range
+  end
+  if high gt range
+    let high = range
+  end
+  let low_tested = 0
+  let high_tested = 0
 
-  * trial order
-  * 0 and 1 are the ends of the range, then the bisection, then 0.5 mV either side of the result
+  * stages
+  * 0 bisection, 1 and 2 the ends of the range when the offset lies below or above the window,
+  * 3 and 4 the check 0.5 mV either side of the result, 5 done
+  let stage = 0
   let trial = 0
-  while trial lt trials
-    if trial eq 0
-      let value = low
-    end
-    if trial eq 1
-      let value = high
-    end
-    if trial gt 1
+  while stage lt 5
+    if stage eq 0
       let value = (low + high) / 2
     end
-    if trial eq (steps + 2)
+    if stage eq 1
+      let value = -range
+    end
+    if stage eq 2
+      let value = range
+    end
+    if stage eq 3
       let value = offset - 0.5e-3
     end
-    if trial eq (steps + 3)
+    if stage eq 4
       let value = offset + 0.5e-3
     end
 
@@ -143,7 +167,7 @@ while state lt 2
     * the ends of the range and the bracket must resolve fully and agree with dout
     let resolved = abs(set_end - reset_end) gt (supply / 2)
     let decided_high = dout_end gt (supply / 2)
-    if (trial gt 1) & (trial lt (steps + 2))
+    if stage eq 0
       let decided_high = set_end lt reset_end
     else
       if resolved eq 0
@@ -157,37 +181,68 @@ while state lt 2
     end
 
     * both ends of the range must decide their own way
-    if (trial eq 0) & (decided_high eq 1)
+    if (stage eq 1) & (decided_high eq 1)
       echo "Error: dout is high with bl 80 mV below blb"
       let failed = 1
     end
-    if (trial eq 1) & (decided_high eq 0)
+    if (stage eq 2) & (decided_high eq 0)
       echo "Error: dout is low with bl 80 mV above blb"
       let failed = 1
     end
 
-    if (trial gt 1) & (trial lt (steps + 2))
-      if decided_high eq 1
-        let high = value
-      else
-        let low = value
-      end
-    end
-    if trial eq (steps + 1)
-      let offset = (low + high) / 2
-    end
-
     * the bracket holds only if a reset kept the mismatch draw
-    if (trial eq (steps + 2)) & (decided_high eq 1)
+    if (stage eq 3) & (decided_high eq 1)
       echo "Error: dout is high 0.5 mV below the offset"
       let failed = 1
     end
-    if (trial eq (steps + 3)) & (decided_high eq 0)
+    if (stage eq 4) & (decided_high eq 0)
       echo "Error: dout is low 0.5 mV above the offset"
       let failed = 1
     end
 
+    * next stage
+    * a bound never tested means that the offset may lie beyond the window on that side
+    let following = stage + 1
+    if stage eq 0
+      if decided_high eq 1
+        let high = value
+        let high_tested = 1
+      else
+        let low = value
+        let low_tested = 1
+      end
+      let following = 0
+      if (high - low) lt (resolution * 1.001)
+        let following = 3
+        if low_tested eq 0
+          let following = 1
+        end
+        if high_tested eq 0
+          let following = 2
+        end
+      end
+    end
+    if stage eq 1
+      let low = value
+      let low_tested = 1
+      let following = 0
+    end
+    if stage eq 2
+      let high = value
+      let high_tested = 1
+      let following = 0
+    end
+    if following eq 3
+      let offset = (low + high) / 2
+    end
+    let stage = following
+
     let trial = trial + 1
+    if trial gt trial_limit
+      echo "Error: the offset search took more than $&trial_limit trials"
+      let failed = 1
+      let stage = 5
+    end
   end
 
   if state eq 0

@@ -102,12 +102,29 @@ def reference(tmp_path_factory):
     return values
 
 
-# known answer in both previous-result states, both signs and unequal sizes
-@pytest.mark.parametrize("planted_mv", [8, -8, 20, -3])
+# known answer in both previous-result states, both signs and unequal sizes, inside the search's first
+# window and beyond it on either side
+@pytest.mark.parametrize("planted_mv", [8, -8, 20, -3, 31, -45])
 def test_planted_offset_is_found(tmp_path, reference, planted_mv):
     values = measure(tmp_path, planted_mv)
     for name in ("offset_after_low_mv", "offset_after_high_mv", "offset_mv"):
         assert values[name] - reference[name] == pytest.approx(planted_mv, abs=1.0), name
+
+
+# two searches of 0.039 mV brackets tell 0.2 mV apart within 0.08 mV
+def test_search_resolution(tmp_path):
+    first = measure(tmp_path / "first", 4)
+    second = measure(tmp_path / "second", 4.2)
+    for name in ("offset_after_low_mv", "offset_after_high_mv"):
+        assert second[name] - first[name] == pytest.approx(0.2, abs=0.08), name
+
+
+# an offset inside both windows takes 10 bisection steps after a 0 and 8 after a 1, each state then its
+# two checks, beside the ac analysis and the two delay runs
+def test_search_inside_the_window_takes_the_fewest_runs(tmp_path):
+    code, output = run(tmp_path, build_deck(4))
+    assert code == 0 and sorted(figures(output)) == sorted(NAMES), output[-2000:]
+    assert output.count("Doing analysis at TEMP") == 1 + (10 + 2) + (8 + 2) + 2
 
 
 # an offset that depends on the previous result, larger in either state and of either sign
@@ -116,6 +133,7 @@ def test_planted_offset_is_found(tmp_path, reference, planted_mv):
     (12, 5, "offset_after_low_mv"),
     (-12, 5, "offset_after_low_mv"),
     (5, -12, "offset_after_high_mv"),
+    (3, 6, "offset_after_high_mv"),
 ])
 def test_previous_result_offsets(tmp_path, reference, after_low, after_high, worst):
     values = measure(tmp_path, f"{after_low} + {after_high - after_low} * previous")

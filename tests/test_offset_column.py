@@ -54,7 +54,8 @@ def reference(tmp_path_factory):
 
 
 # known answer in both previous-result states, both signs and unequal sizes
-@pytest.mark.parametrize("planted_mv", [8, -3])
+# 31 mV lies beyond the search's first window
+@pytest.mark.parametrize("planted_mv", [8, -3, 31])
 def test_planted_offset_is_found(tmp_path, reference, planted_mv):
     values = measure(tmp_path, planted_mv)
     for name in ("offset_after_low_mv", "offset_after_high_mv", "offset_mv"):
