@@ -63,8 +63,11 @@ $(LAYOUT_BUILD)/column.gds: $(wildcard layout/*.tcl)
 # every test, then signoff on each configuration
 test: pytest layout signoff
 
+# the simulated tests take most of the suite's time, so they run on every core
+PYTEST_JOBS ?= $(shell nproc)
+
 pytest: ctrl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(PYTEST_JOBS) tests
 
 # each whole-macro run holds about 3.5 GB, so five at once stay clear of 24 GB
 SIGNOFF_JOBS ?= 5

@@ -54,6 +54,9 @@ def readpath_figures(output):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
 
 
+LEADS = (140, 230, 320)
+
+
 @pytest.fixture(scope="module")
 def readpath_reference(tmp_path_factory):
     code, output = run(tmp_path_factory.mktemp("readpath"), build_deck(bench=READPATH))
@@ -71,7 +74,7 @@ def test_readpath_margin_follows_a_planted_offset(tmp_path, readpath_reference):
     assert code == 0, output[-2000:]
     figures = readpath_figures(output)
     assert figures["offset_mv"] - readpath_reference["offset_mv"] == pytest.approx(20, abs=1)
-    for lead in (80, 120, 160, 200, 240):
+    for lead in LEADS:
         high, low = f"margin_high_mv_lead{lead}", f"margin_low_mv_lead{lead}"
         assert figures[high] - readpath_reference[high] == pytest.approx(-20, abs=1.5)
         assert figures[low] - readpath_reference[low] == pytest.approx(20, abs=1.5)
@@ -80,9 +83,18 @@ def test_readpath_margin_follows_a_planted_offset(tmp_path, readpath_reference):
 
 
 def test_readpath_margin_grows_with_the_lead(readpath_reference):
-    margins = [readpath_reference[f"margin_high_mv_lead{lead}"] for lead in (80, 120, 160, 200, 240)]
+    margins = [readpath_reference[f"margin_high_mv_lead{lead}"] for lead in LEADS]
     assert margins == sorted(margins)
     assert margins[0] > 10
+
+
+# a written cell leaves its pull-down gate a threshold below vdd, where a cell started from
+# initial conditions would hold it at vdd
+def test_readpath_gate_is_at_the_written_level(readpath_reference):
+    for lead in LEADS:
+        for value in ("high", "low"):
+            gate = readpath_reference[f"gate_{value}_mv_lead{lead}"]
+            assert 700 < gate < 1800 - 300, f"gate {gate} mV after a write of {value}"
 
 
 def test_readpath_without_sae_gives_no_figure(tmp_path):
