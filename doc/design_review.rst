@@ -166,7 +166,8 @@ the crossings of the supply and temperature ranges and a waveform of one read at
        writing its complement into row 5, and row 6 after row 9, pairs that share no predecode
        line. The settle margin must stay above two inverter delays (0.041 ns at ff). The benches
        start from their initial conditions, which removed the slow operating point.
-     - pattern bench, write_read row at ff and settle_margin_ns at every corner.
+     - pattern bench, write_read row at ff; the settle margin is now the race margin
+       (race_margin row at every corner), since the inputs are captured in latches.
    * - L3
      - The sense enable fired 7 to 18 times later than needed and the read word line stayed open
        1.2 ns after it, which cost access time and bit-line power.
@@ -227,7 +228,7 @@ its benches were built. They were not put to reviewers.
      - Serious
      - The controller's view instantiates the kit's cell layouts extracted by Magic with their
        capacitance.
-     - pattern bench, settle_margin_ns and read_access row at every corner.
+     - pattern bench, race_margin and read_access rows at every corner.
    * - F2
      - The 0.85 ns bound from clk to addr_q, rd, wr and din_q cannot be met at the
        ss_n40C_1v60 Liberty, where the fastest reset flop alone takes 0.87 ns.
@@ -258,3 +259,81 @@ its benches were built. They were not put to reviewers.
        flops, a smaller clock buffer) reached 1.028 mW at best; the row stands in
        signoff/pending.
      - power bench, power row.
+
+Review after the model and the controller flow
+----------------------------------------------
+
+The landed netlists and waveforms were read again, with the pattern bench run at ss and -40 C,
+the power bench run with each block's supply measured on its own, and the CPU time of CI
+measured. The plan was then read for faults between the parts. The findings that concern the
+16-word macro are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ss, 1.62 V and -40 C the predecode lines of addr_q[1:0] crossed 50% only 12.5 to 34 ps
+       before en_s, because the settle delay was a chain of inverters racing a flop's
+       clock-to-output, and the two part with temperature.
+     - Serious
+     - ss is locked at -40 C again. addr, en, we and din are captured in reset latches that are
+       open only while clk is low and pre_n is low, so the predecoders settle during precharge
+       and en_s follows acc by two inverters. The pattern bench prints the race margin on both
+       edges, and a row of the project's own holds it to two inverter delays at every corner.
+     - pattern bench, race_margin row at every corner; read access at ss.
+   * - M2
+     - The read-path mismatch bench started its sampled cell with the pull-down's gate at vdd,
+       where a written cell leaves it a threshold lower, so the 6-sigma margin that set the
+       sense enable was overstated at cold.
+     - Serious
+     - The bench writes its far cell before every read and prints the pull-down's gate at the
+       word line. 100 seeds at fs and ss (both -40 C) need 179 ps and 215 ps from word line to
+       sae, and the macro's leads are longer at both corners.
+     - make readpath_mismatch, recorded in doc/design_notes.md. Its agreement with the pattern
+       bench is 6.5% at fs but 12.8% at ss, and the ss case is listed in signoff/pending.
+   * - M3
+     - Supply power at tt was 1.069 mW against the 1 mW row and the 0.9 mW budget.
+     - Serious
+     - Partial-swing writes are not used. The power bench splits the supply by block and prints
+       each block's energy per read and per write, and the levers are chosen from that split.
+       The latch capture and a shorter tracking chain were kept. Closing the read word line
+       from sae raised the power and a smaller amplifier stalled the whole-macro transient, so
+       both were dropped.
+     - power bench with its split, power row.
+   * - M4
+     - The flow's 0.85 ns bound from clk to the outputs came from a budget that left out the
+       clock buffer, so the slow setup slack failed a bound that the macro does not need.
+     - Serious
+     - Every bound of the controller's constraints is derived from the model bench's row deck
+       at the matching corner, pre_n is a clock of its own with its measured edges, and the
+       hold includes the capture gate. The slow Liberty is 35 to 52% slower than the extracted
+       cells on the same arcs, and the comparison is recorded.
+     - ctrl_flow bench, the four slack rows and the route row.
+   * - M5
+     - CI took about 200 CPU minutes on a quiet machine, over what a two-core machine can run
+       within its limit.
+     - Serious
+     - A shorter pattern (35 cycles), a windowed offset search, a power window that starts at
+       the first write, and pytest on every core. The README keeps each bench's CPU minutes.
+     - .ci/run under /usr/bin/time, recorded in the README.
+   * - M9
+     - With en_s at acc plus its own gates, the precharge release came after en_s and only about
+       0.07 ns before wd_en, so a write driver could briefly fight the precharge.
+     - Minor
+     - wd_en waits for pre_n high (a NAND3 with wr and the hold). The pattern bench prints the
+       time from pre_n rising to wd_en rising (0.315 ns at ss) and from pre_n at 90% to the
+       read word line at 10%.
+     - pattern bench, pre_wd_ns and pre_wl_ns at every corner.
+   * - M10
+     - A reset in the high phase of a write clears addr_q, wr and din_q under an open window,
+       while the model kept every word.
+     - Minor
+     - The datasheet requires rst_n to fall and rise only while en is low. The model marks the
+       word of an access that a reset cuts, and word 0, as unknown, and dout after a cut read.
+     - ctrl_bench reset cases in a write and in a read.

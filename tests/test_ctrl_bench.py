@@ -62,8 +62,9 @@ def test_clean_run(tmp_path):
     assert values["controller_failures"] == values["dout_failures"] == values["memory_failures"] == 0
     assert values["cycles"] > 4000
     assert values["reads"] > 1000 and values["writes"] > 1000
-    # four unwritten words, ten reads after window cases, sixteen after the address moved on a write
-    assert values["unknown_reads"] == 30
+    # four unwritten words, ten reads after window cases, the cut read and the two words of the
+    # cut write, sixteen after the address moved on a write
+    assert values["unknown_reads"] == 33
 
 
 def test_other_seed_and_timing_file(tmp_path):

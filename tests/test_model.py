@@ -135,7 +135,7 @@ def test_model_access_is_the_sum_of_the_stages(tmp_path):
     result = run_model(tmp_path, TIMING)
     assert result["read_access_ns"] == pytest.approx(0.3 + 0.5 + 0.3 + 0.2 + 0.6, abs=0.002)
     assert result["read_errors"] == 0
-    assert result["reads"] == 19
+    assert result["reads"] == 16
 
 
 def test_model_access_takes_the_slower_edge_either_way(tmp_path):

@@ -970,3 +970,217 @@ input hold time) or the clock edge at the flops, so none was taken. The rest of 
 sizes and the full bit-line swing of every write are expected to dominate; that part was not split
 by simulation. Meeting the row needs a smaller amplifier, which changes the drawn column, or a
 register bank that is not clocked in every cycle.
+
+## Input capture in latches
+
+The controller captures addr, din and the command in the kit's reset latches (dlrtp). A nor2_4
+of the buffered clock and pre_n opens them, so they are transparent only while clk is low and the
+precharge is on, and clk rising through the clkbuf_16 closes them. pre_n is taken from the far
+column (pre_n_c15, with 15 fF of wire back to the controller), because it is the last tap of its
+ladder to fall, after the far word lines are below 10% of vdd on their own ladders. rd, wr,
+addr_q and din_q therefore settle during precharge, and en_s follows acc by its own two
+inverters (xsn and xsi) in place of the settle delay. The clock gate takes en with no logic in
+front of it, and rst_n is applied after the gate by an and2_4. wd_en is a NAND3 of wr, the hold
+and pre_n, so a write driver never turns on while the precharge is still on.
+
+The pattern bench on commit 7433b35 (`signoff sim signoff/bacsen.toml pattern --corner ss --out
+build/final2_ss`, and fs likewise) gave:
+
+| Corner | Read access | Rising race | Falling race | Inverter pair | Race margin, inverter delays | pre_n to wd_en | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 2.251 ns | 0.407 ns | 2.101 ns | 0.173 ns | 4.72 | 0.315 ns | 0.631 ns | 0.173 ns | 0.406 ns | 0.256 ns | 0.777 ns |
+| fs | 1.871 ns | 0.633 ns | 1.533 ns | 0.143 ns | 8.86 | 0.263 ns | 0.518 ns | 0.143 ns | 0.332 ns | 0.213 ns | 0.663 ns |
+
+Read access at ss fell from 2.893 ns with the flops to 2.251 ns. The rising race is the margin
+from the last predecode line or captured output settling to en_s rising. The falling race is the
+margin from every word line below 10% of vdd with wd_en off to the first captured output moving
+after clk falls. race_margin_inverters is twice the smaller race over the delay of the pair xsn
+and xsi from acc to en_s, so it counts single inverter delays of the decoder, and the race_margin
+row holds it at 2 or more at every corner. The acc to en_s delay of 0.173 ns at ss is over the
+plan's target of 0.15 ns.
+
+**Clock gate and rst_n.** The first latch controller (commit 462fd9c) fed the clock gate from an
+and2 of en and rst_n and formed rd with a nor2b before its latch. Against the bounds from the row
+deck at ss the slow Liberty failed the clock gate's setup by 0.31 ns, rd and wr against one output
+bound by 0.10 and 0.05 ns, and the hold of the data latches by 0.11 ns. en now goes straight into
+the gate and rst_n follows it, which adds 0.14 ns from clk to acc at ss (0.484 to 0.626 ns). The
+output bound is split by group, addr_q against the predecoder plus the pair and the others against
+the pair alone. The ss and ff pattern runs of that first controller were stopped at about 21 CPU
+minutes and gave no figure.
+
+**Hold.** The flow's hold repair inserted no buffer and reported 21 endpoints it could not repair.
+Every input now reaches its latch through a buf_1, kept with set_dont_touch, which gives a hold
+slack of 0.030 ns at slow and 0.020 ns at fast. The buffer ahead of the nor2b raised the setup at
+ss to 0.890 ns, so rd is made by an inverter and an and2 (0.786 ns, 0.795 ns with the real loads).
+
+**Loads.** The constraints held addr_q to 15 fF and the other outputs to 10 fF, about half of what
+they drive. The loads are now the gate widths at 1.26 fF a micron (the slow view's inv_1 input) and
+the macro's wire estimates: 25.7, 16.9, 19.5, 11.9 and 15.7 fF on addr_q, rd, wr, din_q and acc.
+With them the flow takes x4 address latches (commit c9f0426).
+
+**Falling race measured from the wrong edge.** The falling race first looked for the word line's
+close after clk fell. A read word line closes soon after sae, before clk falls, so nothing was
+found after a read and the ss and ff runs of commit c9f0426 printed no race. The search now starts
+at the access's own edge (commit 7433b35).
+
+**Precharge release at ff.** At ff the read word line reaches 10% of vdd 12 ps before pre_n
+reaches 90% (pre_wl_ns = -0.012 ns, run of commit c9f0426), against 0.064 ns at ss and 0.059 ns
+at fs. At those two thresholds both the access device and the precharge pFET are off, and no bit
+was wrong, but the ordering is not held. It is listed in signoff/pending.
+
+### Setup and hold at the pins
+
+The model bench's row deck (controller and decoder with the column loads) gives the setup time as
+the larger of the pin to the predecode line plus the pair less clk to en_s, and the pin to the
+latch's Q less clk to the capture gate closing. The hold time is clk to the gate closing. From
+`signoff sim signoff/bacsen.toml model --corner C --out build/model4_C` on commit c9f0426:
+
+| Corner | Setup | Hold | Pin to latch Q | clk to gate closed | clk to en_s |
+|---|---|---|---|---|---|
+| tt | 0.434 ns | 0.181 ns | 0.616 ns | 0.181 ns | 0.514 ns |
+| ss | 0.795 ns | 0.263 ns | 1.058 ns | 0.263 ns | 0.796 ns |
+| ff | 0.299 ns | 0.126 ns | 0.425 ns | 0.126 ns | 0.359 ns |
+| sf | 0.566 ns | 0.206 ns | 0.772 ns | 0.206 ns | 0.606 ns |
+| fs | 0.489 ns | 0.226 ns | 0.715 ns | 0.226 ns | 0.641 ns |
+
+The datasheet gives the worst, 0.80 ns of setup and 0.27 ns of hold. In every third cycle of the
+pattern the inputs arrive 0.79 ns before the edge, and in the cycle after the next they change
+0.27 ns after it. The sources lead by half their ramp plus 0.03 ns, because the buf_2 pin drivers
+answer later than the clkbuf_4 on clk at ss.
+
+### Constraints of the controller
+
+Slow bounds come from the ss row deck and fast bounds from the ff row deck, both on commit c9f0426,
+and the flow takes the slow figures.
+- The max input delay is the period less the setup (0.795 and 0.299 ns), and the min input delay
+  is the hold (0.263 and 0.126 ns), clk to the capture gate closing through the clkbuf_16 and the
+  nor2_4.
+- pre_n is a clock that rises at 0.960 and 0.444 ns, falls at 8.100 and 6.439 ns and has a slew of
+  0.195 and 0.115 ns. Paths from clk to pre_n are false, because clk always closes the latches
+  first, and the hold of clk-launched paths to the outputs is false, because the latches open only
+  on pre_n.
+- The output max against acc is the predecoder delay (0.168 and 0.091 ns) plus the pair less acc
+  to en_s for addr_q, and 0 ns for rd, wr and din_q.
+- The output min against clk falling is minus the time from clk falling to the far word line and
+  wd_en below 10% of vdd (2.303 and 1.084 ns).
+
+`signoff sim signoff/bacsen.toml ctrl_flow --out build/ctrl_flow_final` on commit d09e1f9 gave a
+setup slack of 0 at slow and fast, because the latch D endpoints borrow time, and 0.10 ns and
+0.12 ns on the output paths. Hold slack is 0.0305 ns at slow and 0.0203 ns at fast, with no route
+violation, in 600.6 um2 and 81 cells, 22 of them buf_1 hold buffers.
+
+**Liberty against the transistors.** With the same loads at ss, the slow Liberty (ss_n40C_1v60)
+gives 2.110 ns from clk falling to the captured outputs, against 1.561 ns in the whole-macro run
+(build/final2_ss), 35% slower. The row deck at ss (build/model5_ss, tree of d09e1f9) splits it:
+
+| Arc | Slow Liberty | Extracted cells at ss |
+|---|---|---|
+| nor2_4 opening | 0.84 ns | 0.553 ns |
+| latch gate to Q | 1.23 to 1.26 ns | 0.888 ns |
+| clk to the gate closing | 0.36 ns | 0.263 ns |
+| pin to latch Q | 1.493 ns | 1.058 ns |
+
+The 20 mV between the Liberty's 1.60 V and the corner's 1.62 V explains only a few percent. Bounds
+derived tightly from the transistors close in the Liberty only where the design leaves margin, and
+the input buffers give that margin on the hold.
+
+## Read margin from written cells
+
+The read-path bench writes its far cell before each read, as the macro's write cycle does: br_15
+falls with wd_en, the word lines open, br_15 returns while they are still high, and the precharge
+comes back after they close. The read follows one cycle later, and a check voids the sample if the
+write did not flip the cell. A written cell's pull-down gate sits at 939 mV at fs and 950 mV at ss
+(both -40 C), about 0.68 V below the 1.62 V supply. The old start from initial conditions put it
+at vdd, so at fs and 230 ps the differential fell from about 611 mV to 242 mV. `make
+readpath_mismatch READPATH_OUT=build/readpath_w` on commit 27f8dc1 (100 samples a corner, 249 CPU
+minutes, no read error and no failed sample) gave:
+
+| Corner | Lead at lines | Differential, high / low | Margin sigma, high / low | Mean over sigma, high / low | Pull-down gate, high / low |
+|---|---|---|---|---|---|
+| fs | 130 ps | 117.9 / 127.8 mV | 23.6 / 21.7 mV | 5.03 / 5.86 | 939 / 934 mV |
+| fs | 220 ps | 241.8 / 248.8 mV | 35.7 / 31.8 mV | 6.79 / 7.81 | 939 / 934 mV |
+| fs | 310 ps | 356.6 / 361.0 mV | 51.2 / 46.5 mV | 6.98 / 7.76 | 939 / 934 mV |
+| ss | 134 ps | 90.7 / 105.1 mV | 23.5 / 23.0 mV | 3.90 / 4.54 | 950 / 944 mV |
+| ss | 223 ps | 223.9 / 239.1 mV | 36.2 / 32.2 mV | 6.21 / 7.40 | 950 / 944 mV |
+| ss | 313 ps | 360.8 / 373.5 mV | 49.4 / 44.1 mV | 7.33 / 8.44 | 950 / 944 mV |
+
+The amplifier's own offset was -0.75 mV with a sigma of 5.40 mV at fs and -0.87 mV with 5.35 mV at
+ss. Mean over sigma reaches 6 at 179 ps at the lines at fs (186 mV) and 215 ps at ss (211 mV),
+interpolated linearly on a concave curve, so the figures err long. The earlier figure of about
+190 ps was short at ss and long at fs. Three leads were read a sample (140, 230 and 320 ps at the
+source), because five would not have finished in the time the run had.
+
+**Against the pattern.** At the pattern's leads the bench's mean differential was 272 mV at fs
+(243 ps) against the pattern's 291 mV, 6.5% low, and 340 mV at ss (300 ps) against 390 mV, 12.8%
+low, outside the 10% goal. The bridged node creeps up while a written cell waits: a nominal read 16
+cycles after the write gave 424 mV at ss with the gate at 1030 mV, against 347 mV and 948 mV one
+cycle after (decks in build/gap of that run, outside the project). Most of the pattern's reads came
+several cycles after their writes, so its figure lies between the two. The bench keeps the one-cycle
+read, the worst case. The ss case is listed in signoff/pending.
+
+## Supply power by block
+
+The power bench takes the macro through a typed-out copy (circuits/bacsen_split.spice, subcircuit
+bacsen_split) in which the controller, the decoder with its strobe drivers, the sixteen columns and
+the sixteen write drivers each take their supply through a 0 V source. It prints each block's
+energy per read and per write and their sum against avg_mw. At tt on commit 186b1b6, before the
+latch capture (build/power_warm0), a read cost 13.10 pJ (columns 7.57, decoder 3.16, controller
+2.20, write drivers 0.17) and a write 8.22 pJ (controller 2.77, decoder 2.96, columns 1.96, write
+drivers 0.53), and the blocks added up to within 0.22% of avg_mw.
+
+| Attempt, on the flop controller | Run | avg_mw | Kept |
+|---|---|---|---|
+| Window from the first write, no warm-up pair | build/power_warm0 | 1.06837 (1.06894 before) | yes, and 10.4 against 13.0 CPU minutes |
+| Read word line closed four gates after sae | build/power_wlsae | 1.07298 | no |
+| Input pair and latch nFETs at 0.7 of their width | build/power_sa070 | no figure | no |
+| Tracking chain past t3 as three stages at l = 3 | build/power_track | 1.05728 | yes |
+
+**Read word line from sae.** At tt sae fires 0.50 ns after en_s, later than t2, so a close four
+gates after sae came later than the close from t2, and the column's read energy rose from 7.57 to
+7.66 pJ. The 0.57 ns after sae seen at ss is mostly the close path itself. No close derived from
+sae gains at tt without closing before sae.
+
+**Kickback.** A bench of the schematic amplifier alone (40 fF bit lines, the cell current as a
+source, outside the project) shows both lines dropping about 0.31 V while sae is high and returning
+to within 20 mV of vdd when sae falls, before the precharge comes back, so the kickback costs the
+supply almost nothing. The amplifier's own energy is about 0.24 pJ a read, 0.18 pJ of it restoring
+its four inner nodes.
+
+**Smaller amplifier.** The input pair and latch nFETs at 0.7 of their width gave 8.20 mV of offset
+sigma against the 9 mV budget, and the drawn column passed `signoff run signoff/column.toml`. In
+the whole macro the power transient stalled 0.207 ns after its start ("Timestep too small", node
+xmacro.xdec.wr_win) and printed no figure after 38 CPU minutes, so both commits were reverted.
+
+**Tracking chain.** Past t3, three stages at l = 3 stand for nine at l = 1. They hold t12's delay
+within 4% at every corner (tt -0.3%, ss +3.7%, ff -3.4%, sf +2.2%, fs -0.8%) with 0.245 against
+0.353 pJ an access, and the bridge release takes t6. The decoder's read energy fell from 3.16 to
+3.05 pJ. The pattern at ss (build/pattern_track_ss) gave no bit wrong and the same read access.
+
+## Model and reset
+
+The model marks the word of an access that rst_n cuts as unknown, and word 0 with it, because the
+cleared address and command move under the open window. A cut read leaves dout unknown. The
+controller bench asserts rst_n only in cycles with en low, in either clock phase, and releases it
+with en low, and it adds one reset inside a write and one inside a read.
+
+## CI time
+
+CI may run on a two-core machine. Each lever was tried at tt, and the CPU minutes below were
+measured while other runs shared the machine, so they are high.
+
+| Lever | Before | After | Figures |
+|---|---|---|---|
+| Pattern of 35 cycles in place of 41 | 41 cycles | 38.6 CPU minutes under load (build/pattern35_tt, commit 00f942d) | read access 1.9538 against 1.963 ns, differential 593.0 against 599 mV, lead 0.1997 against 0.203 ns, settle margin 0.0946 against 0.096 ns |
+| Maximum step of 250 ps in place of 50 ps, 13-cycle slice | 866 CPU s | 665 CPU s | read access +2.8%, write time +7.9%, differential -8.9%; dropped |
+| Windowed offset search, 25 analyses for 35 | 177.6 CPU s for 3 samples | 144.6 CPU s | offsets within 0.02 mV, 0.42% of sigma |
+| 100 ps maximum step in the offset search | 144.6 CPU s | 78.9 CPU s | offsets moved 1.2 mV; dropped |
+| Power window from the first write | 13.0 CPU minutes | 10.4 CPU minutes | avg_mw -0.05% |
+
+The shorter pattern keeps sixteen writes over cells started at the complement, sixteen reads, the
+two idle cycles and the final compare of all 256 cells, and it reads every lower row right after a
+write of its complement to an upper row that shares no predecode line. The lead and the settle
+margin moved by 1.6% and 1.5%, over the 1% that a lever may move a figure, because they are minima
+over the reads and the new pattern holds eight reads after a complement write where the old held
+two. The lever was kept because both moved toward the harder case. The comparison is against the
+README's figures of the CI run of commit 40e9393, rounded to three places, since the 41-cycle run on
+the same tree was ended by the kernel when the machine ran out of memory.
