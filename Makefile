@@ -125,6 +125,6 @@ model_timing: ctrl layout
 	@mkdir -p $(dir $(MODEL_OUT))
 	signoff sim signoff/bacsen.toml model --corner tt,ss,ff,sf,fs -j 3 --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 \
 		|| { tail -20 $(MODEL_OUT).log; exit 1; }
-	grep -h "read_access_ns" $(MODEL_OUT).log
+	grep -h "row model_read_access" $(MODEL_OUT).log
 	$(PYTHON) scripts/model_timing.py $(MODEL_OUT) \
 		--source "signoff sim signoff/bacsen.toml model at tt, ss, ff, sf and fs on commit $$(git rev-parse --short HEAD)"
