@@ -4,8 +4,8 @@ Bacsen is a 16-word by 16-bit single-port synchronous SRAM macro for SKY130, bui
 nfet_01v8 and pfet_01v8 devices. Its bitcell is the bridged eight-transistor cell, in which two
 bridging nFETs on a row line of their own cut the inverter feedback during a write, so the bit lines
 drive two gate capacitances and never fight a pull-up. One word is one row, so every access reads or
-writes all 16 columns. The rising edge of clk registers the address, data and command, and a read
-returns its word on dout within the same cycle.
+writes all 16 columns. The address, data and command are captured while clk is low and held from its
+rising edge, and a read returns its word on dout within the same cycle.
 
 The macro contains the controller (kit standard cells), a NAND2 predecoder and gated row NOR with
 separate wl1, wl2 and br drivers, and sixteen columns. Each column holds sixteen cells, a pFET
@@ -16,7 +16,7 @@ The sense enable is fired by a delay chain whose stage follows the cell's read s
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| clk | input | 1 | Rising edge registers addr, din, en and we |
+| clk | input | 1 | Rising edge closes the capture of addr, din, en and we and starts the access |
 | rst_n | input | 1 | Asynchronous reset of the controller, active low |
 | en | input | 1 | Access enable, active high |
 | we | input | 1 | 1 writes din, 0 reads |
@@ -29,14 +29,17 @@ Each dout is specified into one sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF of wire
 
 ## Operation
 
-en is sampled at the same rising edge as addr, din and we, through the clock gate's latch, and an
-access runs in the high phase of clk. The settled enable en_s starts the
-row's word lines only after the registered address, command and data have reached the decoder and
-write drivers. In a write the row's bridge line br falls before wl1 and wl2 rise, so the cell is
-written with its feedback cut. In a read br stays high, and sae fires from a delay chain that en_s
-starts. The read word lines close soon after sae, and dout holds its value through write
-and idle cycles. The precharge is released at the start of every access and restored late in the
-low phase of clk.
+addr, din and we are captured in latches that are transparent while clk is low and the precharge is
+on, and the rising edge of clk closes them. en is sampled at the same edge by the clock gate's
+latch, and an access runs in the high phase of clk. Because the captured address and command settle
+in the decoder during the precharge, the settled enable en_s follows the access window acc by two
+inverters and starts the row's word lines at once. In a write the row's bridge line br falls before
+wl1 and wl2 rise, so the cell is written with its feedback cut, and the write drivers turn on only
+once the precharge is off. In a read br stays high, and sae fires from a delay chain that en_s
+starts. The read word lines close soon after sae, and dout holds its value through write and idle
+cycles. The precharge is released at the start of every access and restored in the low phase of
+clk, after every word line is below 10% of vdd and the write drivers are off. Only then do the
+capture latches open for the next cycle.
 
 One write followed by one read, not to scale:
 
@@ -46,21 +49,43 @@ clk      ___/~~~~~~~~~~~~~\______________/~~~~~~~~~~~~~\______________
 en, we   ==X write, we=1  X========================X read, we=0 X=====
 addr,din ==X valid        X========================X valid      X=====
 acc      ____/~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~\_____________
-en_s     ________/~~~~~~~~~~\__________________/~~~~~~~~~~\____________
-br       ~~~~~~~~~~~\____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-wl1, wl2 _____________/~~~~~~~~~\____________________/~~~\_____________
-sae      ___________________________________________/~~~~~~~\_________
-dout     =============================================X new word ======
-pre_n    ____/~~~~~~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~~\_______
+en_s     _____/~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~\____________
+br       ~~~~~~~~~\______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+wl1, wl2 ___________/~~~~~~~~~\________________/~~~\___________________
+sae      ______________________________________/~~~~~~~~~~\___________
+dout     ========================================X new word ===========
+pre_n    ____/~~~~~~~~~~~~~~~~~~~~~\____________/~~~~~~~~~~~~~~\______
 ```
 
-Inputs change while clk is low and are registered at its rising edge. In a write, br falls before
-the word lines rise and rises again while they are still high. In a read, sae fires after the word
-lines and dout changes once, then holds through every later write and idle cycle.
+In a write, br falls before the word lines rise and rises again while they are still high. In a
+read, sae fires after the word lines and dout changes once, then holds through every later write
+and idle cycle.
+
+### Setup, hold and reset
+
+Every input must be stable from the setup time before to the hold time after the rising edge of
+clk. The times come from the controller and decoder simulated on transistors with the column loads
+at each corner (`signoff sim signoff/bacsen.toml model`, recorded in the design notes). The setup
+time is set by the path from the pin through its latch and the predecoder to en_s, and the hold
+time by the clock buffer and the capture gate.
+
+| Corner | Setup | Hold |
+|---|---|---|
+| tt | 0.43 ns | 0.18 ns |
+| ss | 0.80 ns | 0.27 ns |
+| ff | 0.30 ns | 0.13 ns |
+| sf | 0.57 ns | 0.21 ns |
+| fs | 0.49 ns | 0.23 ns |
+| Over the whole range | 0.80 ns | 0.27 ns |
+
+rst_n must fall and rise only while en is low. A reset in the high phase of an access clears the
+captured address and command under an open window, so the accessed word and word 0 may be lost and a
+read's dout is not valid. The model marks such words unknown.
 
 The table gives the strobe edges of one write and one read, in ns after clk rises through 50%, at
-the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15). scripts/datasheet_plots.py
-prints it from the waves run that is named under Waveforms below.
+the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15), for the design before the
+latch capture (the waves run named under Waveforms below, which was not run again on the latch
+capture). The read path of the latch capture is in the next table.
 
 | Signal | Edge | Write | Read |
 |---|---|---|---|
@@ -77,21 +102,17 @@ prints it from the waves run that is named under Waveforms below.
 | wd_en | fall | 7.18 |  |
 | pre_n, precharge on | fall | 8.08 | 8.08 |
 
-The read path of the pattern bench, in the CI run of commit 40e9393, splits as follows at the far
+The read path of the pattern bench, in the CI run of commit affd8af, splits as follows at the far
 column. The model column is the real-number model with its stage figures simulated at each corner
-(`make model_timing` on commit 71b5ed6, whose circuits are those of commit 40e9393).
+(`make model_timing` on commit 0351833, whose circuits are those of commit affd8af).
 
 | Corner | Read access | Model | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
 |---|---|---|---|---|---|---|---|
-| tt | 1.963 ns | 1.912 ns | 0.35 ns | 0.56 ns | 0.29 ns | 0.21 ns | 0.53 ns |
-| ss | 2.909 ns | 2.867 ns | 0.55 ns | 0.82 ns | 0.42 ns | 0.32 ns | 0.80 ns |
-| ff | 1.403 ns | 1.379 ns | 0.26 ns | 0.41 ns | 0.21 ns | 0.17 ns | 0.36 ns |
-| sf | 2.382 ns | 2.332 ns | 0.41 ns | 0.71 ns | 0.35 ns | 0.26 ns | 0.66 ns |
-| fs | 2.380 ns | 2.322 ns | 0.44 ns | 0.67 ns | 0.36 ns | 0.25 ns | 0.65 ns |
-
-Inputs must be stable from t_setup before to t_hold after the rising clk, as in the model's
-parameters below (1.196 ns and 0.686 ns at ss, 0.025 ns and 0.831 ns at ff). In the benches they
-change 6 ns before the edge.
+| tt | 1.538 ns | 1.491 ns | 0.41 ns | 0.12 ns | 0.28 ns | 0.17 ns | 0.52 ns |
+| ss | 2.246 ns | 2.195 ns | 0.63 ns | 0.17 ns | 0.41 ns | 0.25 ns | 0.75 ns |
+| ff | 1.073 ns | 1.060 ns | 0.29 ns | 0.09 ns | 0.20 ns | 0.14 ns | 0.36 ns |
+| sf | 1.834 ns | 1.804 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.65 ns |
+| fs | 1.870 ns | 1.823 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.65 ns |
 
 ## Operating range
 
@@ -106,7 +127,7 @@ The figures below are taken at five corners.
 | Corner | Process | Supply | Temperature |
 |---|---|---|---|
 | tt | tt | 1.80 V | 27 C |
-| ss | ss | 1.62 V | 125 C |
+| ss | ss | 1.62 V | -40 C |
 | ff | ff | 1.98 V | -40 C |
 | sf | sf (fast nFET, slow pFET) | 1.62 V | 125 C |
 | fs | fs (slow nFET, fast pFET) | 1.62 V | -40 C |
@@ -118,7 +139,7 @@ figure applies.
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/bacsen.toml` as run by `.ci/run` in a clean clone
-of commit 40e9393 (spec/table.md of that run). A whole-macro figure comes from the macro with the
+of commit affd8af (spec/table.md of that run). A whole-macro figure comes from the macro with the
 extracted column in all sixteen places, the controller as its routed netlist on the kit's extracted
 cell layouts, and the decoder and write drivers as schematics with junction areas and estimated
 wire. signoff prints such a figure as "on the schematic", because some blocks of the netlist have
@@ -128,32 +149,34 @@ no layout.
 |---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 | tt | macro, extracted column | met |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 | all five corners | macro, extracted column | met |
-| Read access, clock edge to valid output | at most 3.0 ns | 2.909 ns | ss | macro, extracted column | met |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.535 ns | ss | macro, extracted column | met |
+| Read access, clock edge to valid output | at most 3.0 ns | 2.246 ns | ss | macro, extracted column | met |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.624 ns | ss | macro, extracted column | met |
 | Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 6.33 mV | tt, 30 samples | sense amplifier schematic | met |
 | Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.109 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.340 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Bit-line differential at sense enable | at least 72 mV | 291 mV | fs | macro, extracted column | met |
+| Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.341 mV | tt, 30 samples | amplifier in the extracted column | met |
+| Bit-line differential at sense enable | at least 72 mV | 307 mV | fs | macro, extracted column | met |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 mV | 184 mV | ss, -40 C | bitcell schematic | met |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 1.069 mW | tt | macro, extracted column | **not met** |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 1.004 mW | tt | macro, extracted column | **not met** |
+| Race margin of the captured inputs and word lines | at least 2 inverter delays | 4.73 | ss | macro, extracted column | met |
 | Array leakage, fast corner, 125 C (stretch) | at most 1 uA | 0.447 uA | ff, 125 C | 256 bitcell schematics | met |
-| Read access at typical, transistors (stretch) | none | 1.963 ns | tt | macro, extracted column | measured |
-| Read access at typical, real-number model (stretch) | none | 1.912 ns | tt | model | measured |
-| Model against transistors, read access at typical | at most 10% | 2.6% | tt | model and macro | met |
+| Read access at typical, transistors (stretch) | none | 1.538 ns | tt | macro, extracted column | measured |
+| Read access at typical, real-number model (stretch) | none | 1.491 ns | tt | model | measured |
+| Model against transistors, read access at typical | at most 10% | 3.1% | tt | model and macro | met |
 | Controller self-checking bench around the macro model, failures | at most 0 | 0 | | RTL controller in the model, Icarus | met |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 | | routed controller in Icarus | met |
-| Controller setup slack, slow corner, 5% derate | at least 0 ns | -0.523 ns | ss_n40C_1v60 | stock flow | **not met** |
-| Controller hold slack, slow corner, 5% derate | at least 0 ns | 0.043 ns | ss_n40C_1v60 | stock flow | met |
-| Controller setup slack, fast corner, 5% derate | at least 0 ns | 0.101 ns | ff_n40C_1v95 | stock flow | met |
-| Controller hold slack, fast corner, 5% derate | at least 0 ns | 0.073 ns | ff_n40C_1v95 | stock flow | met |
+| Controller setup slack, slow corner, 5% derate | at least 0 ns | 0.000 ns | ss_n40C_1v60 | stock flow | met |
+| Controller hold slack, slow corner, 5% derate | at least 0 ns | 0.031 ns | ss_n40C_1v60 | stock flow | met |
+| Controller setup slack, fast corner, 5% derate | at least 0 ns | 0.000 ns | ff_n40C_1v95 | stock flow | met |
+| Controller hold slack, fast corner, 5% derate | at least 0 ns | 0.020 ns | ff_n40C_1v95 | stock flow | met |
 | Controller routed by the stock flow, design-rule violations | at most 0 | 0 | | stock flow | met |
 
-The supply power was met at 0.934 mW while the controller was simulated on the kit's bare cell
-netlists. On the kit's extracted cell layouts the controller alone draws 0.24 mW, most of it in its
-clock, and the row is not met. The slow setup slack is set by the flow's 0.85 ns bound from clk to
-addr_q, rd, wr and din_q, which no reset flop of the library meets at ss_n40C_1v60, while the
-macro's own settle margin, measured on the transistors, holds at every corner. Both rows, and the
-attempts made on them, are in the design notes.
+The setup slack of 0 is reported at the capture latches' D pins, which borrow time while the latch
+is open; the output paths have 0.10 ns at slow and 0.12 ns at fast (design notes, Constraints of the
+controller).
+
+The supply power is 1.004 mW against 1 mW. A read costs 12.52 pJ and a write 7.45 pJ at tt, of which
+the sixteen columns take 7.47 pJ of a read and the decoder about 3 pJ of each. The latch capture cut
+the controller's share, and the levers tried are in the design notes.
 
 ## Real-number model
 
@@ -165,36 +188,38 @@ t_clk_acc + t_settle + t_en_wl + t_wl_sae + t_sense + tau_sense ln(dv_sense / dv
 
 after the edge, where dv = i_read t_wl_sae / c_bitline is the bit-line differential when sae
 fires and t_sense is t_sense_rise or t_sense_fall with the dout edge. A write stores the word
-t_en_wl + t_write after en_s, and is lost if clk falls first. dout holds until the next read, and
-reset leaves the memory and dout alone. An input that moves within t_setup before or t_hold after
+t_en_wl + t_write after en_s, and is lost if clk falls first. dout holds until the next read, and a
+reset between accesses leaves the memory and dout alone. An input that moves within t_setup before or t_hold after
 the edge makes unknown the word that the access may write and dout if it may read, and a read whose
-dv is below 72 mV returns an unknown word. The model must be compiled with the kit's functional
+dv is below 72 mV returns an unknown word. A reset that falls inside an access makes its word and
+word 0 unknown, and dout after a read. The model must be compiled with the kit's functional
 cell models and an empty UNIT_DELAY.
 
 The model bench measures the parameters at the corner that signoff gives it, in short decks of the
 extracted column and of the controller, decoder, write driver and bitcell schematics, and runs the
 model through the pattern bench's sequence. The five sets in rtl/bacsen_timing.svh were typed out
-by `make model_timing` on commit 71b5ed6. The setup and hold window is the widest of the flop and
-clock-gate tables in the kit's Liberty view nearest the corner.
+by `make model_timing` on commit 0351833. t_settle is now the delay of the two inverters from acc
+to en_s, and the setup and hold window is the one under Setup, hold and reset, from the same
+decks.
 
 | Parameter | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| t_clk_acc | ns | 0.345 | 0.547 | 0.251 | 0.399 | 0.433 |
-| t_settle | ns | 0.545 | 0.809 | 0.393 | 0.684 | 0.647 |
-| t_en_wl | ns | 0.291 | 0.416 | 0.205 | 0.344 | 0.361 |
-| t_wl_sae | ns | 0.222 | 0.317 | 0.180 | 0.267 | 0.244 |
-| i_read | uA | 98.1 | 51.0 | 168.4 | 79.8 | 65.4 |
-| c_bitline | fF | 31.9 | 32.7 | 31.4 | 31.6 | 31.8 |
-| dv_sense | mV | 792 | 575 | 1090 | 772 | 580 |
-| t_sense_rise | ns | 0.509 | 0.777 | 0.349 | 0.637 | 0.638 |
-| t_sense_fall | ns | 0.429 | 0.664 | 0.289 | 0.539 | 0.543 |
-| tau_sense | ps | 0.9 | 1.6 | 1.0 | 0.5 | 1.6 |
-| t_write | ns | 0.307 | 0.463 | 0.197 | 0.364 | 0.403 |
-| t_setup | ns | 0.155 | 1.196 | 0.025 | 1.196 | 1.196 |
-| t_hold | ns | 0.543 | 0.686 | 0.831 | 0.686 | 0.686 |
+| t_clk_acc | ns | 0.400 | 0.627 | 0.275 | 0.468 | 0.504 |
+| t_settle | ns | 0.114 | 0.169 | 0.084 | 0.138 | 0.137 |
+| t_en_wl | ns | 0.271 | 0.398 | 0.191 | 0.321 | 0.330 |
+| t_wl_sae | ns | 0.198 | 0.250 | 0.161 | 0.239 | 0.214 |
+| i_read | uA | 96.0 | 58.7 | 165.8 | 78.4 | 63.2 |
+| c_bitline | fF | 31.9 | 31.4 | 31.4 | 31.6 | 31.8 |
+| dv_sense | mV | 684 | 532 | 957 | 677 | 489 |
+| t_sense_rise | ns | 0.509 | 0.750 | 0.349 | 0.638 | 0.637 |
+| t_sense_fall | ns | 0.429 | 0.630 | 0.289 | 0.539 | 0.542 |
+| tau_sense | ps | 0.8 | 1.4 | 1.2 | 0.5 | 1.8 |
+| t_write | ns | 0.307 | 0.525 | 0.197 | 0.364 | 0.403 |
+| t_setup | ns | 0.434 | 0.795 | 0.299 | 0.566 | 0.489 |
+| t_hold | ns | 0.181 | 0.263 | 0.126 | 0.206 | 0.226 |
 
-The model's read access is within 3% of the pattern bench at every corner (table under Operation),
-and 2.6% at tt, against the 10% that the specification allows there.
+The model's read access is within 3.1% of the pattern bench at every corner (table under
+Operation), and 3.1% at tt, against the 10% that the specification allows there.
 
 ## Controller
 
@@ -205,15 +230,15 @@ with the kit's cell layouts extracted by Magic, since the kit's cell netlists ca
 
 | Figure | Slow (ss_n40C_1v60) | Fast (ff_n40C_1v95) |
 |---|---|---|
-| Setup slack | -0.523 ns | 0.101 ns |
-| Hold slack | 0.043 ns | 0.073 ns |
-| clk to output, routed | 1.373 ns | 0.433 ns |
-| Output lag behind acc, routed | 0.652 ns | 0.184 ns |
+| Setup slack | 0.000 ns | 0.000 ns |
+| Hold slack | 0.031 ns | 0.020 ns |
 
-The route has no design-rule or antenna violation, and holds 878 um2 of cells in 101 places, taps
-included (ctrl_flow bench of the CI run of commit 40e9393). Hold is repaired with 44 buf_2 on the
-inputs. The delay cells are barred because their long hvt pFETs fail the device model's parameter
-check at ss and 125 C.
+The route has no design-rule or antenna violation, and holds 600.6 um2 of cells, taps included
+(ctrl_flow bench of the CI run of commit affd8af). The inputs are captured in dlrtp latches behind
+a buf_1 each, which gives the hold margin, and the capture gate is a nor2_4 of the buffered clock
+and pre_n. Every bound of the constraints is derived from a transistor figure at the matching
+corner (design notes, Constraints of the controller). The delay cells are barred because their long
+hvt pFETs fail the device model's parameter check at ss and 125 C.
 
 ## Area
 
@@ -225,13 +250,17 @@ decoder and the write drivers have no layout yet, so the macro's area is not kno
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
 | Column (16 cells, precharge, sense amplifier) | 4.52 um by 95.905 um, 433.49 um2 |
 | Column array, 16 columns at 4.52 um pitch | 72.32 um by 95.905 um, 6,935.9 um2 |
-| Controller, placed and routed | 878.3 um2 of standard cells, taps included, in a 60 um by 60 um die |
+| Controller, placed and routed | 600.6 um2 of standard cells, taps included, in a 60 um by 60 um die |
 
 ![column layout](column.png)
 
 ## Waveforms
 
 ![write and read waveforms at ss](waves.png)
+
+This plot and the two sweeps below show the design before the latch capture (the flop controller
+and the settle delay), and were not drawn again on the latch capture. Its read path is about
+0.65 ns shorter at ss, as the tables above give.
 
 A write of 0xC35A to row 3, a read of row 3 and a read of row 12, which holds 0x3CA5, on the whole
 macro with the extracted column at ss (process ss, 1.62 V, 125 C). The traces are the far column's

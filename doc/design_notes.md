@@ -1151,6 +1151,12 @@ sigma against the 9 mV budget, and the drawn column passed `signoff run signoff/
 the whole macro the power transient stalled 0.207 ns after its start ("Timestep too small", node
 xmacro.xdec.wr_win) and printed no figure after 38 CPU minutes, so both commits were reverted.
 
+**With the latch capture.** The CI run of commit affd8af gave 1.00407 mW at tt, over the 1 mW row
+by 0.4%. A read costs 12.52 pJ (columns 7.47, decoder 3.10, controller 1.95, write drivers 0.00) and
+a write 7.45 pJ (columns 1.94, decoder 2.91, controller 1.88, write drivers 0.72). The controller
+fell from 2.20 and 2.77 pJ to 1.95 and 1.88 pJ, with 20 latches, one clock gate and 22 buf_1 in
+place of 23 flops, the gate and 44 buf_2. The row stays in signoff/pending.
+
 **Tracking chain.** Past t3, three stages at l = 3 stand for nine at l = 1. They hold t12's delay
 within 4% at every corner (tt -0.3%, ss +3.7%, ff -3.4%, sf +2.2%, fs -0.8%) with 0.245 against
 0.353 pJ an access, and the bridge release takes t6. The decoder's read energy fell from 3.16 to
@@ -1184,3 +1190,10 @@ over the reads and the new pattern holds eight reads after a complement write wh
 two. The lever was kept because both moved toward the harder case. The comparison is against the
 README's figures of the CI run of commit 40e9393, rounded to three places, since the 41-cycle run on
 the same tree was ended by the kernel when the machine ran out of memory.
+
+The final `.ci/run` on commit affd8af (clean clone, empty HOME, 8 cores) still spent 236.9 CPU
+minutes against the 150 budget, 135.2 of them in the five pattern runs and 24.8 in the power run.
+Per simulated nanosecond the latch capture's whole-macro runs are a third to half slower than the
+flop design's were (about 27 CPU minutes for 35 cycles against 22 for 41, and 24.8 against about
+10 for the power bench), and the cause was not found in the time this work had. The budget stands
+in signoff/pending.
