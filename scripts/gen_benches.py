@@ -12,10 +12,11 @@ ROWS = 16
 BITS = 16
 PERIOD = 10.0            # ns, 100 MHz
 FIRST_EDGE = 5.0         # ns, rising clk of cycle 0
-INPUT_CHANGE = 6.0       # ns before a rising edge, while clk is low
+INPUT_CHANGE = 6.0       # ns before a rising edge, late in the high phase before it
 EDGE = 0.1               # ns, source edges into the pin buffers
 SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are read
-# the datasheet's input setup and hold against the rising edge, the worst of the five corners
+# input setup and hold against the rising edge: the worst of the five corners is 0.795 ns of setup
+# (0.80 ns in the datasheet), and the pattern's late inputs arrive 5 ps later than that
 INPUT_SETUP = 0.79
 INPUT_HOLD = 0.27
 # the buf_2 pin drivers answer this much later than the clkbuf_4 on clk at ss, so the sources lead by
