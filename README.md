@@ -112,9 +112,9 @@ margin over the delay of the pair from acc to en_s). The same CI run gave:
 Read access at ss fell from 2.893 ns to 2.246 ns with the latch capture, within the plan's goal of
 2.6 ns. The lead at ss and fs is above what 6 sigma over mismatch needs for a written cell (215 ps
 at ss and 179 ps at fs, from `make readpath_mismatch` on the extracted column, recorded in
-doc/design_notes.md). In every third cycle of the pattern the inputs arrive exactly the datasheet's
-setup time (0.80 ns) before the edge, and in the cycle after the next they change its hold time
-(0.27 ns) after it.
+doc/design_notes.md). In every third cycle of the pattern the inputs arrive 0.79 ns before the edge,
+5 ps past the worst setup time (0.795 ns at ss, 0.80 ns in the datasheet), and in the cycle after
+the next they change the hold time (0.27 ns) after it.
 
 The drawn column alone, in `signoff run signoff/column.toml` of the same CI run, ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's rules, antennas and density not run), LVS and its
