@@ -1197,3 +1197,18 @@ Per simulated nanosecond the latch capture's whole-macro runs are a third to hal
 flop design's were (about 27 CPU minutes for 35 cycles against 22 for 41, and 24.8 against about
 10 for the power bench), and the cause was not found in the time this work had. The budget stands
 in signoff/pending.
+
+### Crossings of the latch capture
+
+The pattern bench was run once outside CI at two crossings on commit 863fa7b, whose circuits are those
+of commit affd8af (`signoff sim signoff/bacsen.toml pattern --corner ss --at temp=125 --out
+build/crossing_ss_hot` and `--corner ff --at vdd=1.62 --at temp=125 --out build/crossing_ff_low_hot`).
+Both wrote and read every word with no bit wrong.
+
+| Crossing | Read access | Write time | Differential | Lead | Race margin, inverter delays | pre_n to read WL | pre_n to wd_en |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 2.303 ns | 0.536 ns | 395 mV | 0.268 ns | 6.60 | 0.073 ns | 0.316 ns |
+| ff, 1.62 V, 125 C | 1.624 ns | 0.365 ns | 467 mV | 0.183 ns | 10.15 | 0.019 ns | 0.244 ns |
+
+Read access at the ss, 125 C crossing is 2.303 ns, within the 2.6 ns goal and 57 ps slower than at
+ss and -40 C.
