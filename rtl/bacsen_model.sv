@@ -193,11 +193,7 @@ module bacsen_model #(
         if (access_open) begin
             access_cut = 1'b1;
             if (access_write !== 1'b0) begin
-                if (^access_addr === 1'bx)
-                    for (int word = 0; word < 16; word++)
-                        memory[word] = 'x;
-                else
-                    memory[access_addr] = 'x;
+                lose_word(access_addr, 1'b0);
                 memory[0] = 'x;
             end
             if (access_write !== 1'b1)
@@ -259,19 +255,23 @@ module bacsen_model #(
                 dout[b] = word[b];
     endtask
 
+    // every word is lost when the row is not known
+    task automatic lose_word(input logic [3:0] row, input bit any_row);
+        if (any_row || ^row === 1'bx)
+            for (int word = 0; word < 16; word++)
+                memory[word] = 'x;
+        else
+            memory[row] = 'x;
+    endtask
+
     // the word that the access may write and dout are lost when an input moved inside the window
     task automatic corrupt();
         logic may_write;
         logic may_read;
         may_write = control_broken ? en_may_high && we_may_high : wr !== 1'b0;
         may_read = control_broken ? en_may_high && we_may_low : rd !== 1'b0;
-        if (may_write) begin
-            if (address_broken || ^addr_q === 1'bx)
-                for (int word = 0; word < 16; word++)
-                    memory[word] = 'x;
-            else
-                memory[addr_q] = 'x;
-        end
+        if (may_write)
+            lose_word(addr_q, address_broken);
         if (may_read)
             dout = 'x;
     endtask
