@@ -1,15 +1,10 @@
-* bacsen macro, 16 words of 16 bits, each block's supply through its own 0 V source
+* bacsen macro, 16 words of 16 bits, each block's supply on its own port
 * typed out by scripts/gen_macro.py; edit the script, not this file
 
 .subckt bacsen_split clk rst_n en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7
 + din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
-+ dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
-
-* supply ammeters
-vsupply_controller vdd vdd_controller 0
-vsupply_decoder vdd vdd_decoder 0
-vsupply_column vdd vdd_column 0
-vsupply_write_driver vdd vdd_write_driver 0
++ dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd_controller vdd_decoder vdd_column
++ vdd_write_driver vss
 
 * controller
 * The capture latches open on pre_n at the far column, which falls last, after the far word

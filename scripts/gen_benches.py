@@ -2,7 +2,6 @@
 """Types out the regular benches: pattern.sp and power.sp from a cycle list, and leakage.sp."""
 
 import random
-import re
 import sys
 from pathlib import Path
 
@@ -174,17 +173,33 @@ def stimulus(cycles, end, changes=None):
     return lines
 
 
-def macro_instance():
+def macro_instance(split=False):
+    """The plain macro on one vdd source, or the split copy with each block's port on its own source."""
     pins = ["clk", "rst_n", "en", "we"] + [f"addr{i}" for i in range(4)]
     pins += [f"din{i}" for i in range(BITS)] + [f"dout{i}" for i in range(BITS)]
-    lines = ["* macro and its output loads", "vmacro vdd 0 {vdd}"]
-    card = "xmacro " + " ".join(pins) + " vdd 0 bacsen"
+    if split:
+        ports = [gen_macro.supply_port(block) for block in supply_blocks()]
+        lines = ["* block supplies"]
+        lines += [f"{supply_source(block)} {port} 0 {{vdd}}" for block, port in zip(supply_blocks(), ports)]
+        lines += ["", "* macro and its output loads"]
+        card = "xmacro " + " ".join(pins + ports) + " 0 bacsen_split"
+    else:
+        lines = ["* macro and its output loads", "vmacro vdd 0 {vdd}"]
+        card = "xmacro " + " ".join(pins) + " vdd 0 bacsen"
     lines += wrap(card)
     for i in range(BITS):
         lines.append(f"xcapture{i} clk_capture dout{i} 0 0 vdrive vdrive capture{i} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"cdout{i} dout{i} 0 10f")
     lines.append("vcapture clk_capture 0 0")
     return lines
+
+
+def supply_blocks():
+    return [block for block, _ in gen_macro.SUPPLY_BLOCKS]
+
+
+def supply_source(block):
+    return f"vsupply_{block}"
 
 
 def wrap(card, width=100):
@@ -218,14 +233,15 @@ def initial_conditions(values):
     return lines
 
 
-def deck_head(title, cycles, end, start, changes=None):
+def deck_head(title, cycles, end, start, changes=None, split=False):
     """Title, macro, pin drivers and the starting state of the cells and sense latches.
 
     The runs start from these initial conditions (uic). An operating point with every storage node held
     by .ic spent 15 minutes in gmin stepping at -40 C, and as long at every corner once the column was
     extracted, and the other nodes settle in the reset cycle before the first clock edge."""
-    lines = [title, "", DECK_TOP.rstrip(), "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
-    lines += macro_instance() + [""] + stimulus(cycles, end, changes) + [""]
+    include = ".include ../circuits/bacsen_split.spice" if split else DECK_TOP.rstrip()
+    lines = [title, "", include, "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
+    lines += macro_instance(split) + [""] + stimulus(cycles, end, changes) + [""]
     lines += initial_conditions(start)
     lines += ["* sense amplifiers start precharged, with dout low"]
     for col in range(BITS):
@@ -419,19 +435,20 @@ def power_deck(cycles=None, warmup=0):
     start = [0x0F0F ^ (0xFFFF * (r % 2)) for r in range(ROWS)]
     start[row] = written[0][2] ^ 0xFFFF
 
-    lines = deck_head("* bacsen supply power: one word written and read with opposite data in turn", cycles, end, start)
-    text = "\n".join(lines).replace(DECK_TOP.rstrip(), ".include ../circuits/bacsen_split.spice")
-    text = re.sub(r"(\nxmacro [^\n]*(?:\n\+ [^\n]*)*) bacsen$", r"\1 bacsen_split", text, count=1, flags=re.M)
-    lines = text.split("\n")
+    lines = deck_head("* bacsen supply power: one word written and read with opposite data in turn", cycles, end, start,
+                      split=True)
 
     first = 1 + 2 * warmup
     window = list(range(first, len(cycles)))
-    blocks = [block for block, _ in gen_macro.SUPPLY_BLOCKS]
-    meters = {block: f"i(v.xmacro.{gen_macro.supply_source(block)})" for block in blocks}
+    blocks = supply_blocks()
+    port = gen_macro.supply_port(blocks[0])
+    meters = {block: f"drawn_{block}" for block in blocks}
     meters["total"] = "drawn"
-    saves = ["v(vdd)", "i(vmacro)"] + [meters[block] for block in blocks] + [f"v(dout{i})" for i in range(BITS)]
+    saves = [f"v({port})"] + [f"i({supply_source(block)})" for block in blocks] + [f"v(dout{i})" for i in range(BITS)]
     lines += [""] + wrap(".save " + " ".join(saves))
-    lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run", "let drawn = -i(vmacro)"]
+    lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run"]
+    lines += [f"let {meters[block]} = -i({supply_source(block)})" for block in blocks]
+    lines.append("let drawn = " + " + ".join(meters[block] for block in blocks))
 
     # every measure starts at a sentinel, because a failed meas keeps the value it had before
     measured = ["supply", "current"]
@@ -474,14 +491,14 @@ def power_deck(cycles=None, warmup=0):
     figures += ["split_mw", "split_gap_pct"]
 
     lines += [f"let {name} = -1e3" for name in measured]
-    lines += ["meas tran supply find v(vdd) at=1n",
+    lines += [f"meas tran supply find v({port}) at=1n",
               "let high = supply * 0.9",
               "let low = supply * 0.1",
               "let read_errors = 0",
               "let unmeasured = 0", ""]
     lines += ["* average over the window's whole write and read pairs",
-              f"meas tran current avg i(vmacro) from={edge(first):g}n to={end:g}n",
-              "let avg_mw = -current * supply * 1000", ""]
+              f"meas tran current avg drawn from={edge(first):g}n to={end:g}n",
+              "let avg_mw = current * supply * 1000", ""]
     lines += body
     lines += ["", "* a measure still at its sentinel failed"]
     lines += [f"let unmeasured = unmeasured + ({name} lt -1e2)" for name in measured]

@@ -141,30 +141,36 @@ def wrap(text, width=100):
 SUPPLY_BLOCKS = (("controller", "xctrl"), ("decoder", "xdec"), ("column", "xcol"), ("write_driver", "xwd"))
 
 
-def supply_source(block):
-    return f"vsupply_{block}"
+def supply_port(block):
+    return f"vdd_{block}"
 
 
 def split_macro():
-    """The macro with each block's supply through its own 0 V source, for the power bench's split."""
+    """The macro with each block's supply on a port of its own, in place of vdd, for the power bench's
+    split. The bench drives each port from its own source to ground. A 0 V source in series with vdd
+    inside the macro doubled KLU's fill-in on the shared net and cost 2.5 times the CPU."""
     cards = []
     for line in macro().split("\n"):
         if line.startswith("+ "):
             cards[-1] += " " + line[2:]
         else:
             cards.append(line)
+    if not any(card.split()[:2] == [".subckt", "bacsen"] for card in cards) or ".ends bacsen" not in cards:
+        raise ValueError("the macro netlist has no .subckt bacsen and .ends bacsen around it")
 
     lines = []
     for card in cards:
         words = card.split()
         if card.startswith("* bacsen macro"):
-            lines.append(card + ", each block's supply through its own 0 V source")
+            lines.append(card + ", each block's supply on its own port")
             continue
         if words[:2] == [".subckt", "bacsen"]:
+            if words.count("vdd") != 1:
+                raise ValueError("the macro must have exactly one vdd port")
             words[1] = "bacsen_split"
+            position = words.index("vdd")
+            words[position:position + 1] = [supply_port(block) for block, _ in SUPPLY_BLOCKS]
             lines.append(wrap(" ".join(words)))
-            lines += ["", "* supply ammeters"]
-            lines += [f"{supply_source(block)} vdd vdd_{block} 0" for block, _ in SUPPLY_BLOCKS]
             continue
         if card == ".ends bacsen":
             lines.append(".ends bacsen_split")
@@ -175,7 +181,7 @@ def split_macro():
         block = next((block for block, prefix in SUPPLY_BLOCKS if re.fullmatch(prefix + r"\d*", words[0])), None)
         if block is None:
             raise ValueError(f"{words[0]} draws from vdd but belongs to no supply block")
-        words = [f"vdd_{block}" if word == "vdd" else word for word in words]
+        words = [supply_port(block) if word == "vdd" else word for word in words]
         lines.append(wrap(" ".join(words)))
     return "\n".join(lines)
 

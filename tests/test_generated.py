@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = {
-    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/bacsen.spice"],
-    "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp"],
+    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/bacsen.spice", "circuits/bacsen_split.spice"],
+    "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp", "benches/waves.sp"],
 }
 
 
@@ -18,7 +18,11 @@ def test_committed_output_is_current(tmp_path, script):
         (tmp_path / folder).mkdir()
     subprocess.run([sys.executable, ROOT / script, tmp_path], check=True)
     for name in GENERATED[script]:
-        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), f"{name} is stale, rerun {script}"
+        committed = (ROOT / name).read_text()
+        assert (tmp_path / name).read_text() == committed, f"{name} is stale, rerun {script}"
+        # a deck's title line comes first, so the note may follow its include
+        head = committed.split("\n")[:5]
+        assert any(line.startswith(f"* typed out by {script};") for line in head), name
 
 
 def test_pattern_data_toggles_every_bit():

@@ -22,6 +22,9 @@ WRITE = {"controller": 2.5, "decoder": 1.5, "column": 4.0, "write_driver": 0.9}
 # the cycles ahead of the window draw ten times as much, so a window that starts early shows
 WARM = 10.0
 
+# the pin drivers draw this from vdrive, as large as the macro, so that counting it in avg_mw shows
+DRIVERS_MA = 0.5
+
 # each pulse is flat for 1.9 ns between 0.1 ns ramps, so it carries its amplitude times 2 ns
 PULSE_START = 1.0
 PULSE_CHARGE_NS = 2.0
@@ -41,16 +44,14 @@ def pulses(cycles, energies, first):
     return "pwl(" + " ".join(f"{time:.4f}n {value:.6e}" for time, value in points) + ")"
 
 
-def stand_in(cycles, first, missing=None, stuck_bit=None):
+def stand_in(cycles, first, stuck_bit=None):
     ports = "clk rst_n en we " + " ".join(f"addr{i}" for i in range(4)) + " "
     ports += " ".join(f"din{i}" for i in range(bench.BITS)) + " " + " ".join(f"dout{i}" for i in range(bench.BITS))
-    lines = bench.wrap(f".subckt bacsen_split {ports} vdd vss")
+    ports += " " + " ".join(gen_macro.supply_port(block) for block in BLOCKS)
+    lines = bench.wrap(f".subckt bacsen_split {ports} vss")
     for block in BLOCKS:
-        node = "vdd" if block == missing else f"vdd_{block}"
-        if block != missing:
-            lines.append(f"{gen_macro.supply_source(block)} vdd {node} 0")
         energies = {"read": READ[block], "write": WRITE[block]}
-        lines += bench.wrap(f"i{block} {node} vss {pulses(cycles, energies, first)}")
+        lines += bench.wrap(f"i{block} {gen_macro.supply_port(block)} vss {pulses(cycles, energies, first)}")
 
     memory, levels = {}, {bit: [(0.0, 0.0)] for bit in range(bench.BITS)}
     for k, (op, row, data) in enumerate(cycles):
@@ -70,32 +71,52 @@ def stand_in(cycles, first, missing=None, stuck_bit=None):
     lines.append("vcells cells vss 0")
     for col in range(bench.BITS):
         lines += bench.wrap(f"xcol{col} " + " ".join("cells" for _ in range(bench.ROWS)) + " column")
-        lines += [f"rbl{col} bl_{col} vdd 1k", f"rblb{col} blb_{col} vdd 1k"]
+        column = gen_macro.supply_port("column")
+        lines += [f"rbl{col} bl_{col} {column} 1k", f"rblb{col} blb_{col} {column} 1k"]
     lines += [".ends bacsen_split", ""]
     return "\n".join(lines)
 
 
-def deck(cycles, warmup, **faults):
-    lines = bench.power_deck(cycles, warmup).split("\n")
+def deck(cycles, warmup, stuck_bit=None, edit=None):
+    power = bench.power_deck(cycles, warmup)
+    if edit is not None:
+        power = edit(power)
+    lines = power.split("\n")
     body = [line for line in lines[1:] if not line.startswith(".include")]
     top = [lines[0], f".param vdd={VDD}", f".include {CASES / 'pattern_cells.spice'}",
-           stand_in(cycles, 1 + 2 * warmup, **faults)]
+           stand_in(cycles, 1 + 2 * warmup, stuck_bit), f"idrivers vdrive 0 {DRIVERS_MA}m"]
     # every source is piecewise linear and its corners are breakpoints, so a coarse step reads the same
     body = [re.sub(r"^\.tran \S+", ".tran 0.5n", line) for line in body]
     return "\n".join(top + body)
 
 
-def simulate(folder, cycles=None, warmup=0, **faults):
+def simulate(folder, cycles=None, warmup=0, stuck_bit=None, edit=None, check=True):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     cycles = cycles or bench.power_cycles()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(deck(cycles, warmup, **faults))
+    (folder / "deck.sp").write_text(deck(cycles, warmup, stuck_bit, edit))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
+    if check:
+        assert done.returncode == 0, log[-2000:]
     return dict((match[1], float(match[2])) for match in map(FIGURE.match, log.split("\n")) if match)
+
+
+def without_source(block, tied_to=None):
+    """The deck with one block's source left out, and its port on another block's source or open."""
+    def edit(text):
+        text = re.sub(rf"^{bench.supply_source(block)} .*\n", "", text, flags=re.M)
+        if tied_to is not None:
+            text = re.sub(rf"\b{gen_macro.supply_port(block)}\b", gen_macro.supply_port(tied_to), text)
+        return text
+    return edit
+
+
+def cards(text):
+    joined = re.sub(r"\n\+ ", " ", text)
+    return [line.split() for line in joined.split("\n") if line and not line.startswith("*")]
 
 
 def expected_power():
@@ -116,10 +137,19 @@ def test_planted_energies(tmp_path, warmup, pairs):
     assert abs(figures["split_gap_pct"]) < 0.1
 
 
-def test_missing_ammeter_withholds_every_figure(tmp_path):
-    figures = simulate(tmp_path, missing="decoder")
+@pytest.mark.parametrize("block", BLOCKS)
+def test_missing_source_withholds_every_figure(tmp_path, block):
+    # the port rides on the next block's source, so the circuit still solves and only the deck's checks can stop it
+    neighbour = BLOCKS[(BLOCKS.index(block) + 1) % len(BLOCKS)]
+    figures = simulate(tmp_path, edit=without_source(block, neighbour))
     assert figures["unmeasured"] > 0
-    assert "avg_mw" not in figures
+    assert "avg_mw" not in figures and "split_mw" not in figures
+    assert not any(name.startswith("energy_") for name in figures)
+
+
+def test_open_port_withholds_every_figure(tmp_path):
+    figures = simulate(tmp_path, edit=without_source("decoder"), check=False)
+    assert "avg_mw" not in figures and "split_mw" not in figures
     assert not any(name.startswith("energy_") for name in figures)
 
 
@@ -135,19 +165,67 @@ def test_window_of_unequal_pairs_is_refused():
         bench.power_deck(cycles)
 
 
-def test_split_netlist_is_the_macro_with_its_ammeters():
+def test_split_netlist_is_the_macro_with_a_port_for_each_block():
     split = gen_macro.split_macro()
-    for block in BLOCKS:
-        assert f"{gen_macro.supply_source(block)} vdd vdd_{block} 0" in split
-    # without the ammeters and with every block back on vdd, the cards are the macro's own
-    def cards(text):
-        joined = re.sub(r"\n\+ ", " ", text)
-        return [line.split() for line in joined.split("\n") if line and not line.startswith("*")]
-    plain = [[re.sub(r"^vdd_\w+$", "vdd", word) for word in card] for card in cards(split)
-             if not card[0].startswith("vsupply_")]
-    plain = [["bacsen" if word == "bacsen_split" else word for word in card] for card in plain]
-    assert plain == cards(gen_macro.macro())
     assert (ROOT / "circuits" / "bacsen_split.spice").read_text() == split
+    ports = [gen_macro.supply_port(block) for block in BLOCKS]
+    split_cards, macro_cards = cards(split), cards(gen_macro.macro())
+
+    # the single vdd port becomes the blocks' ports, in place
+    header, macro_header = split_cards[0], macro_cards[0]
+    position = macro_header.index("vdd")
+    assert header == [".subckt", "bacsen_split"] + macro_header[2:position] + ports + macro_header[position + 1:]
+
+    # no source inside, nothing left on vdd, and each instance on its own block's port
+    assert not any(card[0].startswith("v") for card in split_cards)
+    assert not any("vdd" in card for card in split_cards)
+    for card in split_cards[1:]:
+        used = [word for word in card if word in ports]
+        block = next((block for block, prefix in gen_macro.SUPPLY_BLOCKS if re.fullmatch(prefix + r"\d*", card[0])), None)
+        assert used == ([gen_macro.supply_port(block)] if block else []), card[0]
+
+    # with every block back on vdd, the cards are the macro's own
+    plain = [["vdd" if word in ports else word for word in card] for card in split_cards[1:-1]]
+    assert split_cards[-1] == [".ends", "bacsen_split"]
+    assert plain == macro_cards[1:-1]
+
+
+def test_deck_drives_each_port_from_its_own_source():
+    deck_cards = cards(bench.power_deck())
+    ports = [gen_macro.supply_port(block) for block in BLOCKS]
+    assert [".include", "../circuits/bacsen_split.spice"] in deck_cards
+
+    # one source a port, to ground, and no source in series with anything
+    sources = [card for card in deck_cards if card[0].startswith("v")]
+    for block, port in zip(BLOCKS, ports):
+        assert [card for card in sources if port in card[1:3]] == [[bench.supply_source(block), port, "0", "{vdd}"]]
+    assert all("0" in card[1:3] for card in sources)
+
+    # the instance meets the split netlist's ports in their order
+    instance = next(card for card in deck_cards if card[0] == "xmacro")
+    header = cards((ROOT / "circuits" / "bacsen_split.spice").read_text())[0]
+    assert instance[-1] == "bacsen_split" and len(instance) == len(header)
+    nets = dict(zip(header[2:], instance[1:-1]))
+    assert all(nets[port] == port for port in ports) and nets["vss"] == "0"
+
+    # the pin drivers and capture flops stay on vdrive
+    for card in deck_cards:
+        if card[0].startswith(("xbuf_", "xcapture")):
+            assert card.count("vdrive") == 2 and not set(ports) & set(card), card[0]
+
+
+def test_macro_without_its_vdd_port_is_refused(monkeypatch):
+    original = gen_macro.macro
+    monkeypatch.setattr(gen_macro, "macro", lambda: original().replace(" vdd vss\n", " vss\n", 1))
+    with pytest.raises(ValueError, match="vdd port"):
+        gen_macro.split_macro()
+
+
+def test_macro_without_its_subcircuit_is_refused(monkeypatch):
+    original = gen_macro.macro
+    monkeypatch.setattr(gen_macro, "macro", lambda: original().replace(".ends bacsen", ""))
+    with pytest.raises(ValueError, match="subckt"):
+        gen_macro.split_macro()
 
 
 def test_instance_outside_every_block_is_refused(monkeypatch):
