@@ -466,11 +466,16 @@ def power_deck(cycles=None, warmup=0):
             test = "lt high" if (memory[r] >> bit) & 1 else "gt low"
             body.append(f"let read_errors = read_errors + (d_{k}_{bit} {test})")
 
+    # the charges come from the running trapezoidal integral, because meas integ takes Simpson's rule
+    # over runs of equal steps and read the ringing supply currents 0.5% below avg
     body += ["", "* charge of each block in each cycle of the window"]
+    body += [f"let charge_{block} = integ({meter})" for block, meter in meters.items()]
+    for k in window + [len(cycles)]:
+        for block in meters:
+            measured.append(f"c_{block}_{k}")
+            body.append(f"meas tran c_{block}_{k} find charge_{block} at={edge(k):g}n")
     for k in window:
-        for block, meter in meters.items():
-            measured.append(f"q_{block}_{k}")
-            body.append(f"meas tran q_{block}_{k} integ {meter} from={edge(k):g}n to={edge(k + 1):g}n")
+        body += [f"let q_{block}_{k} = c_{block}_{k + 1} - c_{block}_{k}" for block in meters]
 
     reads = [k for k in window if cycles[k][0] == "read"]
     writes = [k for k in window if cycles[k][0] == "write"]

@@ -214,6 +214,14 @@ def test_deck_drives_each_port_from_its_own_source():
             assert card.count("vdrive") == 2 and not set(ports) & set(card), card[0]
 
 
+def test_charges_come_from_the_running_integral():
+    # ngspice's meas integ switches to Simpson's rule on equal steps and read the macro 0.5% low
+    lines = bench.power_deck().split("\n")
+    assert not [line for line in lines if re.match(r"meas tran \S+ integ ", line)]
+    for block in BLOCKS + ["total"]:
+        assert sum(line.startswith(f"let charge_{block} = integ(") for line in lines) == 1, block
+
+
 def test_macro_without_its_vdd_port_is_refused(monkeypatch):
     original = gen_macro.macro
     monkeypatch.setattr(gen_macro, "macro", lambda: original().replace(" vdd vss\n", " vss\n", 1))
