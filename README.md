@@ -198,7 +198,7 @@ KLayout, Python 3 with pytest, pytest-xdist and matplotlib, and the sky130A kit 
 | Path | Contents |
 |---|---|
 | circuits/bitcell.spice, row_decoder.spice, precharge.spice, write_driver.spice, sense_amp.spice | hand-written blocks, except the sixteen regular row instances at the end of row_decoder.spice, which were typed out by a one-off edit that is not kept |
-| circuits/column.spice, bacsen.spice, bacsen_split.spice | typed out by scripts/gen_macro.py; bacsen_split is the macro with each block's supply through its own 0 V source, for the power bench |
+| circuits/column.spice, bacsen.spice, bacsen_split.spice | typed out by scripts/gen_macro.py; bacsen_split is the macro with a supply port for each block (vdd_controller, vdd_decoder, vdd_column, vdd_write_driver), which the power bench drives from a source of its own |
 | rtl/bacsen_ctrl.sv | controller |
 | rtl/bacsen_model.sv | real-number model of the macro, around the controller |
 | rtl/bacsen_timing.svh | the model's timing at each corner, typed out by scripts/model_timing.py |

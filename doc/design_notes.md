@@ -1122,11 +1122,14 @@ read, the worst case. The ss case is listed in signoff/pending.
 
 The power bench takes the macro through a typed-out copy (circuits/bacsen_split.spice, subcircuit
 bacsen_split) in which the controller, the decoder with its strobe drivers, the sixteen columns and
-the sixteen write drivers each take their supply through a 0 V source. It prints each block's
-energy per read and per write and their sum against avg_mw. At tt on commit 186b1b6, before the
-latch capture (build/power_warm0), a read cost 13.10 pJ (columns 7.57, decoder 3.16, controller
-2.20, write drivers 0.17) and a write 8.22 pJ (controller 2.77, decoder 2.96, columns 1.96, write
-drivers 0.53), and the blocks added up to within 0.22% of avg_mw.
+the sixteen write drivers each have a supply port of their own (vdd_controller, vdd_decoder,
+vdd_column, vdd_write_driver). The bench drives each port from its own source to ground, and avg_mw
+is the power of these four sources, without the pin drivers and capture flops on vdrive. It prints
+each block's energy per read and per write and their sum against avg_mw. At tt on commit 186b1b6,
+before the latch capture and with each supply still through a 0 V source (build/power_warm0), a read
+cost 13.10 pJ (columns 7.57, decoder 3.16, controller 2.20, write drivers 0.17) and a write 8.22 pJ
+(controller 2.77, decoder 2.96, columns 1.96, write drivers 0.53), and the blocks added up to within
+0.22% of avg_mw.
 
 | Attempt, on the flop controller | Run | avg_mw | Kept |
 |---|---|---|---|
@@ -1161,6 +1164,24 @@ place of 23 flops, the gate and 44 buf_2. The row stays in signoff/pending.
 within 4% at every corner (tt -0.3%, ss +3.7%, ff -3.4%, sf +2.2%, fs -0.8%) with 0.245 against
 0.353 pJ an access, and the bridge release takes t6. The decoder's read energy fell from 3.16 to
 3.05 pJ. The pattern at ss (build/pattern_track_ss) gave no bit wrong and the same read access.
+
+**Supply ports.** Before commit 921efb3 each block's supply passed through a 0 V source in series
+with vdd inside bacsen_split, which doubled KLU's fill-in on the shared net. With a port and a
+source to ground for each block, and each cycle's charge read from the running trapezoidal integral
+of the block's current, the run at tt on commit 2896a2c (build/power_ports_tt) gave avg_mw 1.00382
+against 1.00407 in the CI run of commit affd8af, and split_mw 1.00351, 0.03% below it. With meas
+integ, which takes Simpson's rule over runs of equal steps, the blocks had summed to 0.52% below
+avg_mw on the same ports (build/power_ports_simpson_tt) and about 0.55% below in that CI run. The
+run took 276 CPU seconds (user and system) against 1,488 for the power run of that CI run, and held
+3.8 GB. Both shared the machine with other whole-macro runs, one or two here and four there.
+
+| Block | Read, affd8af | Read, ports | Write, affd8af | Write, ports |
+|---|---|---|---|---|
+| Columns | 7.47 pJ | 7.50 pJ | 1.94 pJ | 1.96 pJ |
+| Decoder | 3.10 pJ | 3.11 pJ | 2.91 pJ | 2.91 pJ |
+| Controller | 1.95 pJ | 1.96 pJ | 1.88 pJ | 1.90 pJ |
+| Write drivers | 0.00 pJ | -0.01 pJ | 0.72 pJ | 0.73 pJ |
+| Sum | 12.52 pJ | 12.57 pJ | 7.45 pJ | 7.50 pJ |
 
 ## Model and reset
 
