@@ -69,9 +69,9 @@ def stand_in(cycles, first, stuck_bit=None):
 
     # nodes that the deck's initial conditions name
     lines.append("vcells cells vss 0")
+    column = gen_macro.supply_port("column")
     for col in range(bench.BITS):
         lines += bench.wrap(f"xcol{col} " + " ".join("cells" for _ in range(bench.ROWS)) + " column")
-        column = gen_macro.supply_port("column")
         lines += [f"rbl{col} bl_{col} {column} 1k", f"rblb{col} blb_{col} {column} 1k"]
     lines += [".ends bacsen_split", ""]
     return "\n".join(lines)
@@ -139,7 +139,8 @@ def test_planted_energies(tmp_path, warmup, pairs):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_missing_source_withholds_every_figure(tmp_path, block):
-    # the port rides on the next block's source, so the circuit still solves and only the deck's checks can stop it
+    # the port rides on the next block's source, so the circuit still solves and only the deck's own
+    # checks can withhold the figures
     neighbour = BLOCKS[(BLOCKS.index(block) + 1) % len(BLOCKS)]
     figures = simulate(tmp_path, edit=without_source(block, neighbour))
     assert figures["unmeasured"] > 0
