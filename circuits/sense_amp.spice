@@ -2,19 +2,20 @@
 .subckt sense_amp bl blb sae dout vdd vss
 
 * tail
-* wide and short for a fast first discharge, its mismatch is common mode
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* short for a fast first discharge, its mismatch is common mode
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, gates on the bit lines
-* long and wide for about 4 mV of offset sigma, and kept at this area because its gates load the bit lines
-xinp mid_set bl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn mid_reset blb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long for matching, and only as wide as the 9 mV offset budget needs, since the pair, the latch nfets
+* and their shared diffusions are recharged on every read
+xinp mid_set bl tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xinn mid_reset blb tail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * cross-coupled latch
 * the nfets refer to the input at about 0.95 times their threshold shift, so they get the most area
 * the pfets refer at about 0.12 beside these nfets and stay short, since at l = 0.2 the latch stalls at ss, -40 c
-xlnset set_n reset_n mid_set vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlnreset reset_n set_n mid_reset vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnset set_n reset_n mid_set vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xlnreset reset_n set_n mid_reset vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xlpset set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpreset reset_n set_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -5,12 +5,12 @@
 
 # input pair and latch nfets: w and l of one finger; the pair strip holds two fingers
 # of inp and two of inn, the latch strip four of lnset and four of lnreset
-set finger_w 2.0
+set finger_w 1.2
 set pair_l 0.5
 set latch_l 0.3
 
 # tail: two fingers of tail_w side by side
-set tail_w 3.0
+set tail_w 2.0
 set tail_l 0.15
 
 # pfets
@@ -469,7 +469,7 @@ track m2 $x_mid_set [expr {$y_ms_low - 0.16}] [expr {$y_mid + 0.16}]
 # the lnset quarters sit at the strip ends, beside the tail and the pfets, and left the
 # extracted column with a 4 mV offset at tt; mid_reset's track runs on down over the tail
 # to cancel it, and its length was set on that offset, not on the capacitance alone
-set mid_reset_stub 4.0
+set mid_reset_stub 2.5
 track m2 $x_mid_reset [expr {$y_ms_low - 0.16 - $mid_reset_stub}] [expr {$y_mid + 0.16}]
 rect m2 1.10 [expr {$y_jump - 0.16}] 1.40 $height
 rect m2 3.12 [expr {$y_jump - 0.16}] 3.42 $height
