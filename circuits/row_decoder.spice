@@ -164,9 +164,9 @@ xbe2 bre_1 bre_n vdd vss dec_inv wn=4 wp=8
 xts en_s tsae vdd vss dec_cell_track cw=1.4
 xae en_s rd tsae sae_n vdd vss dec_nand3 wn=2 wp=2
 xad1 sae_n sae_1 vdd vss dec_inv wn=1 wp=2
-xad2 sae_1 sae_2 vdd vss dec_inv wn=3 wp=6
-* sixteen tails and wire, about 110 fF
-xad3 sae_2 sae vdd vss dec_inv wn=8 wp=16
+xad2 sae_1 sae_2 vdd vss dec_inv wn=2 wp=4
+* sixteen tails and wire, about 75 fF; scaled with the load so that the lead from word line to sae holds
+xad3 sae_2 sae vdd vss dec_inv wn=5.5 wp=11
 
 * falling-edge holds from en_s
 xh1 en_s h1 vdd vss dec_delay
