@@ -337,3 +337,62 @@ measured. The plan was then read for faults between the parts. The findings that
      - The datasheet requires rst_n to fall and rise only while en is low. The model marks the
        word of an access that a reset cuts, and word 0, as unknown, and dout after a cut read.
      - ctrl_bench reset cases in a write and in a read.
+
+Review after the latch capture
+------------------------------
+
+The landed netlists and design notes were read again. The pattern and power benches were run at
+tt on the latch capture and on the flop design side by side with ngspice's own statistics, the
+power bench once more with each block's supply as its own source to ground, a longer pattern at
+ss, fs, ff and the ss 125 C crossing, and `.ci/run` confined to two cores. The changes that follow
+are a sizing and a measurement, not an architecture, so the plan was not put to reviewers again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Supply power at tt was 1.004 mW against 1 mW. The amplifier was sized for 6.3 mV of offset
+       sigma against the 9 mV budget, and sixteen of them were about 3.8 pJ of a read. The one
+       smaller amplifier tried had stalled the power transient 0.207 ns after its start.
+     - Serious
+     - The amplifier is sized to the budget (input pair 2.4/0.5, latch nFETs 4.8/0.3, tail 4/0.15,
+       8.85 mV at tt) and redrawn, and the sae driver is scaled to its load. The stall came from
+       the start: row lines, strobes and the controller's outputs began at 0 V and their first
+       step lifted the cells and bit lines above vdd. The decks now start them at their idle
+       levels.
+     - power row at tt in CI, offset row, column configuration, ``make readpath_mismatch`` at fs
+       and ss (design notes, Sense amplifier at the offset budget).
+   * - N2
+     - Each block's supply in the power bench passed through a 0 V source in series with vdd,
+       which doubled KLU's fill-in and cost 2.5 times the CPU of a plain macro run.
+     - Serious
+     - The split copy gives each block a supply port, and the bench drives each port from its own
+       source to ground. Each cycle's charge is read from the running integral of the block's
+       current, so the blocks add up to avg_mw within 0.05%.
+     - power bench (split_gap_pct) and tests/test_power_split.py; its CPU minutes in the README.
+   * - N3
+     - CI's CPU minutes were taken with eight cores busy, which says neither whether CI fits a
+       two-core machine nor what slowed it.
+     - Serious
+     - ``.ci/run`` is timed on a clean clone confined to two cores with an empty HOME, and the
+       README records its wall time, CPU minutes and each bench's share.
+     - ``.ci/run`` under taskset and /usr/bin/time, recorded in the README.
+   * - N4
+     - The datasheet's waveform and read-access plots were runs of the flop design.
+     - Serious
+     - The datasheet's runs and plots are made again on the final design, each caption naming its
+       run, and the datasheet adds the supply power at 1.98 V at tt and ff.
+     - ``make datasheet_runs``, ``datasheet_sweep`` and ``datasheet_plots``, recorded in the
+       datasheet.
+   * - N5
+     - At ff the read word line reaches 10% of vdd 14 ps before pre_n reaches 90%. Both devices
+       are off at those thresholds and no bit is wrong.
+     - Minor
+     - Listed in signoff/pending as it is.
+     - pattern bench, pre_wl_ns at every corner.

@@ -78,7 +78,8 @@ def test_previous_result_offsets(tmp_path, reference, after_low, after_high, wor
 def test_planted_bit_line_capacitance_is_found(tmp_path, reference):
     values = measure(tmp_path, 0, [(r"^cdout dout 0 10f$", "cdout dout 0 10f\ncplant bl 0 10f\ncplantb blb 0 10f")])
     assert values["bl_cap_ff"] - reference["bl_cap_ff"] == pytest.approx(10.0, abs=0.2)
-    assert 10 < reference["bl_cap_ff"] < 100
+    # sixteen access drains, the precharge and the amplifier's input gate, with no wire: 8.8 fF
+    assert 6 < reference["bl_cap_ff"] < 12
 
 
 # runs that must withhold every figure

@@ -165,8 +165,8 @@ both ends.
 |---|---|
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
 | Column pitch | 4.52 um |
-| Column | 4.52 um by 95.905 um, 433.49 um2 |
-| Sense amplifier | 4.52 um by 43.72 um |
+| Column | 4.52 um by 94.905 um, 428.97 um2 |
+| Sense amplifier | 4.52 um by 42.72 um |
 
 ![column layout](doc/column.png)
 

@@ -1183,6 +1183,89 @@ run took 276 CPU seconds (user and system) against 1,488 for the power run of th
 | Write drivers | 0.00 pJ | -0.01 pJ | 0.72 pJ | 0.73 pJ |
 | Sum | 12.52 pJ | 12.57 pJ | 7.45 pJ | 7.50 pJ |
 
+## Sense amplifier at the offset budget
+
+The amplifier was sized for 6.3 mV of offset sigma against the 9 mV budget, and sixteen of them were
+about 3.8 pJ of a read. Three smaller sets were drawn through the column script's size parameters
+and run on copies of commit caa1dc1 outside the tree: the offset bench at tt over 30 samples, the
+drawn column's DRC and LVS, and the power bench at tt. Candidate B was kept, with the sae driver
+scaled to its lighter load (xad2 2/4 and xad3 5.5/11 in place of 3/6 and 8/16).
+
+| Candidate | Input pair (W / L, um) | Latch nFETs | Tail | Offset sigma, tt | Power at tt |
+|---|---|---|---|---|---|
+| before (CI run of commit affd8af) | 4 / 0.5 | 8 / 0.3 | 6 / 0.15 | 6.33 mV | 1.00407 mW |
+| A | 2.8 / 0.5 | 5.6 / 0.3 | 6 / 0.15 | 8.20 mV | no figure, 30 minute limit |
+| B | 2.4 / 0.5 | 4.8 / 0.3 | 4 / 0.15 | 8.85 mV | stalled at 10.2 ps, then 0.92483 mW |
+| C | 2.0 / 0.6 | 4.0 / 0.3 | 4 / 0.15 | 9.40 mV | stalled at 1.353 ns |
+| B, sae driver scaled (kept) | 2.4 / 0.5 | 4.8 / 0.3 | 4 / 0.15 | 8.85 mV | 0.92038 mW |
+
+The latch pFETs (2 / 0.15) and the logic after the latch are unchanged. A, B and C ran with each
+block's supply through a 0 V source. B's 0.92483 mW is from the bench with a port for each block.
+C misses the budget. A would save less than B, and the power row would sit within about 1% of the
+0.95 mW that CI must hold. B's read costs 11.03 pJ (columns 6.20, decoder 2.88, controller 1.96)
+against 12.57 pJ on the old sizes, and a write 7.37 pJ.
+
+**Stall of the power transient.** B stopped with "Timestep too small" at 10.2 ps after 240 CPU s,
+and C at 1.353 ns after 1,176 CPU s, with the cause unrecorded by ngspice. The deck of B, run once
+more with every node saved (outside the tree), showed the start at fault. With uic every node
+without an initial condition starts at 0 V, and that included the row lines, the strobes, the
+controller's outputs and all the decoder's nodes. At the first stored point, 0.5 ps in, bre_n was
+at 1.25 V, pre_n at 0.94 V, sae at 0.64 V and wr_win at 1.04 V, and the coupling of that first
+step had lifted the cells' a and b nodes to 2.5 to 2.58 V, q to 2.21 V, the bit lines to 2.34 V
+and the amplifier's mid nodes to 2.14 V, all above the 1.8 V supply, where the drain junctions
+conduct. Newton then took 1,111 iterations at the last time point and failed. The smaller
+amplifier only moved where this happened. The earlier report of wr_win as the node came from the
+same start.
+
+The whole-macro decks now also set every row line, strobe and ladder tap and the controller's
+outputs to their reset-cycle levels (wl1 and wl2 low, br high, pre_n, sae and wd_en low, the
+latch outputs low), typed out by scripts/gen_benches.py. On the supply ports, B ran to its end with
+and without this start (0.924834 and 0.924822 mW, 281 and 289 CPU s), so the ports alone also got
+past the first step. The old deck with 0 V sources and the new start (outside the tree) ran past
+the point where it had stopped.
+
+**mid_reset's track.** The 4.0 um of extra track on mid_reset was set on the old sizes. With the
+smaller devices it gave -5.80 and -6.02 mV without mismatch (after a 0 and a 1) in the extracted
+column at tt, and 30 samples gave means of -6.60 and -6.84 mV, outside the 3 mV rows. Runs without
+mismatch on copies with other lengths gave the table below, and 2.5 um was kept. 30 samples then
+gave means of -0.75 and -0.97 mV (build/runs/offset_column_tt), with a sigma of 9.22 mV inside the
+column against 8.85 mV for the schematic amplifier alone. The budget is judged on the schematic,
+as the row is, and the column's sigma is over it by 0.22 mV. The read-path margin below includes
+the extracted amplifier's own offset.
+
+| Extra track | After a 0 | After a 1 |
+|---|---|---|
+| 0.5 um | 3.61 mV | 3.40 mV |
+| 1.5 um | 1.82 mV | 1.60 mV |
+| 2.5 um | 0.06 mV | -0.16 mV |
+| 3.25 um | -1.46 mV | -1.68 mV |
+| 4.0 um | -5.80 mV | -6.02 mV |
+
+The step from 3.25 to 4.0 um is four times the others, and its cause was not looked into.
+
+**Read margin.** `signoff sim signoff/column.toml readpath --corner C --samples 100 -j 3` at fs and ss
+on the drawn column of commit cee0d14 (build/readpath, the two corners side by side, about 25
+minutes of wall time) gave no read error and no failed sample, and `benches/readpath_stats.py`
+gave the table below. The margin's sigma grew by about 4 mV at the middle lead against the old
+amplifier (40 against 36 mV at ss), and mean over sigma reaches 6 at 194 ps at the lines at fs
+(225 mV) and 226 ps at ss (247 mV), against 179 and 215 ps before. The pattern's smallest leads on
+the same sizes (pattern runs at ss and fs outside CI, build/runs) are 205 ps at fs and 251 ps at
+ss, where the table gives about 6.2 and 6.3 by linear interpolation.
+
+| Corner | Lead at lines | Differential, high / low | Margin sigma, high / low | Mean over sigma, high / low | Pull-down gate, high / low |
+|---|---|---|---|---|---|
+| fs | 129 ps | 126.6 / 134.5 mV | 27.5 / 27.2 mV | 4.58 / 4.97 | 939 / 934 mV |
+| fs | 218 ps | 261.6 / 264.9 mV | 40.0 / 40.7 mV | 6.53 / 6.53 | 939 / 934 mV |
+| fs | 308 ps | 387.1 / 386.0 mV | 57.3 / 58.8 mV | 6.75 / 6.57 | 940 / 934 mV |
+| ss | 132 ps | 96.2 / 108.7 mV | 27.7 / 28.7 mV | 3.46 / 3.80 | 949 / 945 mV |
+| ss | 222 ps | 239.6 / 251.7 mV | 40.2 / 41.6 mV | 5.95 / 6.07 | 949 / 945 mV |
+| ss | 312 ps | 387.9 / 396.1 mV | 54.0 / 57.0 mV | 7.17 / 6.96 | 949 / 945 mV |
+
+The pattern runs at ss and fs on these sizes (mid_reset's track still at 4.0 um) wrote and read every
+word with no bit wrong. At ss read access was 2.2751 ns (2.246 ns in the CI run of commit affd8af),
+sae to dout 0.793 ns (0.75), the differential 421.7 mV (370) and the lead 0.2508 ns (0.248). At fs
+the lead was 0.2048 ns (0.200) and the differential 339.6 mV (307).
+
 ## Model and reset
 
 The model marks the word of an access that rst_n cuts as unknown, and word 0 with it, because the
