@@ -254,34 +254,6 @@ def deck_head(title, cycles, end, start, changes=None, split=False):
     lines += ["* bit lines start precharged"]
     for col in range(BITS):
         lines.append(f".ic v(xmacro.bl_{col})={{vdd}} v(xmacro.blb_{col})={{vdd}}")
-    lines += idle_lines()
-    return lines
-
-
-def idle_levels():
-    """Row lines, strobes and the controller's outputs, every ladder tap included, at their levels in the
-    reset cycle.
-
-    Left at 0 V, the bridge lines and strobes jump toward their idle levels in the first step and
-    couple 0.4 to 0.8 V above vdd into the cells, bit lines and sense nodes, where the drain junctions
-    turn on and Newton can stall (see the design notes, Sense amplifier at the offset budget)."""
-    lines = {f"{line}_{row}": "0" for row in range(ROWS) for line in ("wl1", "wl2")}
-    lines.update({f"br_{row}": "{vdd}" for row in range(ROWS)})
-    lines.update({strobe: "0" for strobe in gen_macro.STROBES})
-    levels = {}
-    for line, level in lines.items():
-        levels[line] = level
-        levels.update({f"{line}_c{col}": level for col in range(BITS)})
-    outputs = [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(BITS)] + ["rd", "wr", "acc"]
-    levels.update({name: "0" for name in outputs})
-    return levels
-
-
-def idle_lines():
-    cards = [f"v(xmacro.{node})={level}" for node, level in idle_levels().items()]
-    lines = ["* row lines, strobes and the controller's outputs start idle, as the reset leaves them"]
-    for i in range(0, len(cards), 4):
-        lines.append(".ic " + " ".join(cards[i:i + 4]))
     return lines
 
 

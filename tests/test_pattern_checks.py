@@ -182,7 +182,6 @@ def stand_in(plan):
     for col in range(bench.BITS):
         drives = " ".join(f"cell{col}_{row}" for row in range(bench.ROWS))
         lines += bench.wrap(f"xcol{col} {drives} column")
-    lines += [f"ridle_{node} {node} vss 1g" for node in bench.idle_levels() if not left_out(plan, node)]
     lines += [".ends bacsen", ""]
 
     # decoder: enable and predecoded lines
@@ -222,16 +221,9 @@ def dout_changes(plan, levels, bit):
     return changes
 
 
-def left_out(plan, node):
-    return plan.missing is not None and (node == plan.missing or node.startswith(plan.missing + "_c"))
-
-
 def deck(plan):
     lines = bench.pattern_deck().split("\n")
     body = [line for line in lines[1:] if not line.startswith(".include")]
-    # a node that the stand-in leaves out loses its starting level too, so only the measures notice it
-    body = [" ".join(card for card in line.split() if not left_out(plan, card[len("v(xmacro."):].split(")")[0]))
-            if line.startswith(".ic ") else line for line in body]
     top = [lines[0], f".param vdd={VDD}", f".include {CASES / 'pattern_cells.spice'}", stand_in(plan)]
     # every source is piecewise linear and its corners are breakpoints, so a coarse step reads the same
     body = [re.sub(r"^\.tran \S+", ".tran 0.5n", line) for line in body]

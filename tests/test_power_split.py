@@ -73,7 +73,6 @@ def stand_in(cycles, first, stuck_bit=None):
     for col in range(bench.BITS):
         lines += bench.wrap(f"xcol{col} " + " ".join("cells" for _ in range(bench.ROWS)) + " column")
         lines += [f"rbl{col} bl_{col} {column} 1k", f"rblb{col} blb_{col} {column} 1k"]
-    lines += [f"ridle_{node} {node} vss 1g" for node in bench.idle_levels()]
     lines += [".ends bacsen_split", ""]
     return "\n".join(lines)
 
