@@ -363,9 +363,9 @@ are a sizing and a measurement, not an architecture, so the plan was not put to 
      - Serious
      - The amplifier is sized to the budget (input pair 2.4/0.5, latch nFETs 4.8/0.3, tail 4/0.15,
        8.85 mV at tt) and redrawn, and the sae driver is scaled to its load. The stall came from
-       the start: row lines, strobes and the controller's outputs began at 0 V and their first
-       step lifted the cells and bit lines above vdd. The decks now start them at their idle
-       levels.
+       the start from uic, whose first step lifted the cells and bit lines above vdd, with a
+       0 V source in series with each block's supply. With each block's supply its own source
+       (N2) the same start runs through.
      - power row at tt in CI, offset row, column configuration, ``make readpath_mismatch`` at fs
        and ss (design notes, Sense amplifier at the offset budget).
    * - N2

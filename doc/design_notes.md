@@ -1210,19 +1210,22 @@ and C at 1.353 ns after 1,176 CPU s, with the cause unrecorded by ngspice. The d
 more with every node saved (outside the tree), showed the start at fault. With uic every node
 without an initial condition starts at 0 V, and that included the row lines, the strobes, the
 controller's outputs and all the decoder's nodes. At the first stored point, 0.5 ps in, bre_n was
-at 1.25 V, pre_n at 0.94 V, sae at 0.64 V and wr_win at 1.04 V, and the coupling of that first
-step had lifted the cells' a and b nodes to 2.5 to 2.58 V, q to 2.21 V, the bit lines to 2.34 V
+at 1.25 V, pre_n at 0.94 V, sae at 0.64 V and wr_win at 1.04 V, and in that first step the cells'
+a and b nodes had moved to 2.5 to 2.58 V, q to 2.21 V, the bit lines to 2.34 V
 and the amplifier's mid nodes to 2.14 V, all above the 1.8 V supply, where the drain junctions
-conduct. Newton then took 1,111 iterations at the last time point and failed. The smaller
-amplifier only moved where this happened. The earlier report of wr_win as the node came from the
-same start.
+conduct. Newton then took 1,111 iterations at the last time point and failed. The same deck ran through
+with the old sizes in CI, so the smaller amplifier moved a marginal start over the edge. wr_win,
+the node of the earlier report, was among the nodes that jumped.
 
-The whole-macro decks now also set every row line, strobe and ladder tap and the controller's
-outputs to their reset-cycle levels (wl1 and wl2 low, br high, pre_n, sae and wd_en low, the
-latch outputs low), typed out by scripts/gen_benches.py. On the supply ports, B ran to its end with
-and without this start (0.924834 and 0.924822 mW, 281 and 289 CPU s), so the ports alone also got
-past the first step. The old deck with 0 V sources and the new start (outside the tree) ran past
-the point where it had stopped.
+Initial conditions on every row line, strobe and ladder tap and on the controller's outputs, at
+their reset-cycle levels, were tried and dropped. On the deck with 0 V sources B still stalled, at
+1.348 ns after 37 CPU minutes, close to C's 1.353 ns, and that later event was not traced. On the
+deck with a port for each block, the first stored point (0.2 ps) showed the same jump with those
+initial conditions (pre_n 0.97 V, sae 0.65 V, the cells' a nodes 2.58 V, the bit lines 2.28 V),
+so the jump does not come from the lines' starting level. On the supply ports B ran to its end with and without them (0.924834 and
+0.924822 mW, 281 and 289 CPU s), and the pattern bench, whose macro has one supply source and no
+0 V source, ran at ss and fs with the smaller amplifier. So the ports are what mend the start. A
+start from an operating point remains out of reach, as recorded under Benches.
 
 **mid_reset's track.** The 4.0 um of extra track on mid_reset was set on the old sizes. With the
 smaller devices it gave -5.80 and -6.02 mV without mismatch (after a 0 and a 1) in the extracted
