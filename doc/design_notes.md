@@ -1197,13 +1197,19 @@ scaled to its lighter load (xad2 2/4 and xad3 5.5/11 in place of 3/6 and 8/16).
 | A | 2.8 / 0.5 | 5.6 / 0.3 | 6 / 0.15 | 8.20 mV | no figure, 30 minute limit |
 | B | 2.4 / 0.5 | 4.8 / 0.3 | 4 / 0.15 | 8.85 mV | stalled at 10.2 ps, then 0.92483 mW |
 | C | 2.0 / 0.6 | 4.0 / 0.3 | 4 / 0.15 | 9.40 mV | stalled at 1.353 ns |
-| B, sae driver scaled (kept) | 2.4 / 0.5 | 4.8 / 0.3 | 4 / 0.15 | 8.85 mV | 0.92038 mW |
+| B, sae driver scaled (kept) | 2.4 / 0.5 | 4.8 / 0.3 | 4 / 0.15 | 8.85 mV | 0.91978 mW |
 
 The latch pFETs (2 / 0.15) and the logic after the latch are unchanged. A, B and C ran with each
 block's supply through a 0 V source. B's 0.92483 mW is from the bench with a port for each block.
 C misses the budget. A would save less than B, and the power row would sit within about 1% of the
-0.95 mW that CI must hold. B's read costs 11.03 pJ (columns 6.20, decoder 2.88, controller 1.96)
-against 12.57 pJ on the old sizes, and a write 7.37 pJ.
+0.95 mW that CI must hold. The split of each run that printed a figure, all on the supply ports at
+tt, is below (in pJ, the write drivers left out at under 0.01 pJ a read and 0.72 pJ a write).
+
+| Run | Read: columns / decoder / controller | Write: columns / decoder / controller | avg_mw |
+|---|---|---|---|
+| old sizes, commit 2896a2c (build/power_ports_tt) | 7.50 / 3.11 / 1.96 | 1.96 / 2.91 / 1.90 | 1.00382 |
+| B, old sae driver | 6.22 / 2.95 / 1.96 | 1.83 / 2.91 / 1.90 | 0.92482 |
+| B, sae driver scaled, commit 10d44fb (build/runs/power_head_tt) | 6.19 / 2.87 / 1.96 | 1.83 / 2.91 / 1.90 | 0.91978 |
 
 **Stall of the power transient.** B stopped with "Timestep too small" at 10.2 ps after 240 CPU s,
 and C at 1.353 ns after 1,176 CPU s, with the cause unrecorded by ngspice. The deck of B, run once
