@@ -69,8 +69,9 @@ PYTEST_JOBS ?= $(shell nproc)
 pytest: ctrl
 	$(PYTHON) -m pytest -q -n $(PYTEST_JOBS) tests
 
-# each whole-macro run holds about 3.5 GB, so five at once stay clear of 24 GB
-SIGNOFF_JOBS ?= 5
+# each whole-macro run holds about 3.8 GB, so at most five at once stay clear of 24 GB, and no more
+# than the cores, since parallel whole-macro runs slow each other
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 
 signoff: ctrl
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
