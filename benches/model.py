@@ -396,8 +396,8 @@ def sense_deck(header, netlist, loads, source_leads):
     # sae through the decoder's last three inverters
     lines.append(f"vsae sae_src 0 pwl({' '.join(sae)})")
     lines.append("xsae_inv sae_src sae_pre vdd 0 dec_inv wn=1 wp=2")
-    lines.append("xsae_drive sae_pre sae_mid vdd 0 dec_inv wn=3 wp=6")
-    lines.append("xsae_last sae_mid sae vdd 0 dec_inv wn=8 wp=16")
+    lines.append("xsae_drive sae_pre sae_mid vdd 0 dec_inv wn=2 wp=4")
+    lines.append("xsae_last sae_mid sae vdd 0 dec_inv wn=5.5 wp=11")
     lines.append(f"csae sae 0 {rest_sae:.4g}")
     values = [0] * ROWS
     values[15] = 1
