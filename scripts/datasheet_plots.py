@@ -102,8 +102,8 @@ def plot_waves(waves, path):
 # strobe edges of one write and one read
 STROBES = [
     ("acc", "xmacro.acc", "rise", True, True),
-    ("pre_n, precharge off", "xmacro.pre_n_c15", "rise", True, True),
     ("en_s", "xmacro.xdec.en_s", "rise", True, True),
+    ("pre_n, precharge off", "xmacro.pre_n_c15", "rise", True, True),
     ("wd_en", "xmacro.wd_en_c15", "rise", True, False),
     ("br of the row", "xmacro.br_3_c15", "fall", True, False),
     ("wl1 of the row", "xmacro.wl1_3_c15", "rise", True, True),
@@ -325,6 +325,16 @@ def sweep_points(path, figure, limits=LIMITS):
     return [(vdd, temp, value) for (vdd, temp), value in sorted(points.items())]
 
 
+def merged_sweep_points(paths, figure, limits=LIMITS):
+    """Points of several sweep runs, as one list; a point given by two runs must agree."""
+    merged = {}
+    for path in paths:
+        for vdd, temp, value in sweep_points(path, figure, limits):
+            if merged.setdefault((vdd, temp), value) != value:
+                raise PlotError(f"{path} gives {figure} two values at {vdd:g} V and {temp:g} C")
+    return [(vdd, temp, value) for (vdd, temp), value in sorted(merged.items())]
+
+
 def read_corner_points(path=CORNER_POINTS):
     path = Path(path)
     if not path.is_file():
@@ -347,11 +357,13 @@ def plot_sweep(points, corner_points, figure_name, path):
     placed = []
     for name, vdd, temp, value in sorted(corner_points, key=lambda point: (point[1], point[3])):
         axis.plot(vdd, value, marker="s", color="black", markersize=4, linestyle="none")
-        # labels of near-equal corners at one supply are stacked
+        # labels sit left of their squares, clear of the model's lines, and near-equal corners at one
+        # supply are stacked
         crowded = sum(1 for at, other in placed if at == vdd and abs(other - value) < 0.05)
         placed.append((vdd, value))
-        axis.annotate(f"{name} {temp:g} C", (vdd, value), xytext=(4, 3 + 9 * crowded), textcoords="offset points",
-                      fontsize=7)
+        axis.annotate(f"{name} {temp:g} C", (vdd, value), xytext=(-5, 3 + 9 * crowded), textcoords="offset points",
+                      fontsize=7, horizontalalignment="right")
+    axis.margins(x=0.1)
     axis.plot([], [], marker="s", color="black", markersize=4, linestyle="none",
               label="pattern bench, transistors, five corners")
     axis.set_xlabel("vdd (V)", fontsize=9)
@@ -367,7 +379,7 @@ def main(argv=None):
     parser.add_argument("--waves", type=Path, help="run folder of the waves bench")
     parser.add_argument("--offset", type=Path, help="run folder of the offset bench with samples")
     parser.add_argument("--snm", type=Path, help="run folder of the snm bench")
-    parser.add_argument("--sweep", type=Path, help="values.csv of a run with --at over vdd and temp")
+    parser.add_argument("--sweep", type=Path, nargs="+", help="values.csv of runs with --at over vdd and temp")
     parser.add_argument("--figure", default="model.read_access_ns", help="figure plotted from --sweep")
     parser.add_argument("--corner-points", type=Path, default=CORNER_POINTS)
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder of the PNGs")
@@ -389,7 +401,7 @@ def main(argv=None):
             for name, (*_, squares) in sorted(curves.items()):
                 print(f"butterfly {name}: {1000 * min(side for *_, side in squares):.1f} mV")
         if args.sweep:
-            points = sweep_points(args.sweep, args.figure)
+            points = merged_sweep_points(args.sweep, args.figure)
             plot_sweep(points, read_corner_points(args.corner_points), args.figure, args.doc / "read_access.png")
     except (PlotError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -147,6 +147,24 @@ def test_conflicting_values_fail(tmp_path):
         plots.sweep_points(path, "pattern.read_access_ns")
 
 
+def test_sweeps_of_two_runs_are_merged(tmp_path):
+    high = tmp_path / "high.csv"
+    high.write_text("row,where,value,unit,netlist\nmodel_read_access,tt temp=-40.0 vdd=1.8,1.7,ns,schematic\n"
+                    "model_read_access,tt,1.9,ns,schematic\n")
+    low = tmp_path / "low.csv"
+    low.write_text("row,where,value,unit,netlist\nmodel_read_access,tt temp=125.0 vdd=1.62,2.6,ns,schematic\n"
+                   "model_read_access,tt temp=27.0 vdd=1.8,1.9,ns,schematic\n")
+    points = plots.merged_sweep_points([high, low], "model.read_access_ns")
+    assert points == [(1.62, 125.0, 2.6), (1.8, -40.0, 1.7), (1.8, 27, 1.9)]
+
+
+def test_two_runs_that_disagree_fail(tmp_path):
+    other = tmp_path / "other.csv"
+    other.write_text("row,where,value,unit,netlist\nmodel_read_access,tt temp=-40.0 vdd=1.8,1.8,ns,schematic\n")
+    with pytest.raises(plots.PlotError, match="two values"):
+        plots.merged_sweep_points([CASES / "model_values.csv", other], "model.read_access_ns")
+
+
 def test_corner_points_are_the_pattern_figures():
     points = {name: (vdd, temp, value) for name, vdd, temp, value in plots.read_corner_points()}
     assert points["ss"] == (1.62, 125.0, 2.9093)
@@ -189,7 +207,7 @@ def test_waves_plot(tmp_path):
 
 
 def test_committed_pngs_are_small():
-    for name in ("waves.png", "offset.png", "butterfly.png"):
+    for name in ("waves.png", "offset.png", "butterfly.png", "read_access.png"):
         path = ROOT / "doc" / name
         assert png_size(path)[0] <= 800, name
         assert path.stat().st_size < 80_000, name
