@@ -165,10 +165,16 @@ def test_two_runs_that_disagree_fail(tmp_path):
         plots.merged_sweep_points([CASES / "model_values.csv", other], "model.read_access_ns")
 
 
+def test_corner_points_sit_at_their_corners():
+    known = plots.corners()
+    for name, vdd, temp, _ in plots.read_corner_points():
+        assert (vdd, temp) == (known[name]["vdd"], known[name]["temp"]), name
+
+
 def test_corner_points_are_the_pattern_figures():
     points = {name: (vdd, temp, value) for name, vdd, temp, value in plots.read_corner_points()}
-    assert points["ss"] == (1.62, 125.0, 2.9093)
-    assert points["ff"] == (1.98, -40.0, 1.4033)
+    assert points["ss"] == (1.62, -40.0, 2.2745)
+    assert points["ff"] == (1.98, -40.0, 1.0972)
     assert sorted(points) == ["ff", "fs", "sf", "ss", "tt"]
 
 

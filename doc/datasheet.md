@@ -83,36 +83,51 @@ captured address and command under an open window, so the accessed word and word
 read's dout is not valid. The model marks such words unknown.
 
 The table gives the strobe edges of one write and one read, in ns after clk rises through 50%, at
-the slow corner (process ss, 1.62 V, 125 C) in the far column (column 15), for the design before the
-latch capture (the waves run named under Waveforms below, which was not run again on the latch
-capture). The read path of the latch capture is in the next table.
+the slow corner (process ss, 1.62 V, -40 C) in the far column (column 15), from the waves run named
+under Waveforms below.
 
 | Signal | Edge | Write | Read |
 |---|---|---|---|
-| acc | rise | 0.56 | 0.56 |
-| pre_n, precharge off | rise | 0.88 | 0.88 |
-| en_s | rise | 1.38 | 1.38 |
-| wd_en | rise | 1.62 |  |
-| br of the row | fall | 1.96 |  |
-| wl1 of the row | rise | 2.52 | 1.79 |
-| sae | rise |  | 2.11 |
-| dout15 | 50% |  | 2.90 |
-| wl1 of the row | fall | 6.23 | 2.68 |
-| sae | fall |  | 6.12 |
-| wd_en | fall | 7.18 |  |
-| pre_n, precharge on | fall | 8.08 | 8.08 |
+| acc | rise | 0.63 | 0.63 |
+| en_s | rise | 0.81 | 0.80 |
+| pre_n, precharge off | rise | 0.97 | 0.97 |
+| wd_en | rise | 1.28 |  |
+| br of the row | fall | 1.34 |  |
+| wl1 of the row | rise | 1.88 | 1.21 |
+| sae | rise |  | 1.48 |
+| dout15 | 50% |  | 2.27 |
+| wl1 of the row | fall | 6.42 | 2.04 |
+| sae | fall |  | 6.27 |
+| wd_en | fall | 7.32 |  |
+| pre_n, precharge on | fall | 8.14 | 8.14 |
 
-The read path of the pattern bench, in the CI run of commit affd8af, splits as follows at the far
-column. The model column is the real-number model with its stage figures simulated at each corner
-(`make model_timing` on commit 0351833, whose circuits are those of commit affd8af).
+The read path of the pattern bench splits as follows at the far column. These are runs outside CI,
+`signoff sim signoff/bacsen.toml pattern --corner C --out build/plots/pattern_C` for each corner C,
+at tt on commit 7c2c987 and at the other corners on commit 5152b93, whose circuits and decks are
+those of commit 7c2c987. The model column is the real-number model with its stage figures simulated
+at each corner (`make model_timing` on commit 5152b93).
 
 | Corner | Read access | Model | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
 |---|---|---|---|---|---|---|---|
-| tt | 1.538 ns | 1.491 ns | 0.41 ns | 0.12 ns | 0.28 ns | 0.17 ns | 0.52 ns |
-| ss | 2.246 ns | 2.195 ns | 0.63 ns | 0.17 ns | 0.41 ns | 0.25 ns | 0.75 ns |
-| ff | 1.073 ns | 1.060 ns | 0.29 ns | 0.09 ns | 0.20 ns | 0.14 ns | 0.36 ns |
-| sf | 1.834 ns | 1.804 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.65 ns |
-| fs | 1.870 ns | 1.823 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.65 ns |
+| tt | 1.560 ns | 1.513 ns | 0.41 ns | 0.12 ns | 0.28 ns | 0.19 ns | 0.54 ns |
+| ss | 2.275 ns | 2.236 ns | 0.63 ns | 0.17 ns | 0.41 ns | 0.26 ns | 0.79 ns |
+| ff | 1.097 ns | 1.071 ns | 0.29 ns | 0.09 ns | 0.20 ns | 0.14 ns | 0.37 ns |
+| sf | 1.858 ns | 1.831 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.67 ns |
+| fs | 1.905 ns | 1.854 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.67 ns |
+
+The same runs gave the figures below, with no bit wrong at any corner. The lead is the smaller of
+the near and far column's time from word line to sae over every read. The race margin is counted in
+delays of the decoder's own inverters, and the last column is the time from pre_n at 90% to the read
+word line at 10% of vdd. At ff the word line reaches 10% of vdd 14 ps before pre_n reaches 90%,
+which signoff/pending lists as precharge_release_ff.
+
+| Corner | Write time | Bit-line differential | Lead, WL to sae | Race margin | pre_n to WL | Bits wrong |
+|---|---|---|---|---|---|---|
+| tt | 0.370 ns | 569 mV | 0.178 ns | 10.4 | 0.020 ns | 0 |
+| ss | 0.612 ns | 421 mV | 0.250 ns | 4.7 | 0.071 ns | 0 |
+| ff | 0.250 ns | 748 mV | 0.136 ns | 15.4 | -0.014 ns | 0 |
+| sf | 0.434 ns | 592 mV | 0.219 ns | 7.3 | 0.033 ns | 0 |
+| fs | 0.450 ns | 339 mV | 0.204 ns | 8.8 | 0.060 ns | 0 |
 
 ## Operating range
 
@@ -143,7 +158,10 @@ of commit affd8af (spec/table.md of that run). A whole-macro figure comes from t
 extracted column in all sixteen places, the controller as its routed netlist on the kit's extracted
 cell layouts, and the decoder and write drivers as schematics with junction areas and estimated
 wire. signoff prints such a figure as "on the schematic", because some blocks of the netlist have
-no layout.
+no layout. That run predates commits cee0d14 and 7c2c987, which resized the sense amplifier and
+scaled its sae driver, and the table will be replaced by the next CI run. Figures of commit 7c2c987
+from runs outside CI are given under Operation (read path), Supply power, Sense-amplifier offset and
+Read access over supply and temperature.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -174,9 +192,40 @@ The setup slack of 0 is reported at the capture latches' D pins, which borrow ti
 is open; the output paths have 0.10 ns at slow and 0.12 ns at fast (design notes, Constraints of the
 controller).
 
-The supply power is 1.004 mW against 1 mW. A read costs 12.52 pJ and a write 7.45 pJ at tt, of which
-the sixteen columns take 7.47 pJ of a read and the decoder about 3 pJ of each. The latch capture cut
-the controller's share, and the levers tried are in the design notes.
+In that run the supply power was 1.004 mW against 1 mW. A read cost 12.52 pJ and a write 7.45 pJ
+at tt, of which the sixteen columns took 7.47 pJ of a read and the decoder about 3 pJ of each. The
+latch capture cut the controller's share, and the levers tried are in the design notes. The smaller
+amplifier brings the power at tt to 0.920 mW, as the next table gives.
+
+### Supply power
+
+The supply power is the mean over alternating writes and reads of opposite data at 100 MHz, from
+the power bench, whose macro drives each block from a supply source of its own. The runs below were
+made outside CI on commit 5152b93, whose circuits and decks are those of commit 7c2c987, each by
+`signoff sim signoff/bacsen.toml power` with the options given and `--out` set to its folder. The
+specification's 1 mW applies at tt and 1.8 V only, and the 1.98 V runs bound the supply current
+that an integrator must plan for.
+
+| Corner | Supply | Temperature | Power | Read | Write | Options | Run folder |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 V | 27 C | 0.920 mW | 11.02 pJ | 7.37 pJ | `--corner tt` | build/plots/power_tt |
+| tt | 1.98 V | 27 C | 1.128 mW | 13.53 pJ | 9.02 pJ | `--corner tt --at vdd=1.98` | build/plots/power_tt_198 |
+| ff | 1.98 V | -40 C | 1.107 mW | 13.26 pJ | 8.87 pJ | `--corner ff` | build/plots/power_ff |
+| ff | 1.98 V | 125 C | 1.330 mW | 15.63 pJ | 10.96 pJ | `--corner ff --at temp=125` | build/plots/power_ff_125 |
+
+The energy of each access splits by block as follows, in pJ. In every run the blocks add up to
+0.03% below the total.
+
+| Block | Access | tt, 1.80 V | tt, 1.98 V | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| Controller | read | 1.96 | 2.41 | 2.39 | 2.63 |
+| Decoder | read | 2.87 | 3.54 | 3.51 | 4.49 |
+| Columns, sixteen | read | 6.19 | 7.59 | 7.36 | 8.48 |
+| Write drivers | read | 0.00 | 0.00 | -0.01 | 0.04 |
+| Controller | write | 1.90 | 2.31 | 2.31 | 2.55 |
+| Decoder | write | 2.91 | 3.60 | 3.56 | 4.61 |
+| Columns, sixteen | write | 1.83 | 2.21 | 2.14 | 2.71 |
+| Write drivers | write | 0.72 | 0.90 | 0.86 | 1.09 |
 
 ## Real-number model
 
@@ -198,28 +247,33 @@ cell models and an empty UNIT_DELAY.
 The model bench measures the parameters at the corner that signoff gives it, in short decks of the
 extracted column and of the controller, decoder, write driver and bitcell schematics, and runs the
 model through the pattern bench's sequence. The five sets in rtl/bacsen_timing.svh were typed out
-by `make model_timing` on commit 0351833. t_settle is now the delay of the two inverters from acc
-to en_s, and the setup and hold window is the one under Setup, hold and reset, from the same
-decks.
+by `make model_timing` on commit 5152b93, whose circuits are those of commit 7c2c987, outside CI.
+t_settle is the delay of the two inverters from acc to en_s, and the setup and hold window is the
+one under Setup, hold and reset, from the same decks.
 
 | Parameter | Unit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | t_clk_acc | ns | 0.400 | 0.627 | 0.275 | 0.468 | 0.504 |
 | t_settle | ns | 0.114 | 0.169 | 0.084 | 0.138 | 0.137 |
 | t_en_wl | ns | 0.271 | 0.398 | 0.191 | 0.321 | 0.330 |
-| t_wl_sae | ns | 0.198 | 0.250 | 0.161 | 0.239 | 0.214 |
-| i_read | uA | 96.0 | 58.7 | 165.8 | 78.4 | 63.2 |
-| c_bitline | fF | 31.9 | 31.4 | 31.4 | 31.6 | 31.8 |
-| dv_sense | mV | 684 | 532 | 957 | 677 | 489 |
-| t_sense_rise | ns | 0.509 | 0.750 | 0.349 | 0.638 | 0.637 |
-| t_sense_fall | ns | 0.429 | 0.630 | 0.289 | 0.539 | 0.542 |
-| tau_sense | ps | 0.8 | 1.4 | 1.2 | 0.5 | 1.8 |
+| t_wl_sae | ns | 0.201 | 0.258 | 0.163 | 0.243 | 0.218 |
+| i_read | uA | 95.6 | 58.7 | 164.7 | 78.0 | 63.0 |
+| c_bitline | fF | 30.0 | 29.5 | 29.5 | 29.6 | 29.8 |
+| dv_sense | mV | 768 | 602 | 1073 | 760 | 548 |
+| t_sense_rise | ns | 0.527 | 0.784 | 0.359 | 0.661 | 0.665 |
+| t_sense_fall | ns | 0.448 | 0.664 | 0.299 | 0.562 | 0.570 |
+| tau_sense | ps | 1.1 | 0.1 | 1.2 | 0.3 | 0.5 |
 | t_write | ns | 0.307 | 0.525 | 0.197 | 0.364 | 0.403 |
 | t_setup | ns | 0.434 | 0.795 | 0.299 | 0.566 | 0.489 |
 | t_hold | ns | 0.181 | 0.263 | 0.126 | 0.206 | 0.226 |
 
-The model's read access is within 3.1% of the pattern bench at every corner (table under
-Operation), and 3.1% at tt, against the 10% that the specification allows there.
+The model's read access is 1.5% to 3.0% below the pattern bench's at the five corners (table under
+Operation), and 3.0% below at tt, against the 10% that the specification allows there.
+
+The latch's time constant tau_sense is fitted from the sense delay at two differentials, with sae at
+the decoder's lead and at a sixth of it. On the smaller amplifier the two delays differ by less than
+5 ps at every point run. At the tt process, 1.62 V and -40 C the delay at about 32 mV came out 0.7 to
+0.9 ps shorter than at 650 mV, so the fit fails and the model bench gives no timing there.
 
 ## Controller
 
@@ -243,13 +297,15 @@ hvt pFETs fail the device model's parameter check at ss and 125 C.
 ## Area
 
 The column is drawn in Magic and the controller is placed and routed by the stock flow. The row
-decoder and the write drivers have no layout yet, so the macro's area is not known.
+decoder and the write drivers have no layout yet, so the macro's area is not known. The sizes are
+those of build/layout/column.gds from `make layout` on commit 7c2c987.
 
 | Item | Size |
 |---|---|
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
-| Column (16 cells, precharge, sense amplifier) | 4.52 um by 95.905 um, 433.49 um2 |
-| Column array, 16 columns at 4.52 um pitch | 72.32 um by 95.905 um, 6,935.9 um2 |
+| Column (16 cells, precharge, sense amplifier) | 4.52 um by 94.905 um, 428.97 um2 |
+| Sense amplifier, within the column | 4.52 um by 42.72 um |
+| Column array, 16 columns at 4.52 um pitch | 72.32 um by 94.905 um, 6,863.5 um2 |
 | Controller, placed and routed | 600.6 um2 of standard cells, taps included, in a 60 um by 60 um die |
 
 ![column layout](column.png)
@@ -258,27 +314,27 @@ decoder and the write drivers have no layout yet, so the macro's area is not kno
 
 ![write and read waveforms at ss](waves.png)
 
-This plot and the two sweeps below show the design before the latch capture (the flop controller
-and the settle delay), and were not drawn again on the latch capture. Its read path is about
-0.65 ns shorter at ss, as the tables above give.
-
 A write of 0xC35A to row 3, a read of row 3 and a read of row 12, which holds 0x3CA5, on the whole
-macro with the extracted column at ss (process ss, 1.62 V, 125 C). The traces are the far column's
+macro with the extracted column at ss (process ss, 1.62 V, -40 C). The traces are the far column's
 (column 15) strobes, the row lines of rows 3 and 12, its bit lines, the storage nodes q and qb of
 the written cell and dout15. The run was `signoff sim signoff/bacsen.toml waves --corner ss --out
-build/plots/waves_ss` at commit c66597d, whose circuits are those of commit 40e9393, which printed
-read_access_ns = 2.90321, write_time_ns = 0.53008 and bit_errors = 0 in about 3 minutes. The plot was drawn by
-`make datasheet_plots` (scripts/datasheet_plots.py).
+build/plots/waves_ss`, made by `make datasheet_runs` on commit 7c2c987 outside CI, which printed
+read_access_ns = 2.27391, write_time_ns = 0.60045 and bit_errors = 0 in about 2 minutes. The plot
+was drawn by `make datasheet_plots` (scripts/datasheet_plots.py).
 
 ## Sense-amplifier offset
 
 ![offset histogram](offset.png)
 
-Input offset of the sense amplifier schematic in 30 fixed-seed mismatch samples at tt, from
-`signoff sim signoff/bacsen.toml offset --corner tt --samples 30 -j 2 --out build/plots/offset_tt`
-at commit f4a929d. The mean is 1.02 mV and the sigma 6.33 mV, against the specification's limit of
-12 mV on the sigma. Each sample's offset is read from its own run log, since values.csv holds only
-the sigma, and the plot script checks that the samples give the same sigma as signoff.
+The amplifier's input pair is 2.4/0.5 um (W/L), its latch nFETs 4.8/0.3 um and its tail 4/0.15 um,
+sized for an offset sigma of 9 mV. The plot gives the input offset of the amplifier schematic in 30
+fixed-seed mismatch samples at tt, from `signoff sim signoff/bacsen.toml offset --corner tt
+--samples 30 -j 2 --out build/plots/offset_tt`, made by `make datasheet_runs` on commit 7c2c987
+outside CI. The mean is 1.29 mV and the sigma 8.85 mV (8.848653 mV as signoff printed it), against
+the specification's limit of 12 mV on the sigma. The 6.33 mV under Characteristics is that of the
+larger amplifier before commit cee0d14 (input pair 4/0.5 um, latch nFETs 8/0.3 um, tail 6/0.15 um).
+Each sample's offset is read from its own run log, since values.csv holds only the sigma, and the
+plot script checks that the samples give the same sigma as signoff.
 
 ## Read butterfly
 
@@ -287,7 +343,9 @@ the sigma, and the plot script checks that the samples give the same sigma as si
 DC transfer curves of the two half cells of one bitcell schematic in the read condition (WL1, WL2
 and the bridge line on, bit lines held at vdd by the precharge), with the largest square of each
 lobe dashed. They come from `signoff sim signoff/bacsen.toml snm --corner ss -j 2 --out
-build/plots/snm_ss` at commit f4a929d, at ss and both -40 C and 125 C. The largest square is
+build/plots/snm_ss`, made by `make datasheet_runs` on commit 7c2c987 outside CI, at ss and both
+-40 C and 125 C. The bitcell has not changed since commit f4a929d, and the run gave the same
+figures as there. The largest square is
 165.0 mV at -40 C and 297.4 mV at 125 C, while the read SNM row, measured in a transient by the
 same run, gives 183.7 mV and 362.3 mV.
 
@@ -310,10 +368,19 @@ tt,ff,sf,fs -j 2`, commit f4a929d). The cause of the difference is not establish
 
 ![read access over supply and temperature](read_access.png)
 
-The real-number model's read access at the tt process over supply and temperature, from
-`make datasheet_sweep` (`signoff sim signoff/bacsen.toml model --corner tt --at vdd=1.62,1.8,1.98
---at temp=-40,27,125`) on commit 71b5ed6, whose circuits are those of commit 40e9393. The squares
-are the pattern bench's read access at the five corners in the CI run of commit 40e9393, kept in
-scripts/pattern_read_access.csv. At the tt process the access is longest at 1.62 V and 125 C
-(2.374 ns). The ss process at 1.62 V and 125 C is the slowest case of the range (2.909 ns on the
-transistors).
+The real-number model's read access at the tt process over supply and temperature, with the pattern
+bench's read access at the five corners as squares, all on the circuits of commit 7c2c987 and
+outside CI. `make datasheet_sweep` on commit 5152b93 (`signoff sim signoff/bacsen.toml model
+--corner tt --at vdd=1.62,1.8,1.98 --at temp=-40,27,125 -j 2 --out build/plots/model_sweep`) gave
+no value at 1.62 V and -40 C, where the model bench cannot fit the latch's time constant
+(Real-number model), and with one run failed its values.csv holds no row. The lines were therefore
+drawn from two runs on the same commit that leave that point out, `signoff sim
+signoff/bacsen.toml model --corner tt --at vdd=1.8,1.98 --at temp=-40,27,125 -j 2 --out
+build/plots/model_sweep_high` and `signoff sim signoff/bacsen.toml model --corner tt --at vdd=1.62
+--at temp=27,125 -j 2 --out build/plots/model_sweep_low`, by `python3 scripts/datasheet_plots.py
+--sweep` with the values.csv of each. Their eight values agree with those in the run logs of the
+full sweep. The squares are the pattern runs under Operation, kept in
+scripts/pattern_read_access.csv with the commit of each run.
+
+Of the points run at the tt process the access is longest at 1.62 V and 125 C (1.890 ns). Of the
+five corners ss (1.62 V, -40 C) is the slowest, at 2.275 ns on the transistors.
