@@ -104,7 +104,9 @@ under Waveforms below.
 The read path of the pattern bench splits as follows at the far column. These are runs outside CI,
 `signoff sim signoff/bacsen.toml pattern --corner C --out build/plots/pattern_C` for each corner C,
 at tt on commit 7c2c987 and at the other corners on commit 5152b93, whose circuits and decks are
-those of commit 7c2c987. The model column is the real-number model with its stage figures simulated
+those of commit 7c2c987. The decks of commit 7c2c987 also started the row lines, strobes and
+controller outputs at their idle levels, which a later commit dropped (design notes, Sense
+amplifier at the offset budget). The model column is the real-number model with its stage figures simulated
 at each corner (`make model_timing` on commit 5152b93).
 
 | Corner | Read access | Model | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
