@@ -52,29 +52,30 @@ follows acc by two inverters and there is no race between the address and the en
 ## Results
 
 The table is the spec/table.md of the `signoff run signoff/bacsen.toml` that `.ci/run` made on
-2026-12-25 in a clean clone of commit affd8af, with an empty HOME. Every whole-macro figure
-(write-then-read, read access, write time, bit-line differential, race margin, power) comes from
-the macro with the extracted column in all sixteen places, the controller as its routed netlist
-with the extracted wire and the kit's extracted cell layouts, and the decoder and write drivers as
-schematics with junction areas and estimated wire. signoff labels such a mixed netlist "on the
-schematic", because some of its blocks have no layout. The offset sigma and the read SNM come from
-the sense amplifier and the bitcell schematics alone, and the two offset means from the amplifier
-inside the extracted column. The model's figure comes from the real-number model with its stage
-figures simulated at tt, and the controller's slack and violations from the stock flow.
+2026-12-26 in a clean clone of commit 74d08a3, with an empty HOME, confined to two cores. Every
+whole-macro figure (write-then-read, read access, write time, bit-line differential, race margin,
+power) comes from the macro with the extracted column in all sixteen places, the controller as its
+routed netlist with the extracted wire and the kit's extracted cell layouts, and the decoder and
+write drivers as schematics with junction areas and estimated wire. signoff labels such a mixed
+netlist "on the schematic", because some of its blocks have no layout. The offset sigma and the
+read SNM come from the sense amplifier and the bitcell schematics alone, and the two offset means
+from the amplifier inside the extracted column. The model's figure comes from the real-number model
+with its stage figures simulated at tt, and the controller's slack and violations from the stock
+flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access, clock edge to valid output, extracted column | at most 3 | 2.2461 | ns | ss | 1.0725 | 2.2461 | met on the schematic |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.6237 | ns | ss | 0.2535 | 0.6237 | met on the schematic |
-| Sense-amplifier input offset sigma, untrimmed | at most 12 | 6.3345 | mV | tt, sigma of 30 samples | 6.3345 | 6.3345 | met on the schematic |
-| Bit-line differential at sense enable, extracted column | at least 72 | 307.21 | mV | fs | 307.21 | 647.37 | met on the schematic |
+| Read access, clock edge to valid output, extracted column | at most 3 | 2.2745 | ns | ss | 1.0972 | 2.2745 | met on the schematic |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.62345 | ns | ss | 0.25383 | 0.62345 | met on the schematic |
+| Sense-amplifier input offset sigma, untrimmed | at most 12 | 8.8487 | mV | tt, sigma of 30 samples | 8.8487 | 8.8487 | met on the schematic |
+| Bit-line differential at sense enable, extracted column | at least 72 | 338.71 | mV | fs | 338.71 | 747.89 | met on the schematic |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 | 183.66 | mV | ss temp=-40 | 183.66 | 445.71 | met on the schematic |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 1.0041 | mW | tt | 1.0041 | 1.0041 | missed on the schematic |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 | 0.91978 | mW | tt | 0.91978 | 0.91978 | met on the schematic |
 | Array leakage, fast corner, 125 C | at most 1 | 0.44717 | uA | ff temp=125 | 0.44717 | 0.44717 | met on the schematic (stretch) |
-| Read access at typical, transistors, for the model comparison | no limit | 1.538 | ns | tt | 1.538 | 1.538 | measured on the schematic (stretch) |
-| Read access at typical, real-number model with parameters from block simulations | no limit | 1.491 | ns | tt | 1.491 | 1.491 | measured on the schematic (stretch) |
+| Read access at typical, transistors, for the model comparison | no limit | 1.5602 | ns | tt | 1.5602 | 1.5602 | measured on the schematic (stretch) |
+| Read access at typical, real-number model with parameters from block simulations | no limit | 1.513 | ns | tt | 1.513 | 1.513 | measured on the schematic (stretch) |
 | Controller self-checking bench around the macro model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller setup slack, slow corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
@@ -82,17 +83,17 @@ figures simulated at tt, and the controller's slack and violations from the stoc
 | Controller setup slack, fast corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
 | Controller hold slack, fast corner, 5% derate | at least 0 | 0.0203 | ns | tt | 0.0203 | 0.0203 | met |
 | Controller routed by the stock flow, design-rule violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sense-amplifier input offset mean after a read of 0, inside the extracted column | at least -3, at most 3 | -0.10938 | mV | tt, mean of 30 samples | -0.10938 | -0.10938 | met on the schematic |
-| Sense-amplifier input offset mean after a read of 1, inside the extracted column | at least -3, at most 3 | -0.34115 | mV | tt, mean of 30 samples | -0.34115 | -0.34115 | met on the schematic |
-| Race margin of the captured inputs and word lines, in delays of the decoder's own inverters | at least 2 | 4.7344 | inverter delays | ss | 4.7344 | 15.351 | met on the schematic |
+| Sense-amplifier input offset mean after a read of 0, inside the extracted column | at least -3, at most 3 | -0.7487 | mV | tt, mean of 30 samples | -0.7487 | -0.7487 | met on the schematic |
+| Sense-amplifier input offset mean after a read of 1, inside the extracted column | at least -3, at most 3 | -0.97396 | mV | tt, mean of 30 samples | -0.97396 | -0.97396 | met on the schematic |
+| Race margin of the captured inputs and word lines, in delays of the decoder's own inverters | at least 2 | 4.696 | inverter delays | ss | 4.696 | 15.351 | met on the schematic |
 
-The run ended `SIGNOFF OPEN`: every row is met but the supply power, 1.004 mW at tt against 1 mW,
-which stands in `signoff/pending`. A read costs 12.52 pJ (columns 7.47, decoder 3.10, controller
-1.95, write drivers 0.00) and a write 7.45 pJ (columns 1.94, decoder 2.91, controller 1.88, write
-drivers 0.72), from the power bench's split in the same run. The latch capture took the controller
-from 2.20 and 2.77 pJ to 1.95 and 1.88 pJ a read and a write, and the levers tried are in
-doc/design_notes.md (Supply power by block). The controller's slow setup slack, unmet before, is
-met: every bound of the flow's constraints now comes from a transistor figure at its corner.
+The run ended `SIGNOFF PASS`, with every row met. The supply power is 0.920 mW at tt. A read costs
+11.02 pJ (columns 6.19, decoder 2.87, controller 1.96, write drivers 0.00) and a write 7.37 pJ
+(columns 1.83, decoder 2.91, controller 1.90, write drivers 0.73), from the power bench's split in
+the same run, which adds up to 0.03% below avg_mw. The sense amplifier is sized to the 9 mV budget
+of its offset sigma (input pair 2.4/0.5 um, latch nFETs 4.8/0.3 um, tail 4/0.15 um, 8.85 mV at tt),
+which took a read from 12.57 to 11.02 pJ. The attempts and the power transient's stall on the way
+are in doc/design_notes.md (Sense amplifier at the offset budget).
 
 The pattern bench also prints the read path of its last read at the far column, the lead from word
 line to sae (the smaller of the near and the far column, over every read), and the race margin: the
@@ -103,54 +104,62 @@ margin over the delay of the pair from acc to en_s). The same CI run gave:
 
 | Corner | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Lead | Differential | Race margin | Inverter delays | pre_n to wd_en |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.538 ns | 0.41 ns | 0.12 ns | 0.28 ns | 0.17 ns | 0.52 ns | 0.167 ns | 480 mV | 0.617 ns | 10.4 | 0.218 ns |
-| ss | 2.246 ns | 0.63 ns | 0.17 ns | 0.41 ns | 0.25 ns | 0.75 ns | 0.248 ns | 370 mV | 0.406 ns | 4.7 | 0.315 ns |
-| ff | 1.073 ns | 0.29 ns | 0.09 ns | 0.20 ns | 0.14 ns | 0.36 ns | 0.131 ns | 647 mV | 0.658 ns | 15.4 | 0.155 ns |
-| sf | 1.834 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.65 ns | 0.218 ns | 534 mV | 0.524 ns | 7.3 | 0.273 ns |
-| fs | 1.870 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.65 ns | 0.200 ns | 307 mV | 0.628 ns | 8.8 | 0.263 ns |
+| tt | 1.560 ns | 0.41 ns | 0.12 ns | 0.28 ns | 0.19 ns | 0.54 ns | 0.178 ns | 569 mV | 0.617 ns | 10.4 | 0.216 ns |
+| ss | 2.275 ns | 0.63 ns | 0.17 ns | 0.41 ns | 0.26 ns | 0.79 ns | 0.250 ns | 421 mV | 0.406 ns | 4.7 | 0.315 ns |
+| ff | 1.097 ns | 0.29 ns | 0.09 ns | 0.20 ns | 0.14 ns | 0.37 ns | 0.136 ns | 748 mV | 0.658 ns | 15.4 | 0.155 ns |
+| sf | 1.858 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.67 ns | 0.219 ns | 592 mV | 0.524 ns | 7.3 | 0.273 ns |
+| fs | 1.905 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.67 ns | 0.204 ns | 339 mV | 0.628 ns | 8.8 | 0.263 ns |
 
-Read access at ss fell from 2.893 ns to 2.246 ns with the latch capture, within the plan's goal of
-2.6 ns. The lead at ss and fs is above what 6 sigma over mismatch needs for a written cell (215 ps
-at ss and 179 ps at fs, from `make readpath_mismatch` on the extracted column, recorded in
-doc/design_notes.md). In every third cycle of the pattern the inputs arrive 0.79 ns before the edge,
-5 ps past the worst setup time (0.795 ns at ss, 0.80 ns in the datasheet), and in the cycle after
-the next they change the hold time (0.27 ns) after it.
+Read access at ss is 2.275 ns, within the plan's goal of 2.6 ns. The smaller amplifier decides
+about 40 ps later at ss, and the differential at sae is larger (421 against 370 mV at ss in the CI
+run of commit affd8af) on a bit line about 2 fF lighter.
+The lead at ss and fs is above what 6 sigma over mismatch needs for a written cell with this
+amplifier (226 ps at ss and 194 ps at fs, from 100 seeded samples at each corner of the read-path
+bench on the extracted column, recorded in doc/design_notes.md). In every third cycle of the
+pattern the inputs arrive 0.79 ns before the edge, 5 ps past the worst setup time (0.795 ns at ss,
+0.80 ns in the datasheet), and in the cycle after the next they change the hold time (0.27 ns)
+after it.
 
 The drawn column alone, in `signoff run signoff/column.toml` of the same CI run, ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's rules, antennas and density not run), LVS and its
 row, both values written and read back in its first and last cell with no bit wrong at all five
 corners, on the extracted netlist. Its planted layout fault (a via left out at the amplifier's tail)
 was caught by LVS. The macro's three planted faults were caught by their rows: the sense
-amplifier's input pair at W = 2 um and L = 0.15 um by the offset row, the bitcell's access devices
+amplifier's input pair at W = 1.2 um and L = 0.15 um by the offset row, the bitcell's access devices
 at twice the minimum width by the read SNM row, and the controller's clock gate fed from a flopped
 copy of en by the controller's bench.
 
+Commits after 74d08a3 add the datasheet's runs and plots, the model's timing typed out again
+(rtl/bacsen_timing.svh), the plot script's merging of sweep runs with its tests, and documents. On
+the final commit the changed tests (tests/test_datasheet_plots.py, test_model_timing.py,
+test_model.py and test_ctrl_bench.py) and `make ctrl_bench` were run again, not the whole of
+`.ci/run`.
+
 ### Cost of CI
 
-That `.ci/run` took 65.4 minutes of wall time and 236.9 CPU minutes (user 14,119 s and system 98 s
-under /usr/bin/time -v, children included) on an 8-core machine (nproc 8) with nothing else
-running, with pytest on eight workers and signoff on five jobs. That is over the 150 CPU minutes
-that a two-core machine can spend within CI's limit, and the budget stands in `signoff/pending`. The
-split below comes from the kernel's process accounting of the same run: each make target's process
-tree, and each ngspice process of a deck bench matched to the run folder whose log closed with it.
+`.ci/run` confined to two cores took 72.2 minutes of wall time and 140.5 CPU minutes (user 8,338 s
+and system 93 s under /usr/bin/time -v, children included), in a clean clone with an empty HOME
+under `taskset -c 0,1`, so nproc gave 2, pytest ran on two workers and signoff on two jobs. Other
+runs of the datasheet shared the machine's remaining six cores for its first 58 minutes. The split
+below comes from the kernel's process accounting of the same run: each make target's process tree,
+and each ngspice process of a deck bench matched to the run folder whose log closed with it.
 
 | Part | CPU minutes | Wall minutes |
 |---|---|---|
-| `make ctrl` (synthesis, the stock flow, the cell extraction) | 1.2 | 1.2 |
-| pytest, 283 tests on eight workers | 28.0 | 4.5 |
-| `signoff run signoff/bacsen.toml` | 204.5 | 59.1 |
-| of which pattern, five corners | 135.2 | about 30 a run |
-| of which power, tt | 24.8 | 24.8 |
-| of which offset_column, 30 samples | 19.8 | |
-| of which offset, 30 samples | 4.9 | |
-| of which the offset fault, 30 samples | 7.9 | |
-| of which snm, model, leakage, ctrl_flow, ctrl_bench, ctrl_reset | 11.9 | |
-| `signoff run signoff/column.toml` | 2.6 | 0.6 |
+| `make ctrl` (synthesis, the stock flow, the cell extraction) | 0.8 | 0.9 |
+| pytest, 291 tests on two workers | 12.8 | 7.4 |
+| `signoff run signoff/bacsen.toml` | 125.4 | 63.3 |
+| of which pattern, five corners | 90.3 | about 17 a run, two at a time |
+| of which offset_column, 30 samples | 11.7 | |
+| of which the offset fault, 30 samples | 6.4 | |
+| of which power, tt | 5.5 | |
+| of which offset, 30 samples | 3.5 | |
+| of which snm, model, leakage, the snm fault, ctrl_flow, ctrl_bench, ctrl_reset | 8.0 | |
+| `signoff run signoff/column.toml` | 1.0 | 0.7 |
 
-A pattern run of the latch capture takes about 27 CPU minutes with five beside it, against 22 for
-the 41-cycle pattern of the flop design, although it has 35 cycles. The power run took 24.8 minutes
-against about 10 on the flop design. Each whole-macro run holds about 3.8 GB, which is why
-`make test` runs signoff with five jobs.
+The power bench drives each block's supply from its own source to ground, which took it from 24.8
+CPU minutes to 5.5. Each whole-macro run holds about 3.8 GB, so `make test` runs at most five
+signoff jobs, and no more than there are cores.
 
 ## Layout
 

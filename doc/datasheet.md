@@ -101,13 +101,9 @@ under Waveforms below.
 | wd_en | fall | 7.32 |  |
 | pre_n, precharge on | fall | 8.14 | 8.14 |
 
-The read path of the pattern bench splits as follows at the far column. These are runs outside CI,
-`signoff sim signoff/bacsen.toml pattern --corner C --out build/plots/pattern_C` for each corner C,
-at tt on commit 7c2c987 and at the other corners on commit 5152b93, whose circuits and decks are
-those of commit 7c2c987. The decks of commit 7c2c987 also started the row lines, strobes and
-controller outputs at their idle levels, which a later commit dropped (design notes, Sense
-amplifier at the offset budget). The model column is the real-number model with its stage figures simulated
-at each corner (`make model_timing` on commit 5152b93).
+The read path of the pattern bench splits as follows at the far column, in the CI run of commit
+74d08a3. The model column is the real-number model with its stage figures simulated at each corner
+(`make model_timing` on commit 5152b93, whose circuits are those of commit 74d08a3).
 
 | Corner | Read access | Model | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +113,7 @@ at each corner (`make model_timing` on commit 5152b93).
 | sf | 1.858 ns | 1.831 ns | 0.48 ns | 0.14 ns | 0.33 ns | 0.23 ns | 0.67 ns |
 | fs | 1.905 ns | 1.854 ns | 0.52 ns | 0.14 ns | 0.33 ns | 0.21 ns | 0.67 ns |
 
-The same runs gave the figures below, with no bit wrong at any corner. The lead is the smaller of
+The same run gave the figures below, with no bit wrong at any corner. The lead is the smaller of
 the near and far column's time from word line to sae over every read. The race margin is counted in
 delays of the decoder's own inverters, and the last column is the time from pre_n at 90% to the read
 word line at 10% of vdd. At ff the word line reaches 10% of vdd 14 ps before pre_n reaches 90%,
@@ -125,11 +121,11 @@ which signoff/pending lists as precharge_release_ff.
 
 | Corner | Write time | Bit-line differential | Lead, WL to sae | Race margin | pre_n to WL | Bits wrong |
 |---|---|---|---|---|---|---|
-| tt | 0.370 ns | 569 mV | 0.178 ns | 10.4 | 0.020 ns | 0 |
-| ss | 0.612 ns | 421 mV | 0.250 ns | 4.7 | 0.071 ns | 0 |
-| ff | 0.250 ns | 748 mV | 0.136 ns | 15.4 | -0.014 ns | 0 |
-| sf | 0.434 ns | 592 mV | 0.219 ns | 7.3 | 0.033 ns | 0 |
-| fs | 0.450 ns | 339 mV | 0.204 ns | 8.8 | 0.060 ns | 0 |
+| tt | 0.371 ns | 569 mV | 0.178 ns | 10.4 | 0.020 ns | 0 |
+| ss | 0.623 ns | 421 mV | 0.250 ns | 4.7 | 0.071 ns | 0 |
+| ff | 0.254 ns | 748 mV | 0.136 ns | 15.4 | -0.014 ns | 0 |
+| sf | 0.435 ns | 592 mV | 0.219 ns | 7.3 | 0.033 ns | 0 |
+| fs | 0.462 ns | 339 mV | 0.204 ns | 8.8 | 0.060 ns | 0 |
 
 ## Operating range
 
@@ -156,32 +152,29 @@ figure applies.
 ## Characteristics
 
 Every figure below comes from `signoff run signoff/bacsen.toml` as run by `.ci/run` in a clean clone
-of commit affd8af (spec/table.md of that run). A whole-macro figure comes from the macro with the
+of commit 74d08a3 (spec/table.md of that run). A whole-macro figure comes from the macro with the
 extracted column in all sixteen places, the controller as its routed netlist on the kit's extracted
 cell layouts, and the decoder and write drivers as schematics with junction areas and estimated
 wire. signoff prints such a figure as "on the schematic", because some blocks of the netlist have
-no layout. That run predates commits cee0d14 and 7c2c987, which resized the sense amplifier and
-scaled its sae driver, and the table will be replaced by the next CI run. Figures of commit 7c2c987
-from runs outside CI are given under Operation (read path), Supply power, Sense-amplifier offset and
-Read access over supply and temperature.
+no layout.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Write-then-read of all 16 words, bits wrong, typical | at most 0 | 0 | tt | macro, extracted column | met |
 | Write-then-read of all 16 words, bits wrong, every corner | at most 0 | 0 | all five corners | macro, extracted column | met |
-| Read access, clock edge to valid output | at most 3.0 ns | 2.246 ns | ss | macro, extracted column | met |
-| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.624 ns | ss | macro, extracted column | met |
-| Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 6.33 mV | tt, 30 samples | sense amplifier schematic | met |
-| Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.109 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.341 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Bit-line differential at sense enable | at least 72 mV | 307 mV | fs | macro, extracted column | met |
+| Read access, clock edge to valid output | at most 3.0 ns | 2.275 ns | ss | macro, extracted column | met |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.623 ns | ss | macro, extracted column | met |
+| Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 8.85 mV | tt, 30 samples | sense amplifier schematic | met |
+| Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.749 mV | tt, 30 samples | amplifier in the extracted column | met |
+| Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.974 mV | tt, 30 samples | amplifier in the extracted column | met |
+| Bit-line differential at sense enable | at least 72 mV | 339 mV | fs | macro, extracted column | met |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 mV | 184 mV | ss, -40 C | bitcell schematic | met |
-| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 1.004 mW | tt | macro, extracted column | **not met** |
-| Race margin of the captured inputs and word lines | at least 2 inverter delays | 4.73 | ss | macro, extracted column | met |
+| Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 0.920 mW | tt | macro, extracted column | met |
+| Race margin of the captured inputs and word lines | at least 2 inverter delays | 4.70 | ss | macro, extracted column | met |
 | Array leakage, fast corner, 125 C (stretch) | at most 1 uA | 0.447 uA | ff, 125 C | 256 bitcell schematics | met |
-| Read access at typical, transistors (stretch) | none | 1.538 ns | tt | macro, extracted column | measured |
-| Read access at typical, real-number model (stretch) | none | 1.491 ns | tt | model | measured |
-| Model against transistors, read access at typical | at most 10% | 3.1% | tt | model and macro | met |
+| Read access at typical, transistors (stretch) | none | 1.560 ns | tt | macro, extracted column | measured |
+| Read access at typical, real-number model (stretch) | none | 1.513 ns | tt | model | measured |
+| Model against transistors, read access at typical | at most 10% | 3.0% | tt | model and macro | met |
 | Controller self-checking bench around the macro model, failures | at most 0 | 0 | | RTL controller in the model, Icarus | met |
 | Controller reset test, outputs unknown after reset | at most 0 | 0 | | routed controller in Icarus | met |
 | Controller setup slack, slow corner, 5% derate | at least 0 ns | 0.000 ns | ss_n40C_1v60 | stock flow | met |
@@ -194,16 +187,14 @@ The setup slack of 0 is reported at the capture latches' D pins, which borrow ti
 is open; the output paths have 0.10 ns at slow and 0.12 ns at fast (design notes, Constraints of the
 controller).
 
-In that run the supply power was 1.004 mW against 1 mW. A read cost 12.52 pJ and a write 7.45 pJ
-at tt, of which the sixteen columns took 7.47 pJ of a read and the decoder about 3 pJ of each. The
-latch capture cut the controller's share, and the levers tried are in the design notes. The smaller
-amplifier brings the power at tt to 0.920 mW, as the next table gives.
+The supply power is 0.920 mW at tt, the same in the CI run as in the run outside CI below. A read costs 11.02 pJ and a write 7.37 pJ, of which the
+sixteen columns take 6.19 pJ of a read and the decoder about 2.9 pJ of each.
 
 ### Supply power
 
 The supply power is the mean over alternating writes and reads of opposite data at 100 MHz, from
 the power bench, whose macro drives each block from a supply source of its own. The runs below were
-made outside CI on commit 5152b93, whose circuits and decks are those of commit 7c2c987, each by
+made outside CI on commit 5152b93, whose circuits are those of commit 74d08a3, each by
 `signoff sim signoff/bacsen.toml power` with the options given and `--out` set to its folder. The
 specification's 1 mW applies at tt and 1.8 V only, and the 1.98 V runs bound the supply current
 that an integrator must plan for.
@@ -333,8 +324,7 @@ sized for an offset sigma of 9 mV. The plot gives the input offset of the amplif
 fixed-seed mismatch samples at tt, from `signoff sim signoff/bacsen.toml offset --corner tt
 --samples 30 -j 2 --out build/plots/offset_tt`, made by `make datasheet_runs` on commit 7c2c987
 outside CI. The mean is 1.29 mV and the sigma 8.85 mV (8.848653 mV as signoff printed it), against
-the specification's limit of 12 mV on the sigma. The 6.33 mV under Characteristics is that of the
-larger amplifier before commit cee0d14 (input pair 4/0.5 um, latch nFETs 8/0.3 um, tail 6/0.15 um).
+the specification's limit of 12 mV on the sigma. The CI run of commit 74d08a3 gave the same sigma.
 Each sample's offset is read from its own run log, since values.csv holds only the sigma, and the
 plot script checks that the samples give the same sigma as signoff.
 
