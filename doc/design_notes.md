@@ -1304,12 +1304,15 @@ two. The lever was kept because both moved toward the harder case. The compariso
 README's figures of the CI run of commit 40e9393, rounded to three places, since the 41-cycle run on
 the same tree was ended by the kernel when the machine ran out of memory.
 
-The final `.ci/run` on commit affd8af (clean clone, empty HOME, 8 cores) still spent 236.9 CPU
-minutes against the 150 budget, 135.2 of them in the five pattern runs and 24.8 in the power run.
-Per simulated nanosecond the latch capture's whole-macro runs are a third to half slower than the
-flop design's were (about 27 CPU minutes for 35 cycles against 22 for 41, and 24.8 against about
-10 for the power bench), and the cause was not found in the time this work had. The budget stands
-in signoff/pending.
+The `.ci/run` of commit affd8af spent 236.9 CPU minutes on eight cores with five whole-macro runs
+and eight test workers at once, which slow each other. The latch capture is not slower per
+simulated nanosecond than the flop design (2.62 against 2.78 CPU s a ns at tt, side by side on one
+machine), and the power bench's cost came from the 0 V sources in series with each block's supply.
+The figure that matters is the wall time on two cores. `.ci/run` of commit 74d08a3, confined to two
+cores with `taskset -c 0,1` in a clean clone with an empty HOME, took 72.2 minutes of wall time and
+140.5 CPU minutes, within the 75 minutes that leave room for the 64-word variant. Its split by part
+is in the README (Cost of CI). The pattern runs took 90.3 of those minutes, about 18 each, and the
+power run 5.5, against 24.8 with the 0 V sources.
 
 ### Crossings of the latch capture
 
