@@ -378,7 +378,9 @@ are a sizing and a measurement, not an architecture, so the plan was not put to 
      - power bench (split_gap_pct) and tests/test_power_split.py; its CPU minutes in the README.
    * - N3
      - CI's CPU minutes were taken with eight cores busy, which says neither whether CI fits a
-       two-core machine nor what slowed it.
+       two-core machine nor what slowed it. A pattern run at tt costs 2.62 CPU s a simulated ns
+       on the latch capture (commit caa1dc1) and 2.78 on the flop design (commit 955f48a), side
+       by side on one machine, so the design did not get slower.
      - Serious
      - ``.ci/run`` is timed on a clean clone confined to two cores with an empty HOME, and the
        README records its wall time, CPU minutes and each bench's share.

@@ -1306,8 +1306,8 @@ the same tree was ended by the kernel when the machine ran out of memory.
 
 The `.ci/run` of commit affd8af spent 236.9 CPU minutes on eight cores with five whole-macro runs
 and eight test workers at once, which slow each other. The latch capture is not slower per
-simulated nanosecond than the flop design (2.62 against 2.78 CPU s a ns at tt, side by side on one
-machine), and the power bench's cost came from the 0 V sources in series with each block's supply.
+simulated nanosecond than the flop design (2.62 against 2.78 CPU s a ns at tt, runs of commits caa1dc1
+and 955f48a side by side on one machine, design review finding N3), and the power bench's cost came from the 0 V sources in series with each block's supply.
 The figure that matters is the wall time on two cores. `.ci/run` of commit 74d08a3, confined to two
 cores with `taskset -c 0,1` in a clean clone with an empty HOME, took 72.2 minutes of wall time and
 140.5 CPU minutes, within the 75 minutes that leave room for the 64-word variant. Its split by part
