@@ -129,33 +129,33 @@ amplifier's input pair at W = 1.2 um and L = 0.15 um by the offset row, the bitc
 at twice the minimum width by the read SNM row, and the controller's clock gate fed from a flopped
 copy of en by the controller's bench.
 
-Commits after 74d08a3 add the datasheet's runs and plots, the model's timing typed out again
-(rtl/bacsen_timing.svh), the plot script's merging of sweep runs with its tests, and documents. On
-the final commit the changed tests (tests/test_datasheet_plots.py, test_model_timing.py,
-test_model.py and test_ctrl_bench.py) and `make ctrl_bench` were run again, not the whole of
-`.ci/run`.
+A second `.ci/run`, on commit b08e3d4 under the same conditions, gave exactly the same table and
+values.csv and ended `SIGNOFF PASS` on both configurations. Its commit adds the datasheet's runs and
+plots, the model's timing typed out again (rtl/bacsen_timing.svh), the plot script's merging of
+sweep runs with its tests, and documents. The commits after it change only documents.
 
 ### Cost of CI
 
-`.ci/run` confined to two cores took 72.2 minutes of wall time and 140.5 CPU minutes (user 8,338 s
-and system 93 s under /usr/bin/time -v, children included), in a clean clone with an empty HOME
-under `taskset -c 0,1`, so nproc gave 2, pytest ran on two workers and signoff on two jobs. Other
-runs of the datasheet shared the machine's remaining six cores for its first 58 minutes. The split
-below comes from the kernel's process accounting of the same run: each make target's process tree,
-and each ngspice process of a deck bench matched to the run folder whose log closed with it.
+`.ci/run` confined to two cores took 70.3 minutes of wall time and 137.0 CPU minutes (user 8,129 s
+and system 92 s under /usr/bin/time -v, children included), on commit b08e3d4 in a clean clone with
+an empty HOME under `taskset -c 0,1`, so nproc gave 2, pytest ran on two workers and signoff on two
+jobs, with nothing else running on the machine. The run of commit 74d08a3 took 72.2 minutes and
+140.5 CPU minutes while other runs shared the remaining six cores. The split below comes from the
+kernel's process accounting of the run of commit b08e3d4: each make target's process tree, and
+each ngspice process of a deck bench matched to the run folder whose log closed with it.
 
 | Part | CPU minutes | Wall minutes |
 |---|---|---|
-| `make ctrl` (synthesis, the stock flow, the cell extraction) | 0.8 | 0.9 |
-| pytest, 291 tests on two workers | 12.8 | 7.4 |
-| `signoff run signoff/bacsen.toml` | 125.4 | 63.3 |
-| of which pattern, five corners | 90.3 | about 17 a run, two at a time |
-| of which offset_column, 30 samples | 11.7 | |
-| of which the offset fault, 30 samples | 6.4 | |
+| `make ctrl` (synthesis, the stock flow, the cell extraction) | 0.8 | 0.8 |
+| pytest, 294 tests on two workers | 13.2 | 7.4 |
+| `signoff run signoff/bacsen.toml` | 121.5 | 61.4 |
+| of which pattern, five corners | 86.9 | about 17 a run, two at a time |
+| of which offset_column, 30 samples | 12.4 | |
+| of which the offset fault, 30 samples | 6.3 | |
 | of which power, tt | 5.5 | |
 | of which offset, 30 samples | 3.5 | |
-| of which snm, model, leakage, the snm fault, ctrl_flow, ctrl_bench, ctrl_reset | 8.0 | |
-| `signoff run signoff/column.toml` | 1.0 | 0.7 |
+| of which snm, model, leakage, the snm fault, ctrl_flow, ctrl_bench, ctrl_reset | 6.9 | |
+| `signoff run signoff/column.toml` | 1.0 | 0.6 |
 
 The power bench drives each block's supply from its own source to ground, which took it from 24.8
 CPU minutes to 5.5. Each whole-macro run holds about 3.8 GB, so `make test` runs at most five

@@ -1310,7 +1310,9 @@ simulated nanosecond than the flop design (2.62 against 2.78 CPU s a ns at tt, r
 and 955f48a side by side on one machine, design review finding N3), and the power bench's cost came from the 0 V sources in series with each block's supply.
 The figure that matters is the wall time on two cores. `.ci/run` of commit 74d08a3, confined to two
 cores with `taskset -c 0,1` in a clean clone with an empty HOME, took 72.2 minutes of wall time and
-140.5 CPU minutes, within the 75 minutes that leave room for the 64-word variant. Its split by part
+140.5 CPU minutes, while other runs shared the remaining cores, and that of commit b08e3d4 with
+nothing else running took 70.3 minutes and 137.0 CPU minutes, both within the 75 minutes that
+leave room for the 64-word variant. Its split by part
 is in the README (Cost of CI). The pattern runs took 90.3 of those minutes, about 18 each, and the
 power run 5.5, against 24.8 with the 0 V sources.
 
