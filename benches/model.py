@@ -302,10 +302,19 @@ def row_deck(header, netlist, loads):
     return "\n".join(lines)
 
 
+def decoder_sizes(instance):
+    """wn and wp of one inverter card of circuits/row_decoder.spice, so the decks here follow the decoder."""
+    text = (ROOT / "circuits" / "row_decoder.spice").read_text()
+    cards = re.findall(rf"^{instance} \S+ \S+ vdd vss dec_inv (wn=\S+ wp=\S+)$", text, flags=re.M)
+    if len(cards) != 1:
+        raise ValueError(f"row_decoder.spice holds {len(cards)} inverter cards named {instance}")
+    return cards[0]
+
+
 def word_line_driver(name, source_node, out_node):
     """The decoder's two-stage word-line driver."""
-    return [f"x{name}_a {source_node} {name}_mid vdd 0 dec_inv wn=0.5 wp=1",
-            f"x{name}_b {name}_mid {out_node} vdd 0 dec_inv wn=1.5 wp=3"]
+    return [f"x{name}_a {source_node} {name}_mid vdd 0 dec_inv {decoder_sizes('xw1a')}",
+            f"x{name}_b {name}_mid {out_node} vdd 0 dec_inv {decoder_sizes('xw1b')}"]
 
 
 def cell_deck(header, netlist, loads, t_wl_sae):
@@ -395,9 +404,9 @@ def sense_deck(header, netlist, loads, source_leads):
         lines.append(f"cwl2_{row} wl2_{row} 0 {rest_wl:.4g}")
     # sae through the decoder's last three inverters
     lines.append(f"vsae sae_src 0 pwl({' '.join(sae)})")
-    lines.append("xsae_inv sae_src sae_pre vdd 0 dec_inv wn=1 wp=2")
-    lines.append("xsae_drive sae_pre sae_mid vdd 0 dec_inv wn=2 wp=4")
-    lines.append("xsae_last sae_mid sae vdd 0 dec_inv wn=5.5 wp=11")
+    lines.append(f"xsae_inv sae_src sae_pre vdd 0 dec_inv {decoder_sizes('xad1')}")
+    lines.append(f"xsae_drive sae_pre sae_mid vdd 0 dec_inv {decoder_sizes('xad2')}")
+    lines.append(f"xsae_last sae_mid sae vdd 0 dec_inv {decoder_sizes('xad3')}")
     lines.append(f"csae sae 0 {rest_sae:.4g}")
     values = [0] * ROWS
     values[15] = 1

@@ -218,3 +218,20 @@ def test_window_without_a_figure_fails():
     del row["t_clk_en"]
     with pytest.raises(model.MeasureError):
         model.input_window(row)
+
+
+# driver sizes taken from the decoder
+
+def test_sae_driver_follows_the_decoder():
+    assert [model.decoder_sizes(name) for name in ("xad1", "xad2", "xad3")] == ["wn=1 wp=2", "wn=2 wp=4",
+                                                                               "wn=5.5 wp=11"]
+
+
+def test_word_line_driver_follows_the_decoder():
+    assert model.word_line_driver("w", "in", "out") == ["xw_a in w_mid vdd 0 dec_inv wn=0.5 wp=1",
+                                                        "xw_b w_mid out vdd 0 dec_inv wn=1.5 wp=3"]
+
+
+def test_unknown_decoder_card_fails():
+    with pytest.raises(ValueError, match="0 inverter cards"):
+        model.decoder_sizes("xnone")
