@@ -132,7 +132,10 @@ copy of en by the controller's bench.
 A second `.ci/run`, on commit b08e3d4 under the same conditions, gave exactly the same table and
 values.csv and ended `SIGNOFF PASS` on both configurations. Its commit adds the datasheet's runs and
 plots, the model's timing typed out again (rtl/bacsen_timing.svh), the plot script's merging of
-sweep runs with its tests, and documents. The commits after it change only documents.
+sweep runs with its tests, and documents. After it, one commit lets the model bench read its
+word-line and sae driver sizes from circuits/row_decoder.spice in place of a copy. Its decks are
+unchanged, tests/test_model.py passes, and the model bench at tt gave the same 1.513 ns. The other
+commits after it change only documents.
 
 ### Cost of CI
 
