@@ -1,4 +1,4 @@
-* one bit-line column: sixteen bitcells, precharge at the top, sense amplifier at the bottom
+* one bit-line column: 16 bitcells, precharge at the top, sense amplifier at the bottom
 * typed out by scripts/gen_macro.py; edit the script, not this file
 
 .subckt column bl blb wl1_0 wl1_1 wl1_2 wl1_3 wl1_4 wl1_5 wl1_6 wl1_7 wl1_8 wl1_9 wl1_10 wl1_11

@@ -37,22 +37,22 @@ def bus(name, count):
     return " ".join(f"{name}_{i}" for i in range(count))
 
 
-def column():
-    ports = f"bl blb {bus('wl1', ROWS)} {bus('wl2', ROWS)} {bus('br', ROWS)} pre_n sae dout vdd vss"
+def column(rows=ROWS, name="column"):
+    ports = f"bl blb {bus('wl1', rows)} {bus('wl2', rows)} {bus('br', rows)} pre_n sae dout vdd vss"
     lines = [
-        "* one bit-line column: sixteen bitcells, precharge at the top, sense amplifier at the bottom",
+        f"* one bit-line column: {rows} bitcells, precharge at the top, sense amplifier at the bottom",
         "* typed out by scripts/gen_macro.py; edit the script, not this file",
         "",
-        wrap(f".subckt column {ports}"),
+        wrap(f".subckt {name} {ports}"),
         "",
         "* precharge and equalizer",
         "xpre bl blb pre_n vdd precharge",
         "",
         "* cells",
     ]
-    for row in range(ROWS):
+    for row in range(rows):
         lines.append(f"xcell{row} bl blb wl1_{row} wl2_{row} br_{row} vdd vss bitcell")
-    lines += ["", "* sense amplifier", "xsense bl blb sae dout vdd vss sense_amp", ".ends column", ""]
+    lines += ["", "* sense amplifier", "xsense bl blb sae dout vdd vss sense_amp", f".ends {name}", ""]
     return "\n".join(lines)
 
 
@@ -189,6 +189,7 @@ def split_macro():
 def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
     (root / "circuits" / "column.spice").write_text(column())
+    (root / "circuits" / "column64.spice").write_text(column(64, "column64"))
     (root / "circuits" / "bacsen.spice").write_text(macro())
     (root / "circuits" / "bacsen_split.spice").write_text(split_macro())
 

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = {
-    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/bacsen.spice", "circuits/bacsen_split.spice"],
+    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/column64.spice", "circuits/bacsen.spice", "circuits/bacsen_split.spice"],
     "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp", "benches/waves.sp"],
 }
 
