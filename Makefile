@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing \
+.PHONY: all pattern ctrl ctrl64 ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing \
 	datasheet_runs datasheet_plots datasheet_sweep clean
 
 # main job: the pattern bench at typical
@@ -35,6 +35,28 @@ $(CTRL_BUILD)/bacsen_ctrl.spice: $(CTRL_ROUTED).json $(CTRL_BUILD)/bacsen_ctrl.j
 		$(CTRL_BUILD)/bacsen_ctrl.nom.spef $(CTRL_BUILD)/cells.spice scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $@ --port-order $(CTRL_BUILD)/bacsen_ctrl.json \
 		--spef $(CTRL_BUILD)/bacsen_ctrl.nom.spef --cells $(CTRL_BUILD)/cells.spice
+
+# the 64-word controller through the same flow
+CTRL64_BUILD := build/ctrl64
+CTRL64_ROUTED := $(CTRL64_BUILD)/bacsen_ctrl64_routed
+
+ctrl64: $(CTRL64_BUILD)/bacsen_ctrl64.spice
+
+$(CTRL64_BUILD)/bacsen_ctrl64.json $(CTRL64_ROUTED).v $(CTRL64_BUILD)/bacsen_ctrl64.nom.spef &: rtl/bacsen_ctrl.sv \
+		scripts/synth_ctrl.tcl scripts/ctrl_flow.py $(wildcard flow/*)
+	mkdir -p $(CTRL64_BUILD)
+	$(PYTHON) scripts/ctrl_flow.py --design bacsen_ctrl64 --out $(CTRL64_BUILD) > $(CTRL64_BUILD)/ctrl_flow.txt
+
+$(CTRL64_ROUTED).json: $(CTRL64_ROUTED).v
+	yosys -q -p "read_liberty -lib $(CTRL_LIBERTY); read_verilog $<; hierarchy -check -top bacsen_ctrl64; write_json $@"
+
+$(CTRL64_BUILD)/cells.spice: $(CTRL64_ROUTED).json scripts/extract_cells.py
+	$(PYTHON) scripts/extract_cells.py $< $@
+
+$(CTRL64_BUILD)/bacsen_ctrl64.spice: $(CTRL64_ROUTED).json $(CTRL64_BUILD)/bacsen_ctrl64.json \
+		$(CTRL64_BUILD)/bacsen_ctrl64.nom.spef $(CTRL64_BUILD)/cells.spice scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $@ --port-order $(CTRL64_BUILD)/bacsen_ctrl64.json \
+		--spef $(CTRL64_BUILD)/bacsen_ctrl64.nom.spef --cells $(CTRL64_BUILD)/cells.spice
 
 ctrl_reset: $(CTRL_ROUTED).v
 	CTRL_NETLIST=$< sh benches/ctrl_reset.sh

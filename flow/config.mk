@@ -1,4 +1,5 @@
-export DESIGN_NAME = bacsen_ctrl
+# CTRL_TOP names the 64-word controller, bacsen_ctrl64, when the flow script is asked for it
+export DESIGN_NAME = $(or $(CTRL_TOP),bacsen_ctrl)
 export PLATFORM = sky130hd
 
 # the project's own gate netlist goes in, so the flow places exactly what the benches simulate

@@ -9,7 +9,7 @@ if {[file extension $design] eq ".odb"} {
     read_lef $::env(CTRL_TECH_LEF)
     read_lef $::env(CTRL_CELL_LEF)
     read_verilog $design
-    link_design bacsen_ctrl
+    link_design $::env(CTRL_TOP)
 }
 
 set ::clock_tree_built 1

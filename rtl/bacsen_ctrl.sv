@@ -1,12 +1,14 @@
-module bacsen_ctrl (
+module bacsen_ctrl #(
+    parameter int ADDR_BITS = 4
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic        we,
-    input  logic [3:0]  addr,
+    input  logic [ADDR_BITS-1:0] addr,
     input  logic [15:0] din,
     input  logic        pre_n,
-    output logic [3:0]  addr_q,
+    output logic [ADDR_BITS-1:0] addr_q,
     output logic [15:0] din_q,
     output logic        rd,
     output logic        wr,
@@ -21,7 +23,7 @@ module bacsen_ctrl (
     logic        we_n;
     logic        rd_next;
     logic        wr_next;
-    logic [3:0]  addr_held;
+    logic [ADDR_BITS-1:0] addr_held;
     logic [15:0] din_held;
 
     // clkbuf_16 keeps the edge that closes the latches under 0.1 ns at ss
@@ -72,7 +74,7 @@ module bacsen_ctrl (
         .X(wr_next)
     );
 
-    for (genvar i = 0; i < 4; i++) begin : address_hold
+    for (genvar i = 0; i < ADDR_BITS; i++) begin : address_hold
         sky130_fd_sc_hd__buf_1 buffer (
             .A(addr[i]),
             .X(addr_held[i])
@@ -86,7 +88,7 @@ module bacsen_ctrl (
         );
     end
 
-    for (genvar i = 0; i < 4; i++) begin : address_latch
+    for (genvar i = 0; i < ADDR_BITS; i++) begin : address_latch
         sky130_fd_sc_hd__dlrtp_2 latch (
             .D(addr_held[i]),
             .GATE(capture_open),

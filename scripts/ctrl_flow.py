@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW_DIR = ROOT / "flow"
 PLATFORM = "sky130hd"
-DESIGN = "bacsen_ctrl"
+# the 16-word controller, or the 64-word one with its six address bits
+DESIGNS = ("bacsen_ctrl", "bacsen_ctrl64")
 
 # Liberty view and extraction rules of each timing corner
 CORNERS = {
@@ -104,7 +105,10 @@ def run(command, log, **options):
 
 
 class Flow:
-    def __init__(self, out):
+    def __init__(self, out, design=DESIGNS[0]):
+        if design not in DESIGNS:
+            raise FlowError(f"no controller is named {design}")
+        self.design = design
         self.out = out.resolve()
         try:
             self.pdk = Path(os.environ["PDK_ROOT"])
@@ -114,8 +118,8 @@ class Flow:
         self.liberty = self.pdk / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
         self.rules = self.pdk / "sky130A/libs.tech/openlane"
         self.work = self.out / "flow"
-        self.results = self.work / "results" / PLATFORM / DESIGN / "base"
-        self.logs = self.work / "logs" / PLATFORM / DESIGN / "base"
+        self.results = self.work / "results" / PLATFORM / design / "base"
+        self.logs = self.work / "logs" / PLATFORM / design / "base"
         for path in (self.liberty, self.rules, self.flow_home / "Makefile"):
             if not path.exists():
                 raise FlowError(f"{path} is missing")
@@ -123,8 +127,8 @@ class Flow:
 
     def synthesize(self):
         run(["yosys", "-q", "-c", "scripts/synth_ctrl.tcl"], self.out / "synth.log",
-            cwd=ROOT, env=dict(os.environ, CTRL_BUILD=str(self.out)))
-        return self.out / f"{DESIGN}.v"
+            cwd=ROOT, env=dict(os.environ, CTRL_BUILD=str(self.out), CTRL_TOP=self.design))
+        return self.out / f"{self.design}.v"
 
     def timing(self, name, view, design, rc=None, bounds=None):
         """One Liberty view in one session; bounds names the corner whose figures the constraints take,
@@ -136,6 +140,7 @@ class Flow:
         lef = self.flow_home / "platforms" / PLATFORM / "lef"
         env = dict(os.environ,
                    CTRL_DESIGN=str(design),
+                   CTRL_TOP=self.design,
                    CTRL_LIBERTY=str(self.liberty / f"sky130_fd_sc_hd__{view}.lib"),
                    CTRL_TECH_LEF=str(lef / "sky130_fd_sc_hd.tlef"),
                    CTRL_CELL_LEF=str(lef / "sky130_fd_sc_hd_merged.lef"),
@@ -144,7 +149,7 @@ class Flow:
         stage = "routed" if rc else "synth"
         if rc:
             env["CTRL_RCX_RULES"] = str(self.rules / f"rules.openrcx.sky130A.{rc}.calibre")
-            env["CTRL_SPEF"] = str(self.out / f"{DESIGN}.{rc}.spef")
+            env["CTRL_SPEF"] = str(self.out / f"{self.design}.{rc}.spef")
         log = self.out / f"timing_{stage}_{name}.log"
         run(["openroad", "-no_init", "-exit", str(FLOW_DIR / "timing.tcl")], log, env=env)
         return parse_figures(read(log), TIMING_NAMES)
@@ -152,7 +157,7 @@ class Flow:
     def place_and_route(self, netlist):
         self.work.mkdir(parents=True, exist_ok=True)
         env = {name: value for name, value in os.environ.items() if name != "CTRL_CORNER"}
-        env.update(CTRL_NETLIST=str(netlist.resolve()), CTRL_FLOW_DIR=str(FLOW_DIR))
+        env.update(CTRL_NETLIST=str(netlist.resolve()), CTRL_FLOW_DIR=str(FLOW_DIR), CTRL_TOP=self.design)
         run(["make", "-f", str(self.flow_home / "Makefile"),
              f"FLOW_HOME={self.flow_home}", f"WORK_HOME={self.work}",
              f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", "NUM_CORES=2", "finish"],
@@ -162,12 +167,13 @@ class Flow:
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, type=Path, help="run folder")
+    parser.add_argument("--design", default=DESIGNS[0], help=f"one of {', '.join(DESIGNS)}")
     parser.add_argument("--netlist", type=Path,
                         help="synthesized netlist (default: synthesize into the run folder)")
     arguments = parser.parse_args(argv)
 
     try:
-        flow = Flow(arguments.out)
+        flow = Flow(arguments.out, arguments.design)
         netlist = arguments.netlist or flow.synthesize()
         if not netlist.is_file():
             raise FlowError(f"{netlist} is missing")
@@ -189,7 +195,7 @@ def main(argv=None):
         after = {corner: flow.timing(corner, view, final, rc=rc) for corner, (view, rc) in CORNERS.items()}
         # the SPICE view's wire at nominal RC, timed against the fast bounds
         flow.timing("typical", TYPICAL[0], final, rc=TYPICAL[1], bounds="fast")
-        shutil.copyfile(routed, flow.out / f"{DESIGN}_routed.v")
+        shutil.copyfile(routed, flow.out / f"{flow.design}_routed.v")
     except FlowError as error:
         print(f"ctrl_flow: error: {error}", file=sys.stderr)
         return 1
