@@ -3,7 +3,7 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl64 ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing \
+.PHONY: all pattern bacsen64_whole ctrl ctrl64 ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing \
 	datasheet_runs datasheet_plots datasheet_sweep clean
 
 # main job: the pattern bench at typical
@@ -95,7 +95,7 @@ pytest: ctrl
 # than the cores, since parallel whole-macro runs slow each other
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && n=5; echo $$n)
 
-signoff: ctrl
+signoff: ctrl ctrl64
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
 		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
@@ -115,6 +115,13 @@ readpath_mismatch:
 		$(PYTHON) benches/readpath_stats.py $(READPATH_OUT)/$$corner/spec/readpath --samples $(READPATH_SAMPLES) || status=1; \
 	done; \
 	exit $$status
+
+# the whole 64-word variant's pattern, outside CI; each run holds about 10 GB, so two at most
+BACSEN64_CORNERS ?= tt
+BACSEN64_OUT ?= build/bacsen64_whole
+
+bacsen64_whole: ctrl64 layout
+	signoff sim signoff/bacsen64.toml pattern64_whole --corner $(BACSEN64_CORNERS) -j 2 --out $(BACSEN64_OUT)
 
 # datasheet runs and plots, outside CI; the waves run holds about 3.7 GB, so it runs alone
 PLOTS_OUT ?= build/plots

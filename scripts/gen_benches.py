@@ -33,6 +33,24 @@ DECK_TOP = """\
 """
 
 
+class Target:
+    """The macro that a deck runs: the 16-word one, or the 64-word variant whole or reduced."""
+
+    def __init__(self, rows=ROWS, reduced=False):
+        variant = gen_macro.Variant(rows, reduced)
+        self.rows = rows
+        self.columns = variant.columns
+        self.address_bits = variant.address_bits
+        self.subckt = variant.name
+        self.replica = variant.replica
+        self.include = f".include ../circuits/{variant.name}.spice"
+        # each predecoder takes this many address bits
+        self.group = self.address_bits // 2
+
+
+MACRO = Target()
+
+
 def bits(word):
     return [(word >> bit) & 1 for bit in range(BITS)]
 
@@ -137,7 +155,7 @@ def input_changes(cycles, setup=INPUT_SETUP, hold=INPUT_HOLD):
     return changes
 
 
-def stimulus(cycles, end, changes=None):
+def stimulus(cycles, end, changes=None, address_bits=4):
     """Sources and pin buffers for clk, rst_n, en, we, addr and din; changes gives the time at which
     each cycle's inputs arrive."""
     if changes is None:
@@ -149,7 +167,7 @@ def stimulus(cycles, end, changes=None):
     clk = [(t, v) for t, v in clk if t < end]
     signals = {"clk": clk, "rst_n": [(0, 0), (edge(0) + 2.0, 1)]}
     levels = {"en": [], "we": []}
-    levels.update({f"addr{i}": [] for i in range(4)})
+    levels.update({f"addr{i}": [] for i in range(address_bits)})
     levels.update({f"din{i}": [] for i in range(BITS)})
     for k, (op, row, data) in enumerate(cycles):
         change = changes[k]
@@ -158,7 +176,7 @@ def stimulus(cycles, end, changes=None):
         word = data if data is not None else 0
         levels["en"].append((change, en))
         levels["we"].append((change, we))
-        for i in range(4):
+        for i in range(address_bits):
             levels[f"addr{i}"].append((change, (row >> i) & 1))
         for i in range(BITS):
             levels[f"din{i}"].append((change, (word >> i) & 1))
@@ -173,10 +191,10 @@ def stimulus(cycles, end, changes=None):
     return lines
 
 
-def macro_instance(split=False):
+def macro_instance(split=False, target=MACRO):
     """The plain macro on one vdd source, or the split copy with each block's port on its own source."""
-    pins = ["clk", "rst_n", "en", "we"] + [f"addr{i}" for i in range(4)]
-    pins += [f"din{i}" for i in range(BITS)] + [f"dout{i}" for i in range(BITS)]
+    pins = ["clk", "rst_n", "en", "we"] + [f"addr{i}" for i in range(target.address_bits)]
+    pins += [f"din{i}" for i in range(BITS)] + [f"dout{i}" for i in target.columns]
     if split:
         ports = [gen_macro.supply_port(block) for block in supply_blocks()]
         lines = ["* block supplies"]
@@ -185,9 +203,9 @@ def macro_instance(split=False):
         card = "xmacro " + " ".join(pins + ports) + " 0 bacsen_split"
     else:
         lines = ["* macro and its output loads", "vmacro vdd 0 {vdd}"]
-        card = "xmacro " + " ".join(pins) + " vdd 0 bacsen"
+        card = "xmacro " + " ".join(pins) + f" vdd 0 {target.subckt}"
     lines += wrap(card)
-    for i in range(BITS):
+    for i in target.columns:
         lines.append(f"xcapture{i} clk_capture dout{i} 0 0 vdrive vdrive capture{i} sky130_fd_sc_hd__dfxtp_1")
         lines.append(f"cdout{i} dout{i} 0 10f")
     lines.append("vcapture clk_capture 0 0")
@@ -219,12 +237,12 @@ def cell(col, row, node):
     return f"v(xmacro.xcol{col}.xcell{row}_{node})"
 
 
-def initial_conditions(values):
+def initial_conditions(values, target=MACRO):
     """values[row] is the word that each row starts with."""
     lines = ["* cells start at the complement of their first write"]
     cards = []
-    for row in range(ROWS):
-        for col in range(BITS):
+    for row in range(target.rows):
+        for col in target.columns:
             q = (values[row] >> col) & 1
             for node, level in (("q", q), ("a", q), ("qb", 1 - q), ("b", 1 - q)):
                 cards.append(f"{cell(col, row, node)}={{{level}*vdd}}")
@@ -233,18 +251,18 @@ def initial_conditions(values):
     return lines
 
 
-def deck_head(title, cycles, end, start, changes=None, split=False):
+def deck_head(title, cycles, end, start, changes=None, split=False, target=MACRO):
     """Title, macro, pin drivers and the starting state of the cells and sense latches.
 
     The runs start from these initial conditions (uic). An operating point with every storage node held
     by .ic spent 15 minutes in gmin stepping at -40 C, and as long at every corner once the column was
     extracted, and the other nodes settle in the reset cycle before the first clock edge."""
-    include = ".include ../circuits/bacsen_split.spice" if split else DECK_TOP.rstrip()
+    include = ".include ../circuits/bacsen_split.spice" if split else target.include
     lines = [title, "", include, "", "* typed out by scripts/gen_benches.py; edit the script, not this file", ""]
-    lines += macro_instance(split) + [""] + stimulus(cycles, end, changes) + [""]
-    lines += initial_conditions(start)
+    lines += macro_instance(split, target) + [""] + stimulus(cycles, end, changes, target.address_bits) + [""]
+    lines += initial_conditions(start, target)
     lines += ["* sense amplifiers start precharged, with dout low"]
-    for col in range(BITS):
+    for col in target.columns:
         sense = f"xmacro.xcol{col}.xsense"
         high = [f"v({sense}_{node})={{vdd}}" for node in ("set_n", "reset_n", "mid_set", "mid_reset", "set_b", "reset_b", "q_n", "dummy")]
         low = [f"v({sense}_{node})=0" for node in ("set", "reset", "q")]
@@ -252,12 +270,15 @@ def deck_head(title, cycles, end, start, changes=None, split=False):
         for i in range(0, len(cards), 4):
             lines.append(".ic " + " ".join(cards[i:i + 4]))
     lines += ["* bit lines start precharged"]
-    for col in range(BITS):
+    for col in target.columns:
         lines.append(f".ic v(xmacro.bl_{col})={{vdd}} v(xmacro.blb_{col})={{vdd}}")
     return lines
 
 
-def pattern_deck(cycles=None):
+PATTERN_TITLE = "* bacsen pattern: sixteen words written and read, every bit compared"
+
+
+def pattern_deck(cycles=None, target=MACRO, title=PATTERN_TITLE):
     if cycles is None:
         cycles = pattern_cycles(choose_data())
     end = edge(len(cycles))
@@ -265,20 +286,24 @@ def pattern_deck(cycles=None):
     for op, row, data in cycles:
         if op == "write" and row not in first:
             first[row] = data
-    start = [first.get(row, 0) ^ 0xFFFF for row in range(ROWS)]
+    start = [first.get(row, 0) ^ 0xFFFF for row in range(target.rows)]
+    columns = target.columns
+    far = BITS - 1
+    far_row = target.rows - 1
+    # the word lines of the rows that the pattern addresses; the 16-word deck keeps every row's
+    rows = range(target.rows) if not target.replica else sorted({row for op, row, _ in cycles if op in ("read", "write")})
 
-    lines = deck_head("* bacsen pattern: sixteen words written and read, every bit compared", cycles, end, start,
-                      input_changes(cycles))
+    lines = deck_head(title, cycles, end, start, input_changes(cycles), target=target)
     lines.append("")
 
     saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)"]
     saves += [f"v(xmacro.{name}_c{c})" for name in ("pre_n", "wd_en") for c in (0, BITS - 1)]
-    saves += [f"v(xmacro.sae_c{c})" for c in range(BITS)]
-    saves += [f"v(dout{i})" for i in range(BITS)]
-    saves += [f"v(xmacro.wl1_{r}_c{c})" for r in range(ROWS) for c in range(BITS)]
-    saves += [f"v(xmacro.{name})" for name in registered(cycles[0])]
-    saves += [f"v(xmacro.bl_{c}) v(xmacro.blb_{c})" for c in range(BITS)]
-    saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(ROWS) for c in range(BITS)]
+    saves += [f"v(xmacro.sae_c{c})" for c in columns]
+    saves += [f"v(dout{i})" for i in columns]
+    saves += [f"v(xmacro.wl1_{r}_c{c})" for r in rows for c in columns]
+    saves += [f"v(xmacro.{name})" for name in registered(cycles[0], target)]
+    saves += [f"v(xmacro.bl_{c}) v(xmacro.blb_{c})" for c in columns]
+    saves += [f"{cell(c, r, 'q')} {cell(c, r, 'qb')}" for r in range(target.rows) for c in columns]
     for i in range(0, len(saves), 6):
         lines.append(".save " + " ".join(saves[i:i + 6]))
     lines += ["", f".tran {STEP} {end:g}n uic", "", ".control", "run",
@@ -299,6 +324,8 @@ def pattern_deck(cycles=None):
               "let capture = 0",
               "let lead = 10",
               ""]
+    if target.replica:
+        lines[-1:-1] = ["let bl_diff_far = 10", "let close = 10"]
 
     memory = {}
     dout = [0] * BITS
@@ -306,11 +333,11 @@ def pattern_deck(cycles=None):
         t0 = edge(k)
         lines.append(f"* cycle {k}: {op} row {row}")
         if k > 0 and op in ("read", "write"):
-            lines += rise_race_checks(cycles, k)
+            lines += rise_race_checks(cycles, k, target)
         if k > 0 and cycles[k - 1][0] in ("read", "write"):
-            lines += fall_race_checks(cycles, k)
+            lines += fall_race_checks(cycles, k, target)
             if not arrives_late(k):
-                lines += capture_checks(cycles, k)
+                lines += capture_checks(cycles, k, target)
         if op == "write":
             for col in (0, BITS - 1):
                 lines.append(f"meas tran pr_{k}_{col} when v(xmacro.pre_n_c{col})=half rise=1 td={t0:g}n")
@@ -328,7 +355,11 @@ def pattern_deck(cycles=None):
                 lines.append(f"meas tran wlr_{k}_{col} when v(xmacro.wl1_{row}_c{col})=half rise=1 td={t0:g}n")
                 lines.append(f"meas tran sae_{k}_{col} when v(xmacro.sae_c{col})=half rise=1 td={t0:g}n")
                 lines.append(f"let lead = min(lead, sae_{k}_{col} - wlr_{k}_{col})")
-            for bit in range(BITS):
+                if target.replica:
+                    # the read word line closes from sae, after it
+                    lines.append(f"meas tran wc_{k}_{col} when v(xmacro.wl1_{row}_c{col})=half fall=1 td={t0:g}n")
+                    lines.append(f"let close = min(close, wc_{k}_{col} - sae_{k}_{col})")
+            for bit in columns:
                 value = (word >> bit) & 1
                 lines.append(f"meas tran d_{k}_{bit} find v(dout{bit}) at={t0 + SAMPLE:g}n")
                 if value:
@@ -344,9 +375,11 @@ def pattern_deck(cycles=None):
                 lines.append(f"meas tran blb_{k}_{bit} find v(xmacro.blb_{bit}) {strobe}")
                 sign = "" if value else "-"
                 lines.append(f"let bl_diff = min(bl_diff, {sign}(bl_{k}_{bit} - blb_{k}_{bit}))")
+                if target.replica and row == far_row and bit == far:
+                    lines.append(f"let bl_diff_far = min(bl_diff_far, {sign}(bl_{k}_{bit} - blb_{k}_{bit}))")
             dout = bits(word)
         else:
-            for bit in range(BITS):
+            for bit in columns:
                 held = dout[bit]
                 window = f"from={t0:g}n to={t0 + PERIOD - 0.1:g}n"
                 if held:
@@ -358,7 +391,7 @@ def pattern_deck(cycles=None):
             if op == "write":
                 old = memory.get(row, start[row])
                 memory[row] = data
-                for bit in range(BITS):
+                for bit in columns:
                     new = (data >> bit) & 1
                     if new == (old >> bit) & 1:
                         continue
@@ -370,8 +403,8 @@ def pattern_deck(cycles=None):
 
     stop = end - PERIOD + SAMPLE
     lines.append("* every cell against the expected contents")
-    for row in range(ROWS):
-        for col in range(BITS):
+    for row in range(target.rows):
+        for col in columns:
             value = (memory.get(row, start[row]) >> col) & 1
             lines.append(f"meas tran c_{row}_{col} find {cell(col, row, 'q')} at={stop:g}n")
             lines.append(f"meas tran cb_{row}_{col} find {cell(col, row, 'qb')} at={stop:g}n")
@@ -411,9 +444,73 @@ def pattern_deck(cycles=None):
               "let pre_wl_ns = pre_wl * 1e9",
               "let capture_delay_ns = capture * 1e9",
               "let wl_sae_lead_ns = lead * 1e9",
-              ] + [f'echo "{name} = $&{name}"' for name in FIGURES] + [
-              ".endc", ".end", ""]
+              ]
+    figures = FIGURES
+    if target.replica:
+        # the variant's differential is taken at the far cell of the far column, and the smallest
+        # over every read is printed beside it
+        lines += ["let bl_diff_all_mv = bl_diff_mv",
+                  "let bl_diff_mv = bl_diff_far * 1000",
+                  "let wl_close_after_sae_ns = close * 1e9"]
+        figures = FIGURES + ["bl_diff_all_mv", "wl_close_after_sae_ns"]
+    lines += [f'echo "{name} = $&{name}"' for name in figures] + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# the variant's pattern: every line of both predecoders, the near and the far row
+ROWS64 = (0, 9, 18, 27, 36, 45, 54, 63)
+REDUCED = Target(64, reduced=True)
+WHOLE = Target(64)
+
+
+def pattern64_cycles(words):
+    """words[i] is written to ROWS64[i]. After the first reads, the far row takes the near row's
+    complement and the near row is read right after it (the two share no predecode line), then the
+    near row takes its own complement, so both rows hold both values in every column."""
+    near, far = ROWS64[0], ROWS64[-1]
+    first = words[0]
+    cycles = [("reset", 0, 0)]
+    cycles += [("write", row, word) for row, word in zip(ROWS64, words)]
+    cycles += [("read", row, None) for row in ROWS64[1:]]
+    cycles += [("write", far, first ^ 0xFFFF), ("read", near, None), ("read", far, None),
+               ("write", near, first ^ 0xFFFF), ("read", ROWS64[1], None), ("read", near, None)]
+    return cycles
+
+
+def choose_data64(seed=11, columns=REDUCED.columns):
+    """Words for ROWS64: the far row starts with the near row's word, so that its later complement
+    write flips every bit; the far column's bit changes in the last read, which the stages are timed
+    on; and each measured column's dout rises and falls at least twice."""
+    rng = random.Random(seed)
+    for _ in range(10000):
+        words = [rng.getrandbits(BITS) for _ in ROWS64[:-1]]
+        words.append(words[0])
+        if len(set(words)) < len(ROWS64) - 1:
+            continue
+        reads, _ = expected_reads(pattern64_cycles(words))
+        if (reads[-1] ^ reads[-2]) >> (BITS - 1) & 1 == 0:
+            continue
+        previous = 0
+        rises = {col: 0 for col in columns}
+        falls = {col: 0 for col in columns}
+        for word in reads:
+            for col in columns:
+                now, before = (word >> col) & 1, (previous >> col) & 1
+                rises[col] += now > before
+                falls[col] += now < before
+            previous = word
+        if min(rises.values()) >= 2 and min(falls.values()) >= 2:
+            return words
+    raise RuntimeError("no data set met the toggle rule")
+
+
+def pattern64_deck(target=REDUCED):
+    cycles = pattern64_cycles(choose_data64())
+    if target.columns == REDUCED.columns:
+        title = "* bacsen64 pattern on the reduced deck: eight words written and read at the near and far column"
+    else:
+        title = "* bacsen64 pattern on the whole variant: eight words written and read, every bit compared"
+    return pattern_deck(cycles, target, title)
 
 
 def power_cycles(word=0x5AC3, row=5, pairs=4):
@@ -724,33 +821,34 @@ def waves_deck():
     return "\n".join(lines)
 
 
-def registered(cycle):
+def registered(cycle, target=MACRO):
     """Controller outputs after the edge of this cycle: addr_q, rd, wr and din_q."""
     op, row, data = cycle
-    values = {f"addr_q{i}": (row >> i) & 1 for i in range(4)}
+    values = {f"addr_q{i}": (row >> i) & 1 for i in range(target.address_bits)}
     values["rd"] = int(op == "read")
     values["wr"] = int(op == "write")
     word = data if data is not None else 0
     values.update({f"din_q{i}": (word >> i) & 1 for i in range(BITS)})
-    for group, low in (("p0", 0), ("p1", 2)):
-        code = (row >> low) & 3
-        values.update({f"xdec.{group}n_{j}": int(j != code) for j in range(4)})
+    lines = 1 << target.group
+    for group, low in (("p0", 0), ("p1", target.group)):
+        code = (row >> low) & (lines - 1)
+        values.update({f"xdec.{group}n_{j}": int(j != code) for j in range(lines)})
     return values
 
 
-def captured_changes(cycles, k, decoder=True):
+def captured_changes(cycles, k, decoder=True, target=MACRO):
     """Captured outputs, and the predecode lines when asked, that change from cycle k - 1 to cycle k."""
-    before, after = registered(cycles[k - 1]), registered(cycles[k])
+    before, after = registered(cycles[k - 1], target), registered(cycles[k], target)
     return [(name, after[name]) for name in after
             if after[name] != before[name] and (decoder or not name.startswith("xdec."))]
 
 
-def rise_race_checks(cycles, k):
+def rise_race_checks(cycles, k, target=MACRO):
     """Every captured output and predecode line that changes for this access must settle before en_s
     rises. The latches open after the clk fall before the edge, so that is where the search starts."""
     t0 = edge(k)
     lines = [f"meas tran en_{k} when v(xmacro.xdec.en_s)=half rise=1 td={t0:g}n"]
-    for name, value in captured_changes(cycles, k):
+    for name, value in captured_changes(cycles, k, target=target):
         label = name.replace("xdec.", "")
         direction = "rise" if value else "fall"
         lines.append(f"meas tran s_{k}_{label} when v(xmacro.{name})=half {direction}=1 td={t0 - PERIOD / 2:g}n")
@@ -758,10 +856,10 @@ def rise_race_checks(cycles, k):
     return lines
 
 
-def capture_checks(cycles, k):
+def capture_checks(cycles, k, target=MACRO):
     """The latest captured output after pre_n falls at the far column and opens the latches, for
     inputs that arrived before it."""
-    changing = captured_changes(cycles, k, decoder=False)
+    changing = captured_changes(cycles, k, decoder=False, target=target)
     if not changing:
         return []
     fall = edge(k) - PERIOD / 2
@@ -773,12 +871,12 @@ def capture_checks(cycles, k):
     return lines
 
 
-def fall_race_checks(cycles, k):
+def fall_race_checks(cycles, k, target=MACRO):
     """After the access of cycle k - 1, its word line at the far column must be below 10% of vdd, and
     wd_en off after a write, before the first captured output moves (leaves 10% of its swing) after
     clk falls. A read word line closes before clk falls, so the closes are sought from the access's
     own edge."""
-    changing = captured_changes(cycles, k, decoder=False)
+    changing = captured_changes(cycles, k, decoder=False, target=target)
     if not changing:
         return []
     start, fall = edge(k - 1), edge(k) - PERIOD / 2
@@ -802,6 +900,8 @@ def main():
     (root / "benches" / "power.sp").write_text(power_deck())
     (root / "benches" / "leakage.sp").write_text(leakage_deck())
     (root / "benches" / "waves.sp").write_text(waves_deck())
+    (root / "benches" / "pattern64.sp").write_text(pattern64_deck(REDUCED))
+    (root / "benches" / "pattern64_whole.sp").write_text(pattern64_deck(WHOLE))
 
 
 if __name__ == "__main__":

@@ -56,52 +56,105 @@ def column(rows=ROWS, name="column"):
     return "\n".join(lines)
 
 
-def macro():
-    pins = f"clk rst_n en we {bus('addr', 4)} {bus('din', COLUMNS)} {bus('dout', COLUMNS)} vdd vss"
-    pins = pins.replace("addr_", "addr").replace("din_", "din").replace("dout_", "dout")
-    addr_q = " ".join(f"addr_q{i}" for i in range(4))
+# the variant's reduced deck keeps these columns drawn and extracted; the others are their loads
+REDUCED_COLUMNS = (0, COLUMNS - 1)
+
+# one drawn column's load on each line, in fF, from its extraction: signoff sim signoff/column.toml
+# column_loads --corner tt on commit 0b003da (row lines of row 5 and the strobes; a write driver's
+# wd_en and data input)
+COLUMN_LOAD = {"wl1": 1.476, "wl2": 1.607, "br": 3.776, "pre_n": 5.525, "sae": 16.28}
+DRIVER_LOAD = {"wd_en": 5.882, "din": 6.731}
+
+
+class Variant:
+    """The 16-word macro, or the 64-word one whole or with its reduced set of columns."""
+
+    def __init__(self, rows=ROWS, reduced=False):
+        self.rows = rows
+        self.address_bits = (rows - 1).bit_length()
+        self.reduced = reduced
+        self.replica = rows > ROWS
+        suffix = "" if rows == ROWS else str(rows)
+        self.name = f"bacsen{suffix}" + ("_reduced" if reduced else "")
+        self.column = f"column{suffix}"
+        self.controller = f"bacsen_ctrl{suffix}"
+        self.decoder = f"row_decoder{suffix}"
+        self.columns = REDUCED_COLUMNS if reduced else tuple(range(COLUMNS))
+
+
+def macro(variant=None):
+    variant = variant or Variant()
+    rows_count, columns = variant.rows, variant.columns
+    address = variant.address_bits
+    outputs = " ".join(f"dout{col}" for col in columns)
+    pins = f"clk rst_n en we {bus('addr', address)} {bus('din', COLUMNS)} {outputs} vdd vss"
+    pins = pins.replace("addr_", "addr").replace("din_", "din")
+    addr = " ".join(f"addr{i}" for i in range(address))
+    addr_q = " ".join(f"addr_q{i}" for i in range(address))
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     din_q = " ".join(f"din_q{i}" for i in range(COLUMNS))
-    rows = f"{bus('wl1', ROWS)} {bus('wl2', ROWS)} {bus('br', ROWS)}"
+    rows = f"{bus('wl1', rows_count)} {bus('wl2', rows_count)} {bus('br', rows_count)}"
+    if variant.rows == ROWS:
+        title = "* bacsen macro, 16 words of 16 bits"
+    else:
+        title = f"* bacsen macro, {variant.rows} words of 16 bits, replica bit-line timing"
+        if variant.reduced:
+            title += f", columns {' and '.join(str(col) for col in columns)} only"
     lines = [
-        "* bacsen macro, 16 words of 16 bits",
+        title,
         "* typed out by scripts/gen_macro.py; edit the script, not this file",
         "",
-        wrap(f".subckt bacsen {pins}"),
+        wrap(f".subckt {variant.name} {pins}"),
         "",
         "* controller",
         "* The capture latches open on pre_n at the far column, which falls last, after the far word",
         "* lines have crossed 10% of vdd on the same ladder, so no column sees a new address early.",
-        wrap(f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {CAPTURE_TAP} {addr_q} {din_q} rd wr acc "
-             "vdd vss bacsen_ctrl"),
+        wrap(f"xctrl clk rst_n en we {addr} {din} {CAPTURE_TAP} {addr_q} {din_q} rd wr acc "
+             f"vdd vss {variant.controller}"),
         "",
         "* row decoder and column strobes",
-        wrap(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd vss row_decoder"),
-        "",
-        "* columns and write drivers",
     ]
-    for col in range(COLUMNS):
+    if variant.replica:
+        lines.append(wrap(f"xdec {addr_q} rd wr acc done {rows} rwl pre_n wd_en sae vdd vss {variant.decoder}"))
+        lines += ["", "* replica column beside the decoder, its word line loaded as one across the columns",
+                  "xrep rwl pre_n done vdd vss replica"]
+    else:
+        lines.append(wrap(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd vss {variant.decoder}"))
+    lines += ["", "* columns and write drivers"]
+    for col in columns:
         taps = " ".join(f"{name}_c{col}" for name in rows.split())
-        lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {taps} pre_n_c{col} sae_c{col} dout{col} vdd vss column"))
+        lines.append(wrap(f"xcol{col} bl_{col} blb_{col} {taps} pre_n_c{col} sae_c{col} dout{col} vdd vss "
+                          f"{variant.column}"))
         lines.append(f"xwd{col} din_q{col} wd_en_c{col} bl_{col} blb_{col} vdd vss write_driver")
+    if variant.reduced:
+        lines += ["", "* the other columns and write drivers as their loads on each line"]
+        for col in range(COLUMNS):
+            if col in columns:
+                continue
+            for name in rows.split() + ["pre_n", "sae"]:
+                kind = name if name in COLUMN_LOAD else name.rsplit("_", 1)[0]
+                lines.append(f"cl{name}_c{col} {name}_c{col} vss {COLUMN_LOAD[kind]:g}f")
+            lines.append(f"clwd_en_c{col} wd_en_c{col} vss {DRIVER_LOAD['wd_en']:g}f")
+            lines.append(f"cldin_q{col} din_q{col} vss {DRIVER_LOAD['din']:g}f")
     lines += ["", "* row lines and strobes, a resistance a column pitch"]
     lines += ladders(rows.split() + list(STROBES))
     lines += ["", "* bit-line coupling to the next column"]
     for col in range(COLUMNS - 1):
-        lines.append(f"ccbl{col} bl_{col} blb_{col + 1} {NEIGHBOUR_COUPLING:g}f")
+        if col in columns and col + 1 in columns:
+            lines.append(f"ccbl{col} bl_{col} blb_{col + 1} {NEIGHBOUR_COUPLING:g}f")
     lines += ["", "* estimated wire outside the columns"]
     if not COLUMN_DRAWN:
-        for col in range(COLUMNS):
+        for col in columns:
             lines.append(f"cwbl{col} bl_{col} vss {BITLINE_WIRE:g}f")
             lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
-    lines += controller_wire()
-    lines += [".ends bacsen", ""]
+    lines += controller_wire(address_bits=address)
+    lines += [f".ends {variant.name}", ""]
     return "\n".join(lines)
 
 
-def controller_wire(ground="vss"):
+def controller_wire(ground="vss", address_bits=4):
     """The estimated wire from the controller's outputs to the decoder and the write drivers."""
-    lines = [f"cwaddr{i} addr_q{i} {ground} {ADDRESS_WIRE:g}f" for i in range(4)]
+    lines = [f"cwaddr{i} addr_q{i} {ground} {ADDRESS_WIRE:g}f" for i in range(address_bits)]
     lines += [f"cw{name} {name} {ground} {COMMAND_WIRE:g}f" for name in ("rd", "wr", "acc")]
     lines += [f"cwdin{col} din_q{col} {ground} {DATA_WIRE:g}f" for col in range(COLUMNS)]
     lines.append(f"cwcapture {CAPTURE_TAP} {ground} {CAPTURE_WIRE:g}f")
@@ -192,6 +245,8 @@ def main():
     (root / "circuits" / "column64.spice").write_text(column(64, "column64"))
     (root / "circuits" / "bacsen.spice").write_text(macro())
     (root / "circuits" / "bacsen_split.spice").write_text(split_macro())
+    (root / "circuits" / "bacsen64.spice").write_text(macro(Variant(64)))
+    (root / "circuits" / "bacsen64_reduced.spice").write_text(macro(Variant(64, reduced=True)))
 
 
 if __name__ == "__main__":

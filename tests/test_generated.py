@@ -7,8 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = {
-    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/column64.spice", "circuits/bacsen.spice", "circuits/bacsen_split.spice"],
-    "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp", "benches/waves.sp"],
+    "scripts/gen_macro.py": ["circuits/column.spice", "circuits/column64.spice", "circuits/bacsen.spice",
+                             "circuits/bacsen_split.spice", "circuits/bacsen64.spice", "circuits/bacsen64_reduced.spice"],
+    "scripts/gen_benches.py": ["benches/pattern.sp", "benches/power.sp", "benches/leakage.sp", "benches/waves.sp",
+                               "benches/pattern64.sp", "benches/pattern64_whole.sp"],
 }
 
 
@@ -60,3 +62,45 @@ def test_pattern_reads_after_complement_writes():
     # idle cycles change the address and the data with we high
     idle = [(row, data) for op, row, data in cycles if op == "idle"]
     assert len({row for row, _ in idle}) == len(idle) >= 2
+
+
+def test_pattern64_covers_both_predecoders_and_both_values():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_benches
+
+    words = gen_benches.choose_data64()
+    cycles = gen_benches.pattern64_cycles(words)
+    written = {row for op, row, _ in cycles if op == "write"}
+    read = {row for op, row, _ in cycles if op == "read"}
+    assert written == read == set(gen_benches.ROWS64)
+    # every line of each 3-to-8 predecoder is selected
+    assert {row & 7 for row in read} == set(range(8))
+    assert {row >> 3 for row in read} == set(range(8))
+
+    # the near and the far row are read holding both values in every column
+    memory, seen = {}, {0: set(), 63: set()}
+    for op, row, data in cycles:
+        if op == "write":
+            memory[row] = data
+        elif op == "read" and row in seen:
+            seen[row].add(memory[row])
+    for row, values in seen.items():
+        assert any(a ^ b == 0xFFFF for a in values for b in values), row
+
+    # a read right after a write of its complement to a row that shares no predecode line
+    _, final = gen_benches.expected_reads(cycles)
+    pairs = []
+    memory = {}
+    for k, (op, row, data) in enumerate(cycles[:-1]):
+        if op == "write":
+            memory[row] = data
+            following = cycles[k + 1]
+            if following[0] == "read":
+                pairs.append((row, following[1], data, memory[following[1]]))
+    assert any(data == held ^ 0xFFFF and row & 7 != other & 7 and row >> 3 != other >> 3
+               for row, other, data, held in pairs)
+
+    # the far row starts with the near row's word, and the far column changes in the last read
+    assert words[-1] == words[0]
+    reads, _ = gen_benches.expected_reads(cycles)
+    assert (reads[-1] ^ reads[-2]) >> 15 & 1
