@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module model_pattern;
+module model_pattern #(
+    parameter int WORDS = 16,
+    localparam int ADDR_BITS = $clog2(WORDS)
+);
 
     localparam real PERIOD = 10.0;
     localparam real FIRST_EDGE = 5.0;
@@ -11,11 +14,13 @@ module model_pattern;
     logic        rst_n = 1'b0;
     logic        en = 1'b0;
     logic        we = 1'b0;
-    logic [3:0]  addr = '0;
+    logic [ADDR_BITS-1:0] addr = '0;
     logic [15:0] din = '0;
     wire  [15:0] dout;
 
-    bacsen_model macro (
+    bacsen_model #(
+        .WORDS(WORDS)
+    ) macro (
         .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din), .dout(dout)
     );
 
@@ -23,8 +28,8 @@ module model_pattern;
     string       ops [$];
     int          rows [$];
     int          words [$];
-    logic [15:0] start [16];
-    logic [15:0] expected [16];
+    logic [15:0] start [WORDS];
+    logic [15:0] expected [WORDS];
 
     task automatic load_cycles();
         string path;
@@ -53,10 +58,10 @@ module model_pattern;
             $fatal(1, "model_pattern: %s holds no cycles", path);
         if (!$value$plusargs("start=%s", path))
             $fatal(1, "model_pattern: no +start file");
-        for (int word = 0; word < 16; word++)
+        for (int word = 0; word < WORDS; word++)
             start[word] = 'x;
         $readmemh(path, start);
-        for (int word = 0; word < 16; word++)
+        for (int word = 0; word < WORDS; word++)
             if (^start[word] === 1'bx)
                 $fatal(1, "model_pattern: %s lacks word %0d", path, word);
     endtask
@@ -94,7 +99,7 @@ module model_pattern;
 
         // cells start at the complement of their first write
         #0.001;
-        for (int word = 0; word < 16; word++) begin
+        for (int word = 0; word < WORDS; word++) begin
             macro.memory[word] = start[word];
             expected[word] = start[word];
         end

@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 
 module bacsen_model #(
-    parameter string CORNER = "tt"
+    parameter string CORNER = "tt",
+    parameter int WORDS = 16,
+    localparam int ADDR_BITS = $clog2(WORDS)
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
     input  logic        we,
-    input  logic [3:0]  addr,
+    input  logic [ADDR_BITS-1:0] addr,
     input  logic [15:0] din,
     output logic [15:0] dout
 );
@@ -31,8 +33,8 @@ module bacsen_model #(
     // bit-line differential at sae of the last read
     real dv_bitline;
 
-    logic [15:0] memory [16];
-    logic [3:0]  addr_q;
+    logic [15:0] memory [WORDS];
+    logic [ADDR_BITS-1:0] addr_q;
     logic [15:0] din_q;
     logic        rd;
     logic        wr;
@@ -47,7 +49,7 @@ module bacsen_model #(
     initial begin
         corner_name = CORNER;
         dout = 'x;
-        for (int word = 0; word < 16; word++)
+        for (int word = 0; word < WORDS; word++)
             memory[word] = 'x;
         if (!load_corner(corner_name))
             $fatal(1, "bacsen_model: no timing for corner %s", CORNER);
@@ -57,7 +59,9 @@ module bacsen_model #(
 
     // input capture and access window
     // pre_n here simply follows acc, so the latches open as clk falls
-    bacsen_ctrl controller (
+    bacsen_ctrl #(
+        .ADDR_BITS(ADDR_BITS)
+    ) controller (
         .clk(clk), .rst_n(rst_n), .en(en), .we(we), .addr(addr), .din(din), .pre_n(acc),
         .addr_q(addr_q), .din_q(din_q), .rd(rd), .wr(wr), .acc(acc)
     );
@@ -177,7 +181,7 @@ module bacsen_model #(
     logic       access_open = 1'b0;
     logic       access_cut = 1'b0;
     logic       access_write;
-    logic [3:0] access_addr;
+    logic [ADDR_BITS-1:0] access_addr;
 
     always @(posedge clk) begin
         access_open = rst_n !== 1'b0 && en !== 1'b0;
@@ -214,14 +218,14 @@ module bacsen_model #(
         end
     end
 
-    task automatic write_word(input logic [3:0] row, input logic [15:0] data);
+    task automatic write_word(input logic [ADDR_BITS-1:0] row, input logic [15:0] data);
         // the word is lost if clk falls, closing the word lines, before the cell flips
         #(t_en_wl + t_write);
         if (!access_cut)
             memory[row] = (clk === 1'b1) ? data : 'x;
     endtask
 
-    task automatic read_word(input logic [3:0] row);
+    task automatic read_word(input logic [ADDR_BITS-1:0] row);
         logic [15:0] word;
         logic [15:0] rising;
         logic [15:0] falling;
@@ -256,9 +260,9 @@ module bacsen_model #(
     endtask
 
     // every word is lost when the row is not known
-    task automatic lose_word(input logic [3:0] row, input bit any_row);
+    task automatic lose_word(input logic [ADDR_BITS-1:0] row, input bit any_row);
         if (any_row || ^row === 1'bx)
-            for (int word = 0; word < 16; word++)
+            for (int word = 0; word < WORDS; word++)
                 memory[word] = 'x;
         else
             memory[row] = 'x;
