@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stage figures of the read path from block simulations, and the real-number model run on them."""
 
+import argparse
 import math
 import os
 import re
@@ -15,6 +16,16 @@ import gen_macro  # noqa: E402
 
 COLUMNS = gen_macro.COLUMNS
 ROWS = gen_macro.ROWS
+# the macro whose blocks are simulated: the 16-word one, or the 64-word variant by --rows 64
+VARIANT = gen_macro.Variant(ROWS)
+
+
+def configure(rows):
+    global ROWS, VARIANT
+    if rows not in (16, 64):
+        raise MeasureError(f"no macro has {rows} rows")
+    ROWS = rows
+    VARIANT = gen_macro.Variant(rows)
 STEP = "20p"
 
 # line loads of a column, each charged through a resistance from a step; ohms chosen for about 0.5 ns
@@ -150,10 +161,10 @@ def column_load(line, pin, node):
     """An extracted column with one pin taken as the line under test, its cells holding."""
     if line == "bl":
         # the precharge lets go at 0.8 ns, before the step pulls the bit line down
-        lines = [f"xcol_{line} {column_pins(line, {'bl': node, 'pre_n': 'pre_bl'})} vdd 0 column",
+        lines = [f"xcol_{line} {column_pins(line, {'bl': node, 'pre_n': 'pre_bl'})} vdd 0 {VARIANT.column}",
                  "vpre_bl pre_bl 0 pwl(0 0 0.8n 0 0.81n {vdd})"]
     else:
-        lines = [f"xcol_{line} {column_pins(line, {pin: node})} vdd 0 column"]
+        lines = [f"xcol_{line} {column_pins(line, {pin: node})} vdd 0 {VARIANT.column}"]
     lines.append(f"cout_{line} {line}_dout 0 10f")
     return lines + cell_states(f"xcol_{line}", [0, 1] * (ROWS // 2))
 
@@ -218,20 +229,28 @@ def row_deck(header, netlist, loads):
     """Controller and row decoder, the lines loaded as the sixteen columns load them; a write of row 15
     then a read of row 0, so every address bit falls before the read, and the read's inputs arrive
     while the capture latches are open."""
-    cycles = [("reset", 0, 0), ("write", 15, 0xFFFF), ("read", 0, None), ("idle", 0, 0)]
+    far_row = ROWS - 1
+    cycles = [("reset", 0, 0), ("write", far_row, 0xFFFF), ("read", 0, None), ("idle", 0, 0)]
     end = gen_benches.edge(len(cycles))
     changes = {k: gen_benches.edge(k) - gen_benches.INPUT_CHANGE for k in range(len(cycles))}
     changes[2] = gen_benches.edge(2) - LATE_INPUT
     lines = common_head("* controller and row decoder with the column loads", header, netlist)
-    lines += gen_benches.stimulus(cycles, end, changes)
+    bits = VARIANT.address_bits
+    lines += gen_benches.stimulus(cycles, end, changes, bits)
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     din_q = " ".join(f"din_q{i}" for i in range(COLUMNS))
-    addr_q = " ".join(f"addr_q{i}" for i in range(4))
-    lines += ["", f"xctrl clk rst_n en we addr0 addr1 addr2 addr3 {din} {gen_macro.CAPTURE_TAP} {addr_q} {din_q} "
-              "rd wr acc vdd 0 bacsen_ctrl"]
+    addr = " ".join(f"addr{i}" for i in range(bits))
+    addr_q = " ".join(f"addr_q{i}" for i in range(bits))
+    lines += ["", f"xctrl clk rst_n en we {addr} {din} {gen_macro.CAPTURE_TAP} {addr_q} {din_q} "
+              f"rd wr acc vdd 0 {VARIANT.controller}"]
     rows = " ".join(f"{kind}_{r}" for kind in ("wl1", "wl2", "br") for r in range(ROWS))
-    lines.append(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd 0 row_decoder")
-    lines += gen_macro.controller_wire(ground="0")
+    if VARIANT.replica:
+        # sae comes from the replica column, beside the decoder
+        lines.append(f"xdec {addr_q} rd wr acc done {rows} rwl pre_n wd_en sae vdd 0 {VARIANT.decoder}")
+        lines.append("xrep rwl pre_n done vdd 0 replica")
+    else:
+        lines.append(f"xdec {addr_q} rd wr acc {rows} pre_n wd_en sae vdd 0 {VARIANT.decoder}")
+    lines += gen_macro.controller_wire(ground="0", address_bits=bits)
     for col in range(COLUMNS):
         lines.append(f"xwd{col} din_q{col} wd_en_c{col} bl{col} blb{col} vdd 0 write_driver")
         lines.append(f"cbl{col} bl{col} 0 {loads['bl']:.4g}")
@@ -263,9 +282,11 @@ def row_deck(header, netlist, loads):
               f"meas tran c_close when v(xctrl.capture_open)=half fall=1 td={t0 - 1:g}n",
               "let t_close = (c_close - s_clk) * 1e9",
               f"meas tran c_pin when v(addr0)=half fall=1 td={t0 - 2:g}n"]
-    address = [(f"addr_q{i}", "fall") for i in range(4)]
+    address = [(f"addr_q{i}", "fall") for i in range(bits)]
     command = [("rd", "rise"), ("wr", "fall"), ("din_q0", "fall"), (f"din_q{far}", "fall")]
-    predecoded = [("xdec.p0n_0", "fall"), ("xdec.p0n_3", "rise"), ("xdec.p1n_0", "fall"), ("xdec.p1n_3", "rise")]
+    last = (1 << (bits // 2)) - 1
+    predecoded = [("xdec.p0n_0", "fall"), (f"xdec.p0n_{last}", "rise"), ("xdec.p1n_0", "fall"),
+                  (f"xdec.p1n_{last}", "rise")]
     lines += ["let c_address = 0", "let c_command = 0", "let c_decoded = 0"]
     for group, nodes in (("address", address), ("command", command), ("decoded", predecoded)):
         for node, direction in nodes:
@@ -303,11 +324,13 @@ def row_deck(header, netlist, loads):
 
 
 def decoder_sizes(instance):
-    """wn and wp of one inverter card of circuits/row_decoder.spice, so the decks here follow the decoder."""
-    text = (ROOT / "circuits" / "row_decoder.spice").read_text()
+    """wn and wp of one inverter card of the decoder's files, so the decks here follow the decoder; the
+    64-row decoder takes its row drivers from the 16-row decoder's file."""
+    names = dict.fromkeys([VARIANT.decoder, "row_decoder"])
+    text = "\n".join((ROOT / "circuits" / f"{name}.spice").read_text() for name in names)
     cards = re.findall(rf"^{instance} \S+ \S+ vdd vss dec_inv (wn=\S+ wp=\S+)$", text, flags=re.M)
     if len(cards) != 1:
-        raise ValueError(f"row_decoder.spice holds {len(cards)} inverter cards named {instance}")
+        raise ValueError(f"the decoder's files hold {len(cards)} inverter cards named {instance}")
     return cards[0]
 
 
@@ -374,21 +397,22 @@ def sense_deck(header, netlist, loads, source_leads):
     rest_wl = (COLUMNS - 1) * loads["wl1"]
     rest_sae = (COLUMNS - 1) * loads["sae"]
     long_lead, short_lead = source_leads
-    reads = [(15, long_lead), (0, long_lead), (15, long_lead), (0, short_lead), (15, short_lead)]
+    far_row = ROWS - 1
+    reads = [(far_row, long_lead), (0, long_lead), (far_row, long_lead), (0, short_lead), (far_row, short_lead)]
     period = 10.0
     pins = {f"wl1_{r}": "0" for r in range(ROWS)}
     pins.update({f"wl2_{r}": "0" for r in range(ROWS)})
     pins.update({f"br_{r}": "vdd" for r in range(ROWS)})
-    for row in (0, 15):
+    for row in (0, far_row):
         pins[f"wl1_{row}"] = f"wl1_{row}"
         pins[f"wl2_{row}"] = f"wl2_{row}"
     order = [f"wl1_{r}" for r in range(ROWS)] + [f"wl2_{r}" for r in range(ROWS)] + [f"br_{r}" for r in range(ROWS)]
     lines = common_head("* sense delay of the extracted column at two differentials", header, netlist)
-    lines.append(f"xcol bl blb {' '.join(pins[name] for name in order)} pre_n sae dout vdd 0 column")
+    lines.append(f"xcol bl blb {' '.join(pins[name] for name in order)} pre_n sae dout vdd 0 {VARIANT.column}")
     lines.append("xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1")
     lines.append("cdout dout 0 10f")
     pre, sae = ["0 0"], ["0 {vdd}"]
-    wl = {0: ["0 0"], 15: ["0 0"]}
+    wl = {0: ["0 0"], far_row: ["0 0"]}
     for k, (row, lead) in enumerate(reads):
         t = 2.0 + period * k
         pre.append(f"{t:g}n 0 {t + 0.1:g}n {{vdd}} {t + 5:g}n {{vdd}} {t + 5.1:g}n 0")
@@ -396,7 +420,7 @@ def sense_deck(header, netlist, loads, source_leads):
         sae.append(f"{t + 1 + lead:g}n {{vdd}} {t + 1.1 + lead:g}n 0 {t + 4:g}n 0 {t + 4.1:g}n {{vdd}}")
     lines.append(f"vpre pre_src 0 pwl({' '.join(pre)})")
     lines.append("xpre_buf pre_src 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4")
-    for row in (0, 15):
+    for row in (0, far_row):
         lines.append(f"vwl{row} wl_src{row} 0 pwl({' '.join(wl[row])})")
         lines += word_line_driver(f"wl1r{row}", f"wl_src{row}", f"wl1_{row}")
         lines += word_line_driver(f"wl2r{row}", f"wl_src{row}", f"wl2_{row}")
@@ -409,7 +433,7 @@ def sense_deck(header, netlist, loads, source_leads):
     lines.append(f"xsae_last sae_mid sae vdd 0 dec_inv {decoder_sizes('xad3')}")
     lines.append(f"csae sae 0 {rest_sae:.4g}")
     values = [0] * ROWS
-    values[15] = 1
+    values[far_row] = 1
     lines += cell_states("xcol", values)
     lines.append(".ic v(bl)={vdd} v(blb)={vdd}")
     end = 2.0 + period * len(reads)
@@ -417,7 +441,7 @@ def sense_deck(header, netlist, loads, source_leads):
               "let split = v(bl) - v(blb)"]
     for k, (row, lead) in enumerate(reads[1:], 1):
         t = 2.0 + period * k
-        direction = "rise" if row == 15 else "fall"
+        direction = "rise" if row == far_row else "fall"
         lines.append(f"meas tran wl_{k} when v(wl1_{row})=half rise=1 td={t:g}n")
         lines.append(f"meas tran sae_{k} when v(sae)=half rise=1 td={t:g}n")
         lines.append(f"let lead_{k} = (sae_{k} - wl_{k}) * 1e9")
@@ -501,7 +525,10 @@ def write_timing(path, timing):
 
 def model_access(folder, timing_file):
     """The model through the pattern bench's sequence in Icarus; the slowest read, clk to last dout edge."""
-    cycles = gen_benches.pattern_cycles(gen_benches.choose_data())
+    if VARIANT.replica:
+        cycles = gen_benches.pattern64_cycles(gen_benches.choose_data64())
+    else:
+        cycles = gen_benches.pattern_cycles(gen_benches.choose_data())
     first = {}
     for op, row, data in cycles:
         if op == "write" and row not in first:
@@ -512,6 +539,7 @@ def model_access(folder, timing_file):
     (folder / "start.txt").write_text("".join(f"{word:04x}\n" for word in start))
     cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
     build = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", f"-I{ROOT / 'rtl'}", "-o", "model.vvp",
+             f"-Pmodel_pattern.WORDS={ROWS}",
              str(ROOT / "benches/model_pattern.sv"), str(ROOT / "rtl/bacsen_model.sv"),
              str(ROOT / "rtl/bacsen_ctrl.sv"), str(cells / "primitives.v"), str(cells / "sky130_fd_sc_hd.v")]
     done = subprocess.run(build, cwd=folder, capture_output=True, text=True)
@@ -525,7 +553,10 @@ def model_access(folder, timing_file):
     return figures(done.stdout, ["read_access_ns", "read_errors", "reads"])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rows", type=int, default=ROWS, help="16, or 64 for the variant")
+    arguments = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -534,6 +565,7 @@ def main():
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
     try:
+        configure(arguments.rows)
         if corner not in CORNERS:
             raise MeasureError(f"no corner named {corner}")
         kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

@@ -175,7 +175,7 @@ def test_write_timing_needs_every_name(tmp_path):
 def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS"):
         monkeypatch.delenv(name, raising=False)
-    assert model.main() != 0
+    assert model.main([]) != 0
 
 
 def test_bench_refuses_an_unknown_process(monkeypatch, tmp_path):
@@ -183,7 +183,7 @@ def test_bench_refuses_an_unknown_process(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
-    assert model.main() == 1
+    assert model.main([]) == 1
 
 
 # input setup and hold from the row deck's figures
@@ -235,3 +235,14 @@ def test_word_line_driver_follows_the_decoder():
 def test_unknown_decoder_card_fails():
     with pytest.raises(ValueError, match="0 inverter cards"):
         model.decoder_sizes("xnone")
+
+
+def test_bench_refuses_an_unknown_row_count(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    try:
+        assert model.main(["--rows", "32"]) == 1
+    finally:
+        model.configure(16)
