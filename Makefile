@@ -48,17 +48,27 @@ generated:
 	$(PYTHON) scripts/gen_macro.py
 	$(PYTHON) scripts/gen_benches.py
 
-# drawn column: magic runs the block scripts and writes the gds and .mag files
+# drawn columns: magic runs the block scripts and writes the gds and .mag files; the 64-row column
+# is drawn in a folder of its own, since a stale .mag of the same name would be loaded
 LAYOUT_BUILD := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_BUILD)/column.gds
+layout: $(LAYOUT_BUILD)/column.gds $(LAYOUT_BUILD)/column64.gds
 
 $(LAYOUT_BUILD)/column.gds: $(wildcard layout/*.tcl)
 	mkdir -p $(LAYOUT_BUILD)
 	rm -f $@ $(LAYOUT_BUILD)/*.mag
-	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/column.tcl > magic.log 2>&1 < /dev/null
+	cd $(LAYOUT_BUILD) && COLUMN_ROWS=16 COLUMN_NAME=column $(MAGIC) ../../layout/column.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/magic.log; echo "magic wrote no $@"; exit 1; }
+
+$(LAYOUT_BUILD)/column64.gds: $(wildcard layout/*.tcl)
+	rm -rf $@ $(LAYOUT_BUILD)/column64
+	mkdir -p $(LAYOUT_BUILD)/column64
+	cd $(LAYOUT_BUILD)/column64 && COLUMN_ROWS=64 COLUMN_NAME=column64 $(MAGIC) ../../../layout/column.tcl \
+		> magic.log 2>&1 < /dev/null
+	@test -s $(LAYOUT_BUILD)/column64/column64.gds || { tail -20 $(LAYOUT_BUILD)/column64/magic.log; \
+		echo "magic wrote no $@"; exit 1; }
+	mv $(LAYOUT_BUILD)/column64/column64.gds $@
 
 # every test, then signoff on each configuration
 test: pytest layout signoff

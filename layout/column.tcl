@@ -1,7 +1,16 @@
-# one bit-line column: sense amplifier at the bottom, sixteen bitcells, precharge at the top
-# run from the build folder; writes column.gds and the .mag files beside it
+# one bit-line column: sense amplifier at the bottom, bitcells, precharge at the top
+# run from the build folder; writes NAME.gds and the .mag files beside it
+# COLUMN_ROWS (16 or 64) and COLUMN_NAME (column or column64) come from the environment
 
 set here [file dirname [file normalize [info script]]]
+set rows 16
+set column_name column
+if {[info exists env(COLUMN_ROWS)]} { set rows $env(COLUMN_ROWS) }
+if {[info exists env(COLUMN_NAME)]} { set column_name $env(COLUMN_NAME) }
+if {$rows % 8 != 0} {
+    puts "column: $rows rows is not a multiple of 8"
+    quit -noprompt
+}
 source [file join $here paint.tcl]
 
 source [file join $here bitcell.tcl]
@@ -13,8 +22,8 @@ source [file join $here sense_amp.tcl]
 set sense_height $height
 set sense_sae_y $sae_y
 
-# well and substrate taps between cells 7 and 8, which keep every diffusion of the
-# cells within the latch-up distance of a tap
+# well and substrate taps after every eighth cell (between cells 7 and 8, 15 and 16, ...),
+# which keep every diffusion of the cells within the latch-up distance of a tap
 set tap_height 1.40
 new_cell bacsen_tap
 rect nwell 1.79 0 2.73 $tap_height
@@ -35,7 +44,7 @@ foreach {x1 x2} {0.29 0.59 1.10 1.40 2.11 2.41 3.12 3.42 3.93 4.23} {
     rect m2 $x1 0 $x2 $tap_height
 }
 
-new_cell column
+new_cell $column_name
 
 proc place {cell y} {
     getcell $cell child 0 0 parent 0um ${y}um
@@ -49,9 +58,10 @@ proc port {name layer x1 y1 x2 y2} {
 }
 
 place bacsen_sense_amp 0
-for {set row 0} {$row < 16} {incr row} {
-    set y [expr {$sense_height + $row * $cell_height + ($row >= 8) * $tap_height}]
-    if {$row == 8} {
+set tap_rows [expr {$rows / 8 - 1}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$sense_height + $row * $cell_height + ($row / 8) * $tap_height}]
+    if {$row > 0 && $row % 8 == 0} {
         place bacsen_tap [expr {$y - $tap_height}]
     }
     place bacsen_bitcell $y
@@ -59,7 +69,7 @@ for {set row 0} {$row < 16} {incr row} {
     port wl2_$row m1 0 [expr {$y + 0.64}] 0.30 [expr {$y + 0.87}]
     port br_$row m1 0 [expr {$y + 1.305}] 0.30 [expr {$y + 1.535}]
 }
-set top [expr {$sense_height + 16 * $cell_height + $tap_height}]
+set top [expr {$sense_height + $rows * $cell_height + $tap_rows * $tap_height}]
 place bacsen_precharge $top
 
 port pre_n m1 0 [expr {$top + 0.27}] 0.30 [expr {$top + 0.50}]
@@ -71,12 +81,12 @@ port vdd m2 2.11 [expr {$top + 0.30}] 2.41 [expr {$top + 0.60}]
 port vss m2 0.29 [expr {$top + 0.30}] 0.59 [expr {$top + 0.60}]
 
 select top cell
-puts [format "column %.3f x %.3f um" $cell_width [expr {$top + $precharge_height}]]
+puts [format "$column_name %.3f x %.3f um" $cell_width [expr {$top + $precharge_height}]]
 
-foreach cell {bacsen_bitcell bacsen_precharge bacsen_sense_amp bacsen_tap column} {
+foreach cell [list bacsen_bitcell bacsen_precharge bacsen_sense_amp bacsen_tap $column_name] {
     load $cell
     save $cell
 }
-load column
-gds write column.gds
+load $column_name
+gds write $column_name.gds
 quit -noprompt
