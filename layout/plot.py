@@ -1,4 +1,4 @@
-"""Generates doc/column.png and doc/bitcell.png from the GDS that `make layout` writes."""
+"""Generates doc/column.png, doc/column64.png and doc/bitcell.png from the GDS that `make layout` writes."""
 
 import sys
 
@@ -45,8 +45,10 @@ def render(gds, cell_name, png, width, height):
 
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/column.gds"
+    gds64 = sys.argv[2] if len(sys.argv) > 2 else "build/layout/column64.gds"
     render(gds, "bacsen_bitcell", "doc/bitcell.png", 640, 420)
     render(gds, "column", "doc/column.png", 200, 3200)
+    render(gds64, "column64", "doc/column64.png", 100, 5200)
 
 
 if __name__ == "__main__":
