@@ -33,8 +33,8 @@
 .param c0=0 c1=10n c2=20n c3=30n c4=40n c5=50n c6=60n c7=70n
 
 * device
-* the supply node is not called vdd: ngspice reads a node of an instance line of about 100 nodes
-* or more that bears a parameter's name as that parameter, and would leave the column unpowered
+* the supply node is not called vdd: from the 100th node of an instance line on, ngspice 45 reads
+* a node named like a parameter as that parameter, which left the column on a floating supply
 vsupply vpwr 0 {vdd}
 xcol bl blb
 + wl1_0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
