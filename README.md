@@ -168,7 +168,8 @@ signoff jobs, and no more than there are cores.
 
 The column is drawn by one Magic script a block in layout/ (bitcell, precharge, sense amplifier, and
 the column that places them), under the kit's logic rules. `make layout` writes
-build/layout/column.gds. The bitcell is drawn once and placed sixteen times with shared bit lines in
+build/layout/column.gds and, from the same script with 64 rows, build/layout/column64.gds for the
+64-word variant. The bitcell is drawn once and placed sixteen times with shared bit lines in
 metal 2, and wl1, wl2, br, pre_n and sae run across in metal 1 with one contact a cell. In the sense
 amplifier the input pair and the latch nFETs each sit in a common-centroid strip with dummies at
 both ends.
@@ -178,6 +179,7 @@ both ends.
 | Bitcell | 4.52 um by 2.84 um, 12.84 um2 |
 | Column pitch | 4.52 um |
 | Column | 4.52 um by 94.905 um, 428.97 um2 |
+| 64-row column | 4.52 um by 239.625 um, 1083.1 um2 |
 | Sense amplifier | 4.52 um by 42.72 um |
 
 ![column layout](doc/column.png)
@@ -196,12 +198,12 @@ KLayout, Python 3 with pytest, pytest-xdist and matplotlib, and the sky130A kit 
 | `make ctrl` | synthesizes the controller, places and routes it with the stock flow, extracts the kit cells it uses, and writes build/ctrl/bacsen_ctrl.spice |
 | `make test` | runs every pytest test on every core, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make generated` | types out the regular netlists and benches again from their scripts |
-| `make layout` | draws the column in Magic and writes build/layout/column.gds |
+| `make layout` | draws the 16-row and 64-row columns in Magic and writes build/layout/column.gds and column64.gds |
 | `make readpath_mismatch` | writes the far cell, then samples its read against each sample's own amplifier offset, 100 seeds at fs and ss, outside CI |
 | `make ctrl_bench` | runs the controller's self-checking testbench around the model in Icarus |
 | `make model_timing` | runs the model bench at the five corners and types out rtl/bacsen_timing.svh, outside CI |
 | `make datasheet_runs`, `make datasheet_sweep`, `make datasheet_plots` | make the runs behind the datasheet's plots and draw them into doc/, outside CI |
-| `$PYTHON_EXE layout/plot.py` | draws doc/column.png and doc/bitcell.png from the GDS |
+| `$PYTHON_EXE layout/plot.py` | draws doc/column.png, doc/column64.png and doc/bitcell.png from the GDS |
 
 `.ci/run` installs what the checks use and calls `make test`.
 
@@ -217,7 +219,7 @@ KLayout, Python 3 with pytest, pytest-xdist and matplotlib, and the sky130A kit 
 | scripts/synth_ctrl.tcl, scripts/ctrl_flow.py, flow/ | Yosys synthesis, and the stock flow's configuration, constraints and timing script |
 | scripts/extract_cells.py, scripts/ctrl_spice.py | the kit's cell layouts extracted by Magic, and the SPICE view of the routed netlist on them |
 | benches/pattern.sp, power.sp, leakage.sp, waves.sp | typed out by scripts/gen_benches.py |
-| benches/snm.py, offset.sp, offset_column.sp, column.sp, readpath.sp, periphery.sp, ctrl_reset.*, ctrl_bench.*, model.py, model_pattern.sv | hand-written benches |
+| benches/snm.py, offset.sp, offset_column.sp, column.sp, column64.sp, readpath.sp, periphery.sp, ctrl_reset.*, ctrl_bench.*, model.py, model_pattern.sv | hand-written benches |
 | scripts/datasheet_plots.py | the datasheet's plots |
 | benches/readpath_stats.py | statistics of the read-path mismatch run |
 | layout/ | Magic scripts of the column's blocks, and plot.py for the layout pictures |

@@ -491,6 +491,78 @@ difference as a vector after each transient and measure that vector.
 **Figure names.** echo cannot join a variable to the text after it, so the per-lead figures of the
 read-path bench end with the lead (margin_high_mv_lead80).
 
+## 64-row column
+
+The 64-row column of the 64-word variant is drawn by the same script as the 16-row one. layout/column.tcl
+reads the row count and the cell name from COLUMN_ROWS and COLUMN_NAME (16 and column when they are
+unset), and `make layout` runs it twice: once in build/layout for column.gds and once in
+build/layout/column64 for column64.gds, so that neither run can load the other's .mag files. A tap row
+is placed after every eighth cell, which is the rule of the 16-row column (one tap row between cells 7
+and 8) repeated, so the 64-row column holds seven tap rows and no cell is more than four cells from a
+tap. The 16-row column came out unchanged: a KLayout XOR of build/layout/column.gds before and after
+the change was empty on every layer, with the same 55 labels and the same bounding box.
+
+| Item | 16 rows | 64 rows |
+|---|---|---|
+| Size | 4.52 um by 94.905 um | 4.52 um by 239.625 um |
+| Area | 428.97 um2 | 1083.1 um2 |
+| Tap rows in the array | 1 | 7 |
+
+The wire capacitances below are the sums of the capacitors on each net in build/extracted/CELL.spice
+from `signoff extract`. The total adds the device junctions and the sense amplifier's input gates.
+It was measured at tt on the extracted netlists, outside the benches, by discharging each line with
+10 uA from 1.7 V to 1.4 V, precharge off and every word line low.
+
+| Net | 16 rows | 64 rows |
+|---|---|---|
+| bl, wire | 17.16 fF | 51.33 fF |
+| blb, wire | 17.08 fF | 51.24 fF |
+| bl to blb | 0.13 fF | 0.14 fF |
+| bl, total | 26.7 fF | 74.4 fF |
+| blb, total | 26.6 fF | 74.5 fF |
+| wl1, wl2, br of one row | 1.16 fF, 1.16 fF, 1.39 fF | 1.16 fF, 1.16 fF, 1.39 fF |
+| pre_n, sae | 1.22 fF, 6.54 fF | 1.22 fF, 6.54 fF |
+
+The bit line is 2.8 times as heavy as the 16-row line, not four times, because the sense amplifier's
+share of it does not grow. The row lines and strobes run across the column, so their wire does not
+depend on the row count.
+
+### 64-row column bench
+
+benches/column64.sp is the column bench of the 16-row column on the 64-row column. It writes both
+values into cells 0 and 63 and reads them back, with the same strobes, buffers, loads and cycle timing.
+The sae source lead is 0.86 ns, the bit-line development that the variant's read budget gives the
+64-cell line at ss. Besides bits_wrong, far_lead_ps and far_diff_mv it prints:
+
+| Figure | Definition |
+|---|---|
+| wd_pull_down_ns | wd_en rising through 50% to the driven bit line falling through 10% of vdd, the worst of the four writes |
+| write_time_ns | wl1 of cell 63 rising through 50% to its rising storage node at 90% of vdd, the worse of its two writes |
+
+Each figure is printed only when every measure that it rests on succeeded, so a write that never
+flips cell 63 leaves out write_time_ns while bits_wrong still counts the read that follows it.
+
+`signoff run -j 2 signoff/column64.toml` on commit 8c1b439 ended `SIGNOFF PASS`: DRC, LVS and pex
+passed, and column64_write_read was met at every corner on the extracted column.
+
+| Corner | bits_wrong | far_lead_ps | far_diff_mv | wd_pull_down_ns | write_time_ns |
+|---|---|---|---|---|---|
+| tt | 0 | 856.2 | 1173 | 0.317 | 0.341 |
+| ss | 0 | 852.2 | 473 | 0.402 | 0.595 |
+| ff | 0 | 860.4 | 1812 | 0.214 | 0.223 |
+| sf | 0 | 862.1 | 1001 | 0.398 | 0.417 |
+| fs | 0 | 849.2 | 414 | 0.363 | 0.446 |
+
+The write driver is unchanged. The driven line reached 10% of vdd 109 ps before the word line reached
+50% at sf, 121 ps at ss and 155 ps at fs, so the word line still opens on a low bit line and the
+bench keeps the 16-row timing. One run at tt took 39 CPU seconds and 0.6 GB.
+
+**Column left on a floating supply.** The first run read dout at 1.07 V for a stored 1 and no cell
+flipped. From the 100th node of an instance line on, ngspice 45 reads a node that has the name of a
+parameter as that parameter, so the column's vdd port (node 197) and the br ports tied to vdd became
+a node named {vdd} that nothing drove. Every whole-macro deck sets `.param vdd`, so any instance of
+column64 there must not name its supply node vdd. The bench calls its supply vpwr.
+
 ## Sense amplifier drawn at the new sizes
 
 The sense amplifier of layout/sense_amp.tcl is drawn at the sizes of circuits/sense_amp.spice and
