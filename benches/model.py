@@ -470,7 +470,17 @@ def sense_figures(found):
 
 # runs
 
+def supply_renamed(text):
+    """The deck with its supply node vpwr in place of vdd, leaving the parameter {vdd} alone.
+
+    ngspice reads a node from about the 100th place of an instance card on as the parameter of the
+    same name, and the variant's decoder and column cards are some 200 nodes long."""
+    return re.sub(r"(?<![{\w])vdd(?![}\w])", gen_macro.VARIANT_SUPPLY, text)
+
+
 def run_deck(folder, name, text):
+    if VARIANT.replica:
+        text = supply_renamed(text)
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)

@@ -149,7 +149,21 @@ def macro(variant=None):
             lines.append(f"cwblb{col} blb_{col} vss {BITLINE_WIRE:g}f")
     lines += controller_wire(address_bits=address)
     lines += [f".ends {variant.name}", ""]
+    if variant.rows != ROWS:
+        lines = [supply_renamed(line) for line in lines]
     return "\n".join(lines)
+
+
+# ngspice reads a node from about the 100th place of an instance card on as the parameter of the same
+# name, and every deck sets .param vdd, so the variant's supply is vpwr, its decoder and column cards
+# being some 200 nodes long
+VARIANT_SUPPLY = "vpwr"
+
+
+def supply_renamed(line):
+    if line.startswith("*"):
+        return line
+    return re.sub(r"(?<!\S)vdd(?!\S)", VARIANT_SUPPLY, line)
 
 
 def controller_wire(ground="vss", address_bits=4):

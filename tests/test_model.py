@@ -246,3 +246,10 @@ def test_bench_refuses_an_unknown_row_count(monkeypatch, tmp_path):
         assert model.main(["--rows", "32"]) == 1
     finally:
         model.configure(16)
+
+
+def test_supply_is_renamed_but_not_its_parameter():
+    deck = "vdd vdd 0 {vdd}\nx1 a b vdd 0 inv\nv1 s 0 pwl(0 {0*vdd} 1n {1*vdd})\nlet half = v(vdd)[0] / 2\n"
+    renamed = model.supply_renamed(deck)
+    assert renamed == ("vpwr vpwr 0 {vdd}\nx1 a b vpwr 0 inv\nv1 s 0 pwl(0 {0*vdd} 1n {1*vdd})\n"
+                       "let half = v(vpwr)[0] / 2\n")
