@@ -49,9 +49,9 @@ set_false_path -hold -from [get_ports rst_n]
 # the macro's loads: the gate widths of the decoder and write driver at 1.26 fF a um
 # (the slow view's inv_1 input), with the macro's wire estimates
 set data_outputs [get_ports {addr_q[*] din_q[*] rd wr}]
-# the 64-word decoder's address line takes four nand3 inputs and its complement, and twice the wire
+# the 64-word decoder's address line takes four nand3 inputs (8.5 um each) and its complement (9 um)
 if {[info exists ::env(CTRL_TOP)] && $::env(CTRL_TOP) eq "bacsen_ctrl64"} {
-    set_load 0.0410 [get_ports {addr_q[*]}]
+    set_load 0.0642 [get_ports {addr_q[*]}]
 } else {
     set_load 0.0257 [get_ports {addr_q[*]}]
 }
