@@ -86,9 +86,10 @@ xrdn rd rd_n vdd vss dec_inv wn=1 wp=2
 xrw rd_n sae_1 rd_win vdd vss dec_nor2 wn=2 wp=4
 crw rd_win vss 25f
 * write window tap
-* a write opens once the driver has taken the 64-cell bit line below the cell's trip, about
-* 0.39 ns after wd_en at ss for 20% of vdd against 0.1 ns on the 16-cell line, so the tap is one
-* stage later than the 16-word decoder's t2; the tap is the one node named on xwtap
+* a write opens once the driver has taken the 64-cell bit line below the cell's trip, which is
+* four times as heavy as the 16-word line (0.39 ns from wd_en to 20% of vdd at ss, 0.33 ns at sf,
+* on the schematic 64-row column with four times the drawn wire), so the tap is one stage later
+* than the 16-word decoder's t2; t3 is the one node to move on xwtap
 xwrn wr wr_n vdd vss dec_inv wn=0.5 wp=1
 xwtap t3 tap_n vdd vss dec_inv wn=0.5 wp=1
 xww wr_n tap_n wr_win vdd vss dec_nor2 wn=2 wp=4
@@ -102,11 +103,11 @@ xwo3 rd_win wr_win en_s wle_n3 vdd vss dec_oai21 wn=4 wp=4
 * replica word line
 * the replica row is a selected row that only a read opens: rd_n stands in for the predecode lines
 * on the nor3, the last enable opens it with the read word lines, and its wl1 driver and load are a
-* row's; xrw2 is the row's wl2 first stage, which loads the select node as in every row
+* row's; xrwload is the row's wl2 first stage, which loads the select node as in every row
 xrsel rd_n vss wle_n3 rsel vdd vss dec_nor3 wn=0.5 wp=3
-xrw1 rsel rw1 vdd vss dec_inv wn=0.5 wp=1
-xrw1b rw1 rwl vdd vss dec_inv wn=1.5 wp=3
-xrw2 rsel rw2 vdd vss dec_inv wn=0.5 wp=1
+xrwa rsel rwa vdd vss dec_inv wn=0.5 wp=1
+xrwb rwa rwl vdd vss dec_inv wn=1.5 wp=3
+xrwload rsel rw_load vdd vss dec_inv wn=0.5 wp=1
 
 * write: bridge lines cut from en_s until the cell has flipped
 xbc t6 t6n vdd vss dec_inv wn=0.5 wp=1
