@@ -5,6 +5,8 @@
 
 * cycle c accesses word c div 2, a write on even c and a read on odd c
 * inputs change 1 ns before acc rises, after pre_n has fallen at every corner, as the capture latches do
+* at ss a write's bridge line returns 3.5 ns after acc rises and pre_n falls 2.4 ns after acc
+* falls, which sets the two phases
 .param period=8.5n
 .param high=4.5n
 .param first=4n
