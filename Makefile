@@ -3,8 +3,8 @@ CTRL_BUILD := build/ctrl
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch model_timing \
-	datasheet_runs datasheet_plots datasheet_sweep clean
+.PHONY: all pattern ctrl ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch \
+	readpath64_mismatch model_timing datasheet_runs datasheet_plots datasheet_sweep clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -91,6 +91,18 @@ readpath_mismatch:
 			--out $(READPATH_OUT)/$$corner > $(READPATH_OUT)-$$corner.log 2>&1 || status=1; \
 		echo "$$corner:"; \
 		$(PYTHON) benches/readpath_stats.py $(READPATH_OUT)/$$corner/spec/readpath --samples $(READPATH_SAMPLES) || status=1; \
+	done; \
+	exit $$status
+
+# the 64-row column's far cell with sae from the replica bit line, outside CI
+READPATH64_OUT ?= build/readpath64
+
+readpath64_mismatch:
+	@status=0; for corner in fs ss; do \
+		signoff sim signoff/bacsen64.toml readpath64 --corner $$corner --samples $(READPATH_SAMPLES) -j 3 \
+			--out $(READPATH64_OUT)/$$corner > $(READPATH64_OUT)-$$corner.log 2>&1 || status=1; \
+		echo "$$corner:"; \
+		$(PYTHON) benches/readpath_stats.py $(READPATH64_OUT)/$$corner/spec/readpath64 --samples $(READPATH_SAMPLES) || status=1; \
 	done; \
 	exit $$status
 

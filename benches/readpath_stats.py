@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Read errors and margin over sigma of the read-path mismatch runs, one table row per lead."""
+"""Read errors and margin over sigma of the read-path mismatch runs, one table row per lead.
+
+A bench whose sae comes from the replica bit line prints its figures without a lead, and gives one row."""
 
 import argparse
 import math
@@ -9,7 +11,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-PER_LEAD = re.compile(r"^(margin|wrong|diff|wl_sae|gate)_(high|low)(?:_mv|_ps)?_lead(\d+(?:\.\d+)?)$")
+PER_LEAD = re.compile(r"^(margin|wrong|diff|wl_sae|gate)_(high|low)(?:_mv|_ps)?(?:_lead(\d+(?:\.\d+)?))?$")
 KINDS = ("margin", "wrong", "diff", "wl_sae", "gate")
 REQUIRED_RATIO = 6.0
 
@@ -49,16 +51,22 @@ def read_sample(path):
 
 
 def leads_of(figures):
-    return sorted({float(match.group(3)) for name in figures if (match := PER_LEAD.match(name))})
+    """The leads at the source, or [None] for a read whose sae comes from the replica."""
+    leads = {match.group(3) for name in figures if (match := PER_LEAD.match(name))}
+    if None in leads:
+        if len(leads) > 1:
+            raise BadInput("figures with and without a lead in one run")
+        return [None]
+    return sorted(float(lead) for lead in leads)
 
 
 def lead_name(lead):
-    return f"{lead:g}"
+    return "replica" if lead is None else f"{lead:g}"
 
 
 def figure_name(kind, side, lead):
     unit = {"margin": "_mv", "diff": "_mv", "gate": "_mv", "wl_sae": "_ps", "wrong": ""}[kind]
-    return f"{kind}_{side}{unit}_lead{lead_name(lead)}"
+    return f"{kind}_{side}{unit}" + ("" if lead is None else f"_lead{lead_name(lead)}")
 
 
 def summarize(samples):
@@ -108,6 +116,8 @@ def interpolate(points, x):
 def required_lead(rows, ratio=REQUIRED_RATIO):
     """Lead at the lines where the worst mean over sigma first reaches ratio, and the worse read's mean
     differential there, both by linear interpolation between rows; None if no row reaches it."""
+    if any(row["lead_ps"] is None for row in rows):
+        return None
     points = sorted((row["lines_ps"], row) for row in rows)
     if points and points[0][1]["ratio"] >= ratio:
         return None
@@ -137,7 +147,7 @@ def table(rows, count, failed=0):
              "|---|---|---|---|---|---|---|"]
     for row in rows:
         high, low = row["high"], row["low"]
-        lines.append(f"| {row['lead_ps']:g} | {row['lines_ps']:.0f} | {row['errors']} | "
+        lines.append(f"| {lead_name(row['lead_ps'])} | {row['lines_ps']:.0f} | {row['errors']} | "
                      f"{high['diff_mv']:.1f} / {low['diff_mv']:.1f} | {high['sigma']:.1f} / {low['sigma']:.1f} | "
                      f"{high['ratio']:.2f} / {low['ratio']:.2f} | {high['gate_mv']:.0f} / {low['gate_mv']:.0f} |")
     return "\n".join(lines)
@@ -169,7 +179,11 @@ def main(argv=None):
         print(f"readpath_stats: {line}", file=sys.stderr)
     print(table(rows, len(logs), len(failed)))
     found = required_lead(rows)
-    if found:
+    if rows[0]["lead_ps"] is None:
+        row = rows[0]
+        print(f"mean over sigma {row['ratio']:.2f} with sae from the replica, {row['lines_ps']:.0f} ps after the word line, "
+              f"with {min(row['high']['diff_mv'], row['low']['diff_mv']):.0f} mV")
+    elif found:
         lead, diff = found
         print(f"mean over sigma reaches {REQUIRED_RATIO:g} at {lead:.0f} ps at the lines"
               + (f", with {diff:.0f} mV" if diff is not None else ""))

@@ -137,3 +137,53 @@ def test_empty_folder_fails(tmp_path):
     assert readpath_stats.main([str(tmp_path), "--samples", "100"]) == 2
     shutil.rmtree(tmp_path)
     assert readpath_stats.main([str(tmp_path), "--samples", "100"]) == 2
+
+
+# the 64-row bench prints each figure once, without a lead: one row, with the margins of the 80 ps lead
+def test_replica_run_known_margins(tmp_path):
+    logs = sorted(lay_out(tmp_path, ["replica1.log", "replica2.log", "replica3.log"]).rglob("run.log"))
+    rows = readpath_stats.summarize([readpath_stats.read_sample(path) for path in logs])
+    assert len(rows) == 1
+    row = rows[0]
+    assert row["lead_ps"] is None
+    assert row["high"]["mean"] == pytest.approx(60.0)
+    assert row["high"]["sigma"] == pytest.approx(20.0)
+    assert row["ratio"] == pytest.approx(3.0)
+    assert row["worst"] == "high"
+    assert row["errors"] == 2
+    assert row["lines_ps"] == pytest.approx(77.5)
+    assert row["low"]["diff_mv"] == pytest.approx((88.5 + 112.0 + 129.75) / 3)
+    assert readpath_stats.required_lead(rows) is None
+
+
+def test_replica_run_worst_side_in_both_orders(tmp_path):
+    logs = sorted(lay_out(tmp_path, ["replica1.log", "replica2.log", "replica3.log"], swap=True).rglob("run.log"))
+    row = readpath_stats.summarize([readpath_stats.read_sample(path) for path in logs])[0]
+    assert row["worst"] == "low"
+    assert row["low"]["mean"] == pytest.approx(60.0)
+    assert row["ratio"] == pytest.approx(3.0)
+
+
+# below 6 the run fails, at 11 it passes, and either way the row is named as the replica's
+def test_replica_command_line(tmp_path, capsys):
+    short = lay_out(tmp_path / "short", ["replica1.log", "replica2.log", "replica3.log"])
+    assert readpath_stats.main([str(short), "--samples", "3"]) == 1
+    out = capsys.readouterr().out
+    assert "| replica | 78 | 2 | 59.9 / 110.1 | 20.0 / 20.0 | 3.00 / 5.50 | 920 / 890 |" in out
+    assert "mean over sigma 3.00 with sae from the replica, 78 ps after the word line, with 60 mV" in out
+    assert out.strip().endswith("at least 6: none")
+    wide = lay_out(tmp_path / "wide", ["replica_wide1.log", "replica_wide2.log", "replica_wide3.log"])
+    assert readpath_stats.main([str(wide), "--samples", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "mean over sigma 11.00 with sae from the replica" in out
+    assert out.strip().endswith("at least 6: replica")
+
+
+# a log with both forms, and one whose second sample has a lead where the first has none
+@pytest.mark.parametrize("names", [
+    pytest.param(["mixed.log", "replica1.log", "replica3.log"], id="mixed_first"),
+    pytest.param(["replica1.log", "sample2.log", "replica3.log"], id="lead_in_second"),
+])
+def test_replica_run_with_leads_fails(tmp_path, names):
+    folder = lay_out(tmp_path / "run", names)
+    assert readpath_stats.main([str(folder), "--samples", "3"]) == 2

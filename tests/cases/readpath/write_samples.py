@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Writes sample1.log to sample3.log, run logs of the readpath bench with margins chosen by hand,
-two broken copies of sample3.log, a cut copy and the log of a run that failed."""
+two broken copies of sample3.log, a cut copy and the log of a run that failed, then replica1.log to
+replica3.log, logs of the readpath64 bench (sae from the replica, so no lead in the names) with the
+margins of one lead, and a log that mixes both forms."""
 
 from pathlib import Path
 
@@ -39,6 +41,16 @@ def main():
         "Circuit: * read-path margin of the far cell against the sample's own sense-amplifier offset",
         "Error: the write did not leave 0 in the far cell at lead 8e-11",
         "supply              =  1.620000e+00"]) + "\n")
+
+    # the 64-row bench: each figure once, named without a lead
+    for lead, prefix in ((80, "replica"), (160, "replica_wide")):
+        for number in range(1, 4):
+            text = (here / f"sample{number}.log").read_text()
+            kept = [line.replace(f"_lead{lead} ", " ") for line in text.splitlines()
+                    if "_lead" not in line or f"_lead{lead} " in line]
+            (here / f"{prefix}{number}.log").write_text("\n".join(kept) + "\nrwl_done_high_ps = 812.5\n")
+    text = (here / "replica2.log").read_text()
+    (here / "mixed.log").write_text(text + "margin_high_mv_lead160 = 200.0\n")
 
 
 if __name__ == "__main__":
