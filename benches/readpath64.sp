@@ -36,7 +36,9 @@
 .param start={mode * value + (1 - mode) * (1 - value)}
 
 * device
-vsupply vdd 0 {vdd}
+* the supply node is vpwr and not vdd: in the column's call of 199 nodes ngspice rewrites a node
+* named like the vdd parameter into {vdd}, which leaves the whole column unpowered
+vsupply vpwr 0 {vdd}
 xcol bl blb
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -46,19 +48,19 @@ xcol bl blb
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wl2_63
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + br_63
-+ pre_n sae dout vdd 0 column64
-xwrite data wd_en bl blb vdd 0 write_driver
++ pre_n sae dout vpwr 0 column64
+xwrite data wd_en bl blb vpwr 0 write_driver
 cwire_bl bl 0 {bitline_wire}
 cwire_blb blb 0 {bitline_wire}
-xcapture 0 dout 0 0 vdd vdd capture_q sky130_fd_sc_hd__dfxtp_1
+xcapture 0 dout 0 0 vpwr vpwr capture_q sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 10f
 
 * replica, with about 50 um of wire from done to the sae gate
-xreplica rwl pre_n done vdd 0 replica
+xreplica rwl pre_n done vpwr 0 replica
 cwire_done done 0 10f
 
 * offset source
@@ -69,26 +71,26 @@ rsource_bl src_bl bl {r_source}
 rsource_blb src_blb blb {r_source}
 
 * sae from done through the 16-word decoder's sae gate and drivers; en_s and rd are long settled
-xsae_gate vdd vdd done sae_n vdd 0 dec_nand3 wn=2 wp=2
-xsae_1 sae_n sae_1 vdd 0 dec_inv wn=1 wp=2
-xsae_2 sae_1 sae_2 vdd 0 dec_inv wn=2 wp=4
-xsae_3 sae_2 sae vdd 0 dec_inv wn=5.5 wp=11
+xsae_gate vpwr vpwr done sae_n vpwr 0 dec_nand3 wn=2 wp=2
+xsae_1 sae_n sae_1 vpwr 0 dec_inv wn=1 wp=2
+xsae_2 sae_1 sae_2 vpwr 0 dec_inv wn=2 wp=4
+xsae_3 sae_2 sae vpwr 0 dec_inv wn=5.5 wp=11
 cload_sae sae 0 135f
 
 * word lines closed from sae through two small inverters, so they fall a few gate delays after it
-xclose_1 sae close_n vdd 0 dec_inv wn=0.5 wp=1
-xclose_2 close_n close vdd 0 dec_inv wn=0.5 wp=1
+xclose_1 sae close_n vpwr 0 dec_inv wn=0.5 wp=1
+xclose_2 close_n close vpwr 0 dec_inv wn=0.5 wp=1
 
 * the far row's word lines and the replica word line, each from a row gate and the decoder's
 * two-stage word-line driver; row_n and rwl_n open them and close stops them
-xrow_gate row_n close row_sel vdd 0 dec_nor2 wn=0.5 wp=2
-xwl1_a row_sel wl1_a vdd 0 dec_inv wn=0.5 wp=1
-xwl1_b wl1_a wl1_63 vdd 0 dec_inv wn=1.5 wp=3
-xwl2_a row_sel wl2_a vdd 0 dec_inv wn=0.5 wp=1
-xwl2_b wl2_a wl2_63 vdd 0 dec_inv wn=1.5 wp=3
-xrwl_gate rwl_n close rwl_sel vdd 0 dec_nor2 wn=0.5 wp=2
-xrwl_a rwl_sel rwl_a vdd 0 dec_inv wn=0.5 wp=1
-xrwl_b rwl_a rwl vdd 0 dec_inv wn=1.5 wp=3
+xrow_gate row_n close row_sel vpwr 0 dec_nor2 wn=0.5 wp=2
+xwl1_a row_sel wl1_a vpwr 0 dec_inv wn=0.5 wp=1
+xwl1_b wl1_a wl1_63 vpwr 0 dec_inv wn=1.5 wp=3
+xwl2_a row_sel wl2_a vpwr 0 dec_inv wn=0.5 wp=1
+xwl2_b wl2_a wl2_63 vpwr 0 dec_inv wn=1.5 wp=3
+xrwl_gate rwl_n close rwl_sel vpwr 0 dec_nor2 wn=0.5 wp=2
+xrwl_a rwl_sel rwl_a vpwr 0 dec_inv wn=0.5 wp=1
+xrwl_b rwl_a rwl vpwr 0 dec_inv wn=1.5 wp=3
 
 * the other fifteen columns' gates and wire on the far row's lines; the replica carries its own
 cload_wl1 wl1_63 0 15f
@@ -102,20 +104,20 @@ vsrc_row src_row 0 pwl(0 {vdd}
 + {t_cycle+t_read_wl} {vdd} {t_cycle+t_read_wl+edge} {mode*vdd})
 vsrc_rwl src_rwl 0 pwl(0 {vdd} {t_rwl} {vdd} {t_rwl+edge} 0)
 vsrc_br src_br 0 pwl(0 {vdd} {t_write_on} {vdd} {t_write_on+edge} {mode*vdd} {t_bridge_on} {mode*vdd} {t_bridge_on+edge} {vdd})
-xbuf_row src_row 0 0 vdd vdd row_n sky130_fd_sc_hd__buf_2
-xbuf_rwl src_rwl 0 0 vdd vdd rwl_n sky130_fd_sc_hd__buf_2
-xbuf_br src_br 0 0 vdd vdd br_63 sky130_fd_sc_hd__buf_4
+xbuf_row src_row 0 0 vpwr vpwr row_n sky130_fd_sc_hd__buf_2
+xbuf_rwl src_rwl 0 0 vpwr vpwr rwl_n sky130_fd_sc_hd__buf_2
+xbuf_br src_br 0 0 vpwr vpwr br_63 sky130_fd_sc_hd__buf_4
 vsrc_pre src_pre 0 pwl(0 0 {t_pre_off} 0 {t_pre_off+edge} {vdd} {t_pre_on} {vdd} {t_pre_on+edge} {mode*vdd}
 + {t_cycle+t_pre_off} {mode*vdd} {t_cycle+t_pre_off+edge} {vdd})
 vsrc_wd src_wd 0 pwl(0 0 {t_write_on} 0 {t_write_on+edge} {active_high} {t_write_off} {active_high} {t_write_off+edge} 0)
-xbuf_pre src_pre 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_12
-xbuf_wd src_wd 0 0 vdd vdd wd_en sky130_fd_sc_hd__buf_12
+xbuf_pre src_pre 0 0 vpwr vpwr pre_n sky130_fd_sc_hd__buf_12
+xbuf_wd src_wd 0 0 vpwr vpwr wd_en sky130_fd_sc_hd__buf_12
 cload_pre pre_n 0 80f
 cload_wd wd_en 0 90f
 
 * write data, held for the whole run, and low in mode 1
 vsrc_data src_data 0 {value*(1-mode)*vdd}
-xbuf_data src_data 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
+xbuf_data src_data 0 0 vpwr vpwr data sky130_fd_sc_hd__buf_2
 cload_data data 0 5f
 
 * every cell at the complement of value, the far cell at start, dout at the complement of the read
@@ -248,7 +250,7 @@ cload_data data 0 5f
 .ic v(xreplica.xcell62.q)=0 v(xreplica.xcell62.a)=0 v(xreplica.xcell62.qb)={vdd} v(xreplica.xcell62.b)={vdd}
 .ic v(xreplica.xcell63.q)=0 v(xreplica.xcell63.a)=0 v(xreplica.xcell63.qb)={vdd} v(xreplica.xcell63.b)={vdd}
 
-.save v(dout) v(vdd) v(bl) v(blb) v(sae) v(wl1_63) v(rwl) v(done) v(xcol.xsense.set_n) v(xcol.xsense.reset_n)
+.save v(dout) v(vpwr) v(bl) v(blb) v(sae) v(wl1_63) v(rwl) v(done) v(xcol.xsense.set_n) v(xcol.xsense.reset_n)
 + v(xcol.xcell63.a) v(xcol.xcell63.b) v(xcol.xcell63.q) v(xcol.xcell63.qb)
 
 .control
@@ -305,7 +307,7 @@ while which lt 2
   let gate = -1
   let q_written = -1
   let qb_written = -1
-  meas tran supply find v(vdd) at=14.9n
+  meas tran supply find v(vpwr) at=14.9n
   let half = supply / 2
   let bl_diff = v(bl) - v(blb)
   meas tran dout_end find v(dout) at=14.9n
@@ -370,7 +372,7 @@ while trial lt (steps + 2)
   let t_sae = -1
   meas tran set_end find v(xcol.xsense.set_n) at=4.9n
   meas tran reset_end find v(xcol.xsense.reset_n) at=4.9n
-  meas tran supply find v(vdd) at=4.9n
+  meas tran supply find v(vpwr) at=4.9n
   let half = supply / 2
   meas tran t_sae when v(sae)=$&half rise=1
   if (set_end lt -0.5) | (reset_end lt -0.5) | (supply lt 1) | (t_sae lt 2.5e-9)
