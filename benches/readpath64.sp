@@ -187,6 +187,10 @@ cload_data data 0 5f
 .ic v(xcol.xcell62.q)={(1-value)*vdd} v(xcol.xcell62.a)={(1-value)*vdd} v(xcol.xcell62.qb)={value*vdd} v(xcol.xcell62.b)={value*vdd}
 .ic v(xcol.xsense.q)={(1-value)*vdd} v(xcol.xsense.q_n)={value*vdd}
 
+* the replica's pull-down gates are held only by leakage, so the operating point starts them near
+* their level; without this every operating point fell back to gmin stepping, at twice the run time
+.nodeset v(xreplica.xreplica0.gate)={vdd-0.5} v(xreplica.xreplica1.gate)={vdd-0.5} v(xreplica.xreplica2.gate)={vdd-0.5}
+
 * the replica's ordinary cells hold 0 on the replica line's side, so their leakage speeds the replica
 .ic v(xreplica.xcell3.q)=0 v(xreplica.xcell3.a)=0 v(xreplica.xcell3.qb)={vdd} v(xreplica.xcell3.b)={vdd}
 .ic v(xreplica.xcell4.q)=0 v(xreplica.xcell4.a)=0 v(xreplica.xcell4.qb)={vdd} v(xreplica.xcell4.b)={vdd}
