@@ -1330,3 +1330,95 @@ Both wrote and read every word with no bit wrong.
 
 Read access at the ss, 125 C crossing is 2.303 ns, within the 2.6 ns goal and 57 ps slower than at
 ss and -40 C.
+
+## Replica bit line
+
+The 64-word variant fires sae from a replica bit line (circuits/replica.spice, subcircuit replica)
+in place of the delay chain. The replica line rbl is loaded by 64 cells like a bit line of the
+64-row column: k replica cells and 64 - k ordinary bitcells whose word lines are held at vss and
+whose bridge lines are held at vdd. The blb of those cells is strapped to vdd, because no word line
+ever opens onto it and the replica's precharge has no equalizer. A replica cell (subcircuit
+replica_cell) holds only the bitcell's read stack at the bitcell's sizes: the access device on rwl,
+the bridge with its gate at vdd, and the pull-down, whose gate is fed from vdd through a
+bridge-sized nFET so that it sits near the level that a write leaves on a written cell.
+
+| Port | Function |
+|---|---|
+| rwl | Replica word line, entering at the decoder's side |
+| pre_n | Precharge, low to charge rbl |
+| done | Rises when rbl falls through the inverter's trip, and starts the sae driver |
+| vdd, vss | Supply |
+
+rwl crosses the sixteen columns before it reaches the replica cells, as a ladder of sixteen column
+pitches (2.457 ohm each, metal 1 at 0.125 ohm a square, 4.52 um by 0.23 um, half a pitch at each
+end). Each tap carries one access gate of the bitcell's size and 1.16 fF of wire, the wl1 wire of
+one column in the extraction of the drawn 16-row column. rbl carries 68 fF of estimated wire,
+four times the drawn 16-row column's 17.1 fF, until the 64-row column is drawn. The precharge is one
+pFET of the column precharge's pull-up size (1.5/0.15 um). The inverter to done (2/0.15 um pFET,
+1/0.15 um nFET) drives the 4 um of gate of the sae NAND3 input and about 50 um of wire (10 fF).
+
+### Current ratio
+
+The bench replica_ratio writes a bitcell through its bit lines with the bridge cut, as the
+read-path bench does, and a cycle later reads it beside one replica cell, each bit line held within
+about 35 mV of vdd by a buf_16 through a 0 V ammeter. The table is `signoff sim
+signoff/bacsen64.toml replica_ratio --corner tt,ss,ff,sf,fs --at temp=-40,125 -j 3` on the circuits
+of commit 7a3939a.
+
+| Corner | Temperature | Written cell | Replica cell | Ratio | Written cell's gate | Replica's gate |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V | -40 C | 131.0 uA | 142.3 uA | 1.086 | 1131 mV | 1342 mV |
+| tt, 1.80 V | 125 C | 108.1 uA | 113.4 uA | 1.049 | 1270 mV | 1537 mV |
+| ss, 1.62 V | -40 C | 41.6 uA | 76.7 uA | 1.843 | 907 mV | 1126 mV |
+| ss, 1.62 V | 125 C | 59.2 uA | 66.0 uA | 1.115 | 1050 mV | 1317 mV |
+| ff, 1.98 V | -40 C | 217.7 uA | 223.1 uA | 1.025 | 1373 mV | 1569 mV |
+| ff, 1.98 V | 125 C | 169.5 uA | 173.5 uA | 1.024 | 1507 mV | 1766 mV |
+| sf, 1.62 V | -40 C | 118.5 uA | 129.0 uA | 1.089 | 1044 mV | 1228 mV |
+| sf, 1.62 V | 125 C | 100.6 uA | 105.6 uA | 1.050 | 1178 mV | 1420 mV |
+| fs, 1.62 V | -40 C | 33.6 uA | 77.8 uA | 2.314 | 897 mV | 1128 mV |
+| fs, 1.62 V | 125 C | 60.8 uA | 70.4 uA | 1.159 | 1039 mV | 1322 mV |
+
+**Replica gate above the written level.** The nFET from vdd only sets the replica's pull-down gate
+a threshold below vdd while it carries current. The gate draws none, so the node climbs on the
+device's subthreshold current until junction leakage balances it, 180 to 285 mV above the level
+that a write leaves one cycle before the read. The replica cell is therefore 1.84 times a written
+cell at ss and 2.31 times at fs when cold, where a written cell's pull-down gate is lowest, and
+only 1.02 to 1.16 times elsewhere, which is the temperature dependence that the plan meant to
+remove. Because k is set at the cold corners, sae comes later than it needs to at the hot ones.
+The written cell's own gate also climbs toward that level over many idle cycles, so the replica
+follows a cell that was written long ago and not the fresh write that the read-path bench takes
+as its worst case.
+
+### Read path of the 64-row column
+
+benches/readpath64.sp holds the 64-row column as its schematic with 68 fF of estimated wire on each
+bit line, the replica, and the 16-word decoder's sae gate and drivers (dec_nand3, then three
+inverters as xad1 to xad3) from done. wl1_63, wl2_63 and rwl each come from a row gate (dec_nor2)
+and the decoder's two-stage word-line driver, opened at the same time by kit buffers, and closed
+from sae through two small inverters into the row gate's second input. The far cell (row 63) is
+written a cycle before it is read, as in the 16-row bench. The amplifier's own offset is then found
+by bisection with the word lines held low and the bit lines fed through 3.3 kohm, which settles the
+64-row line about as fast as 10 kohm settles the 16-row one, and with sae fired by the replica
+itself. The bench prints the 16-row bench's figures without a lead (benches/readpath_stats.py reads
+them as one row), and also the delay from rwl to done (rwl_done_high_ps, rwl_done_low_ps) and the
+word-line close after sae (sae_close_high_ps, sae_close_low_ps).
+
+**Column cut from its supply.** In the first runs the column's supply was floating, so the precharge
+restored the bit lines to only about 1.35 V. With 100 or more nodes in one subcircuit call, ngspice
+(ngspice-45) rewrites each node that has the name of a parameter (here the node vdd beside `.param
+vdd`) into {vdd}, a node of its own. A call of 99 nodes is not affected. The bench's supply node is
+therefore vpwr.
+
+Without mismatch, on the bench of commit 676ca8c with k = 3 (`signoff sim signoff/bacsen64.toml
+readpath64 --corner fs,ss -j 2`):
+
+| Corner | Word line to sae | Differential at sae | rwl to done | Word line closes after sae |
+|---|---|---|---|---|
+| fs | 940 ps | 338 mV | 639 ps | 334 ps |
+| ss | 1110 ps | 480 mV | 746 ps | 401 ps |
+| tt | 672 ps | not measured | 424 ps | 265 ps |
+
+The tt row comes from the first version of the bench, whose column was unpowered. Its timing runs
+through the replica and the gates only, which were fed correctly. The sae driver takes about
+250 ps at tt and 300 to 365 ps at the slow corners after done, during which the bit line keeps
+falling.
