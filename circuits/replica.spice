@@ -1,8 +1,9 @@
 * replica bit line: sae timing that follows a written cell's read current on a 64-row line
 
 * one replica cell: the bitcell's read stack with its storage tied so that the line discharges
-* the pull-down's gate sits where a write leaves a written cell's high input, a bridge threshold
-* below vdd, rather than at vdd, which would make the replica about twice too fast when cold
+* the pull-down's gate is fed from vdd through a bridge-sized nfet, as a written cell's is through its
+* bridge. Nothing draws current from it, so it settles 180 to 285 mV above the level a fresh write
+* leaves, and the replica runs 1.8 to 2.3 times a written cell when slow nfets are cold
 .subckt replica_cell rbl rwl vdd vss
 xaccess rbl rwl a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbridge a vdd q vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -66,7 +67,7 @@ xload15 vss rwl_c15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 rrwl16 rwl_c15 rwl_end 1.228
 
 * replica cells
-* k = 3: the nominal read gives 300 mV at fs and 426 mV at ss when sae fires
+* k = 3: mean over sigma about 7 at fs and 7.7 at ss, above 6, where k = 2 costs 235 ps of lead at fs
 xreplica0 rbl rwl_end vdd vss replica_cell
 xreplica1 rbl rwl_end vdd vss replica_cell
 xreplica2 rbl rwl_end vdd vss replica_cell
@@ -139,7 +140,8 @@ xcell63 rbl vdd vss vss vdd vdd vss bitcell
 * precharge, the column precharge's pull-up
 xprecharge rbl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* estimated wire of a 64-row bit line, four times the drawn 16-row column's 17.1 fF
+* estimated wire of a 64-row bit line until that column is drawn, four times the drawn 16-row
+* column's 17.1 fF
 cwire rbl vss 68f
 
 * done to the sae nand3 input (4 um of gate) and about 50 um of wire

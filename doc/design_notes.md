@@ -1422,3 +1422,19 @@ The tt row comes from the first version of the bench, whose column was unpowered
 through the replica and the gates only, which were fed correctly. The sae driver takes about
 250 ps at tt and 300 to 365 ps at the slow corners after done, during which the bit line keeps
 falling.
+
+### Read margin at k = 3
+
+`make readpath64_mismatch` runs 100 seeds at fs and at ss. The run of commit 79c154f was made as
+its two `signoff sim` commands side by side (`--corner fs -j 2` and `--corner ss -j 1`, in
+build/readpath64_k3), and was still going when the figures below were taken from the seeds that had
+finished. No sample failed and no read was wrong.
+
+| Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low | Pull-down gate high / low |
+|---|---|---|---|---|---|---|
+| fs | 9 | 932 ps | 351.8 / 367.8 mV | 47.6 / 52.4 mV | 7.41 / 7.00 | 924 / 938 mV |
+| ss | 26 | 1098 ps | 487.1 / 500.3 mV | 63.5 / 62.3 mV | 7.68 / 8.02 | 934 / 941 mV |
+
+k = 3 is kept, since both corners hold more than 6. k = 2 put sae 235 ps later at fs (rwl to done
+863 ps against 639 ps). A sample costs about 2.5 CPU minutes at ss and 5 to 10 at fs on the shared
+machine, where most of an fs sample goes to the nine transients of the offset search.
