@@ -18,6 +18,9 @@ SAMPLE = 9.5             # ns after a rising edge, where dout and the cells are 
 # (0.80 ns in the datasheet), and the pattern's late inputs arrive 5 ps later than that
 INPUT_SETUP = 0.79
 INPUT_HOLD = 0.27
+# the 64-word variant's predecode lines settle about 30 ps later at ss, behind its NAND3 predecoders and
+# their longer lines, so its datasheet asks 0.85 ns of setup
+INPUT_SETUP_64 = 0.85
 # the buf_2 pin drivers answer this much later than the clkbuf_4 on clk at ss, so the sources lead by
 # it and by half their ramp to place the pins at the limits
 DRIVER_SKEW = 0.03
@@ -46,6 +49,7 @@ class Target:
         self.include = f".include ../circuits/{variant.name}.spice"
         # each predecoder takes this many address bits
         self.group = self.address_bits // 2
+        self.setup = INPUT_SETUP if rows == ROWS else INPUT_SETUP_64
 
 
 MACRO = Target()
@@ -293,7 +297,7 @@ def pattern_deck(cycles=None, target=MACRO, title=PATTERN_TITLE):
     # the word lines of the rows that the pattern addresses; the 16-word deck keeps every row's
     rows = range(target.rows) if not target.replica else sorted({row for op, row, _ in cycles if op in ("read", "write")})
 
-    lines = deck_head(title, cycles, end, start, input_changes(cycles), target=target)
+    lines = deck_head(title, cycles, end, start, input_changes(cycles, target.setup), target=target)
     lines.append("")
 
     saves = ["v(clk)", "v(vdd)", "v(xmacro.acc)", "v(xmacro.xdec.en_s)"]
