@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all pattern bacsen64_whole ctrl ctrl64 ctrl_reset ctrl_bench generated layout test signoff pytest readpath_mismatch \
-	readpath64_mismatch model_timing datasheet_runs datasheet_plots datasheet_sweep clean
+	readpath64_mismatch decoder64_corners model_timing datasheet_runs datasheet_plots datasheet_sweep clean
 
 # main job: the pattern bench at typical
 all: pattern
@@ -137,6 +137,12 @@ readpath64_mismatch:
 		$(PYTHON) benches/readpath_stats.py $(READPATH64_OUT)/$$corner/spec/readpath64 --samples $(READPATH_SAMPLES) || status=1; \
 	done; \
 	exit $$status
+
+# the 64-word decoder alone at every corner, outside CI
+DECODER64_OUT ?= build/decoder64
+
+decoder64_corners:
+	signoff sim signoff/bacsen64.toml decoder64 --corner tt,ss,ff,sf,fs -j 2 --out $(DECODER64_OUT)
 
 # the whole 64-word variant's pattern, outside CI; each run holds about 10 GB, so two at most
 BACSEN64_CORNERS ?= tt

@@ -326,12 +326,14 @@ def row_deck(header, netlist, loads):
 def decoder_sizes(instance):
     """wn and wp of one inverter card of the decoder's files, so the decks here follow the decoder; the
     64-row decoder takes its row drivers from the 16-row decoder's file."""
-    names = dict.fromkeys([VARIANT.decoder, "row_decoder"])
-    text = "\n".join((ROOT / "circuits" / f"{name}.spice").read_text() for name in names)
-    cards = re.findall(rf"^{instance} \S+ \S+ vdd vss dec_inv (wn=\S+ wp=\S+)$", text, flags=re.M)
-    if len(cards) != 1:
-        raise ValueError(f"the decoder's files hold {len(cards)} inverter cards named {instance}")
-    return cards[0]
+    for name in dict.fromkeys([VARIANT.decoder, "row_decoder"]):
+        text = (ROOT / "circuits" / f"{name}.spice").read_text()
+        cards = re.findall(rf"^{instance} \S+ \S+ vdd vss dec_inv (wn=\S+ wp=\S+)$", text, flags=re.M)
+        if len(cards) > 1:
+            raise ValueError(f"{name}.spice holds {len(cards)} inverter cards named {instance}")
+        if cards:
+            return cards[0]
+    raise ValueError(f"the decoder's files hold no inverter card named {instance}")
 
 
 def word_line_driver(name, source_node, out_node):

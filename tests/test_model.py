@@ -233,8 +233,17 @@ def test_word_line_driver_follows_the_decoder():
 
 
 def test_unknown_decoder_card_fails():
-    with pytest.raises(ValueError, match="0 inverter cards"):
+    with pytest.raises(ValueError, match="no inverter card"):
         model.decoder_sizes("xnone")
+
+
+def test_variant_takes_its_own_sae_driver_and_the_shared_row_driver():
+    model.configure(64)
+    try:
+        assert model.decoder_sizes("xad3") == "wn=5.5 wp=11"
+        assert model.decoder_sizes("xw1b") == "wn=1.5 wp=3"
+    finally:
+        model.configure(16)
 
 
 def test_bench_refuses_an_unknown_row_count(monkeypatch, tmp_path):
