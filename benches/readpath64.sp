@@ -5,9 +5,8 @@
 
 .param vdd=1.8
 .param edge=0.1n
-* the 64-row column is not drawn yet, so its schematic takes an estimated bit-line wire, four times
-* the drawn 16-row column's 17.1 fF, as the replica's line does
-.param bitline_wire=68f
+* the extracted column carries its own bit-line wire; 51f stands for it on the schematic
+.param bitline_wire=0
 
 * value is written to the far cell before its read, and the other 63 cells hold its complement
 * mode 0 writes and reads the far cell, mode 1 holds the word lines low and feeds the bit lines
