@@ -398,3 +398,51 @@ are a sizing and a measurement, not an architecture, so the plan was not put to 
      - Minor
      - Listed in signoff/pending as it is.
      - pattern bench, pre_wl_ns at every corner.
+
+Findings on the 64-word variant
+-------------------------------
+
+Three findings of the review after the model and the controller flow concern the 64-word variant.
+They were taken up when the variant was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M6
+     - The variant's read word lines closed at the second tracking stage (0.89 ns open at ss),
+       while the replica takes about 1.1 ns to fire sae, so the replica line would never reach
+       its trip, or sae would read a frozen differential.
+     - Serious
+     - The read window of row_decoder64 is a NOR2 of rd_n and the sae driver's first stage, so the
+       read word lines and rwl close a fixed number of gates after sae at every corner. The
+       tracking chain keeps only the write window (from t3) and the bridge release (t6). The
+       read-path bench closes its word line from its own sae in the same way.
+     - pattern64's wl_close_after_sae_ns, a row of the project's own at every corner (0.226 ns
+       at ff to 0.501 ns at ss).
+   * - M7
+     - The variant's read access sums to about 3.15 ns at ss on the measured stages, and a check
+       at tt alone would let a miss at ss land.
+     - Serious
+     - pattern64 runs in CI at all five corners on a reduced deck typed out by the macro
+       generator: the controller, row_decoder64, the replica, the extracted 64-row column at the
+       near and the far position, and the other fourteen columns as their measured loads on each
+       row line and strobe. The whole variant runs outside CI by ``make bacsen64_whole``. Read
+       access is a stretch row at 3.0 ns, and it is missed at ss (3.38 ns), where the replica
+       gives 0.85 V of differential at the far cell.
+     - pattern64 rows at every corner in CI; ``make bacsen64_whole``, recorded in the README.
+   * - M8
+     - A replica cell with its storage tied puts vdd on its pull-down's gate, so it runs about 1.9
+       times as fast as a written cell when cold, and a k sized cold over-delays sae hot.
+     - Serious
+     - The replica cell's pull-down gate is fed from vdd through a bridge-sized nFET. That node
+       draws no current, so it climbs 180 to 285 mV above the level that a fresh write leaves,
+       and the replica is still 1.84 times a written cell at ss and 2.31 times at fs, cold. The
+       ratio is printed at every corner and both temperature ends, and the gap stays open in
+       signoff/pending.
+     - benches/replica_ratio.sp; ``make readpath64_mismatch``, recorded in the design notes.

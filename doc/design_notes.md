@@ -1510,3 +1510,102 @@ finished. No sample failed and no read was wrong.
 k = 3 is kept, since both corners hold more than 6. k = 2 put sae 235 ps later at fs (rwl to done
 863 ps against 639 ps). A sample costs about 2.5 CPU minutes at ss and 5 to 10 at fs on the shared
 machine, where most of an fs sample goes to the nine transients of the offset search.
+
+## 64-word variant
+
+The variant (bacsen64) holds 64 words of 16 bits on the same cell, column pitch, precharge, sense
+amplifier, write driver and controller. The controller is rtl/bacsen_ctrl.sv with ADDR_BITS = 6,
+renamed bacsen_ctrl64 in synthesis, and goes through the same flow script (`ctrl_flow.py --design
+bacsen_ctrl64`). Its address outputs are loaded in the constraints with the 64-word decoder's
+gates (four NAND3 inputs of 8.5 um and a complement of 9 um, 64.2 fF with the wire), and the flow
+gave 0.018 ns of hold slack at slow and 0.015 ns at fast, no violation, 85 cells and 648 um2.
+
+### Row decoder
+
+circuits/row_decoder64.spice takes its leaf gates (dec_inv, dec_nand3, dec_nor3, dec_row and the
+rest) from circuits/row_decoder.spice, which both configurations list with it. It holds 1,926
+transistors against the 16-word decoder's 581.
+
+| Part | Contents |
+|---|---|
+| Predecoders | Two 3-to-8 NAND3 sets (4.5/4 um) on addr_q[2:0] and addr_q[5:3], each line into eight rows and about 200 um of wire (32 fF) |
+| Address complements | dec_inv 3/6 um, each into four NAND3 inputs |
+| Enables | The word-line and bridge-line enables split into four gates, one for each sixteen rows, each sized as the 16-word decoder's single one |
+| Read window | NOR2 of rd_n and sae_1, the sae driver's first stage, so the read word lines and rwl close from sae |
+| Write window | Opens at the tracking chain's t3, one stage later than the 16-word decoder's t2, for a bit line 2.8 times as heavy |
+| Replica word line | A row gate with rd_n in place of the predecode lines, on the enable of rows 48 to 63, then a row's wl1 driver |
+| sae | NAND3 of done, rd and en_s into the 16-word sae driver (xad1 to xad3) |
+
+On the drawn 64-row column the driven bit line reaches 10% of vdd 109 ps (sf), 121 ps (ss) and
+155 ps (fs) before the word line reaches 50%, so the t3 tap leaves margin, and t2 was not tried.
+
+**Decoder bench.** benches/decoder64.sp drives row_decoder64 alone through 128 cycles of 8.5 ns,
+each word written and then read, with the row lines loaded as sixteen drawn columns load them and a
+transistor stand-in for the replica. benches/decoder64_check.py counts every line that moves when
+it should not or does not move when it should. rows_wrong was 0 at all five corners on commit
+a967024 (build/runs/dec_C of that commit). A run took 11.9 to 14.8 CPU minutes beside other runs,
+where 3 were aimed at: 1,926 transistors cost about 32 ms a time point, and 21,840 of the 26,424
+points at tt are forced by the 50 ps step. A 250 ps step took 11.0 minutes at tt and moved
+sae_after_done_ns by 7%. CI therefore runs the bench at tt, and `make decoder64_corners` runs all
+five.
+
+### Reduced deck
+
+circuits/bacsen64.spice (the whole variant) and circuits/bacsen64_reduced.spice are typed out by
+scripts/gen_macro.py from the code of the 16-word macro, with the row count as the parameter. The
+reduced deck keeps columns 0 and 15 and their write drivers, and puts on each of the other columns'
+taps of every row line and strobe the load that one drawn column presents there. The loads come from
+benches/column_loads.sp, which steps each line of the extracted 16-row column alone and takes the
+charge drawn (`signoff sim signoff/column.toml column_loads --corner tt` on commit 0b003da): wl1
+1.476 fF, wl2 1.607 fF, br 3.776 fF, pre_n 5.525 fF, sae 16.28 fF, and for a write driver wd_en
+5.882 fF and din 6.731 fF. The row lines of the 64-row column are drawn as in the 16-row one, so the
+same loads hold. The replica sits beside the decoder, its word line carrying its own sixteen column
+loads, and takes pre_n at the decoder.
+
+**Supply named vpwr.** Inside the variant's netlists the supply node is vpwr. ngspice reads a node
+from about the 100th place of an instance card on as the parameter of the same name, every deck
+sets `.param vdd`, and the decoder's and the columns' cards are some 200 nodes long. The model bench
+renames its supply node for the variant in the same way.
+
+### Pattern
+
+benches/pattern64.sp (reduced deck) and benches/pattern64_whole.sp (whole variant) are typed out by
+scripts/gen_benches.py from the 16-word pattern's code. 22 cycles write the words 0, 9, 18, 27, 36,
+45, 54 and 63, which select every line of both predecoders, read them back, write the near row's
+complement to the far row and read the near row right after it (the two share no predecode line),
+then write the near row's complement to it and read it, so both rows hold both values in every
+column. bl_diff_mv is taken at the far cell of the far column, and bl_diff_all_mv over every read.
+
+**Race at ss with the 16-word setup.** With inputs arriving 0.79 ns before the edge, the 16-word
+datasheet's setup, the last predecode line (p0n_4 in cycle 6) crossed 50% 0.155 ns before en_s at
+ss, 1.71 delays of the decoder's inverters against the row's 2 (pattern64 at ss on the variant's
+circuits as they were before commit 2fbe4b1, which changed only the pattern's setup). The NAND3 predecoders and their longer lines settle about
+30 ps later than the 16-word NAND2 lines. The variant's setup is 0.85 ns, and the margin at ss is
+2.47 delays.
+
+The runs below are `signoff sim signoff/bacsen64.toml pattern64 --corner C` on commit 2fbe4b1, all
+five side by side beside four other runs (build/p64/C), 3.9 GB each.
+
+| Corner | Bits wrong | Read access | Write time | bl_diff at the far cell | Word line to sae | Close after sae | Race margin | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.054 ns | 0.371 ns | 978 mV | 0.692 ns | 0.316 ns | 8.95 | 11.1 min |
+| ss | 0 | 3.384 ns | 0.596 ns | 854 mV | 1.267 ns | 0.501 ns | 2.47 | 10.8 min |
+| ff | 0 | 1.426 ns | 0.256 ns | 1205 mV | 0.475 ns | 0.226 ns | 13.49 | 13.9 min |
+| sf | 0 | 2.419 ns | 0.443 ns | 939 mV | 0.783 ns | 0.379 ns | 5.20 | 10.5 min |
+| fs | 0 | 2.853 ns | 0.482 ns | 669 mV | 1.126 ns | 0.417 ns | 6.99 | 10.6 min |
+
+At ss the stages of the last read are 0.647 ns clk to acc, 0.181 ns to en_s, 0.413 ns to the far
+word line, 1.271 ns to sae and 0.755 ns to dout. The replica line fires sae 0.4 ns later than the
+plan's budget of 0.86 ns, so read access misses the 3.0 ns stretch row at ss. Its line carries 68 fF
+of estimated wire, set before the 64-row column was drawn, where the drawn bit line has 51.3 fF;
+with k = 3 this is the design point that the read-path mismatch run measured, so it was kept, and a
+shorter replica delay waits for that run on the drawn column.
+
+### Model
+
+benches/model.py takes `--rows 64`, and then simulates the variant's blocks: the loads of the
+extracted 64-row column, the controller and row_decoder64 with the replica and the column loads on
+every line, the cell on the 64-row bit line, and the extracted column's sense delay. The model
+(rtl/bacsen_model.sv with WORDS = 64) then runs pattern64's cycles. At tt on commit 2fbe4b1 with the
+bench of commit 396713c it gave 1.983 ns against pattern64's 2.054 ns, 3.5% apart, in 5.6 CPU
+minutes.
