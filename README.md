@@ -130,7 +130,9 @@ at twice the minimum width by the read SNM row, and the controller's clock gate 
 copy of en by the controller's bench.
 
 A second `.ci/run`, on commit b08e3d4 under the same conditions, gave exactly the same table and
-values.csv and ended `SIGNOFF PASS` on both configurations. Its commit adds the datasheet's runs and
+values.csv and ended `SIGNOFF PASS` on both configurations. A third, on commit 396713c with the
+64-word variant (Cost of CI), gave the same table for signoff/bacsen.toml and ended `SIGNOFF PASS` on
+all four configurations. Its commit adds the datasheet's runs and
 plots, the model's timing typed out again (rtl/bacsen_timing.svh), the plot script's merging of
 sweep runs with its tests, and documents. After it, one commit lets the model bench read its
 word-line and sae driver sizes from circuits/row_decoder.spice in place of a copy. Its decks are
@@ -139,30 +141,33 @@ commits after it change only documents.
 
 ### Cost of CI
 
-`.ci/run` confined to two cores took 70.3 minutes of wall time and 137.0 CPU minutes (user 8,129 s
-and system 92 s under /usr/bin/time -v, children included), on commit b08e3d4 in a clean clone with
-an empty HOME under `taskset -c 0,1`, so nproc gave 2, pytest ran on two workers and signoff on two
-jobs, with nothing else running on the machine. The run of commit 74d08a3 took 72.2 minutes and
-140.5 CPU minutes while other runs shared the remaining six cores. The split below comes from the
-kernel's process accounting of the run of commit b08e3d4: each make target's process tree, and
-each ngspice process of a deck bench matched to the run folder whose log closed with it.
+`.ci/run` of commit 396713c, with the 64-word variant, confined to two cores took 124.5 minutes of
+wall time and 243.5 CPU minutes (user 14,429 s and system 181 s under /usr/bin/time -v, children
+included), in a clean clone with an empty HOME under `taskset -c 0,1`, so nproc gave 2, pytest ran on
+two workers and signoff on two jobs. The whole variant's run at tt and at ss and the read-path
+mismatch run shared the other six cores. It passed, but it is over the 100 minutes of wall time and
+190 CPU minutes aimed at with the variant, and over the 120 minutes that a two-core CI machine
+allows; this is listed in signoff/pending. The kernel's process accounting was not running, so the
+split below is of wall time, from the logs of the run.
 
-| Part | CPU minutes | Wall minutes |
-|---|---|---|
-| `make ctrl` (synthesis, the stock flow, the cell extraction) | 0.8 | 0.8 |
-| pytest, 294 tests on two workers | 13.2 | 7.4 |
-| `signoff run signoff/bacsen.toml` | 121.5 | 61.4 |
-| of which pattern, five corners | 86.9 | about 17 a run, two at a time |
-| of which offset_column, 30 samples | 12.4 | |
-| of which the offset fault, 30 samples | 6.3 | |
-| of which power, tt | 5.5 | |
-| of which offset, 30 samples | 3.5 | |
-| of which snm, model, leakage, the snm fault, ctrl_flow, ctrl_bench, ctrl_reset | 6.9 | |
-| `signoff run signoff/column.toml` | 1.0 | 0.6 |
+| Part | Wall minutes |
+|---|---|
+| `make ctrl` and `make ctrl64` (synthesis, the stock flow, the cell extraction) | about 2 |
+| pytest, 338 tests on two workers | 8.9 |
+| `signoff run signoff/bacsen.toml`, spec and faults | 67.5 |
+| `signoff run signoff/bacsen64.toml`, spec | 43.8 |
+| `signoff run signoff/column.toml` and `signoff/column64.toml` | about 2 |
 
-The power bench drives each block's supply from its own source to ground, which took it from 24.8
-CPU minutes to 5.5. Each whole-macro run holds about 3.8 GB, so `make test` runs at most five
-signoff jobs, and no more than there are cores.
+The 16-word configuration took 67.5 minutes here against 61.4 in the run of commit b08e3d4 on a
+quiet machine, about 10% more, as parallel runs slow each other. In the variant's configuration
+pattern64 takes 10.5 to 14 CPU minutes a corner, the decoder bench about 14 at tt and the model
+bench about 6 at tt. The run of commit b08e3d4, without the variant, took 70.3 minutes of wall time
+and 137.0 CPU minutes on a quiet machine, of which the 16-word pattern at five corners was 86.9 CPU
+minutes, offset_column 12.4, the offset fault 6.3, the power bench 5.5 and pytest 13.2.
+
+Each whole-macro run of the 16-word macro or of the reduced deck holds about 3.9 GB, so `make test`
+runs at most five signoff jobs, and no more than there are cores. A run of the whole variant holds
+10.6 GB.
 
 ## Layout
 
@@ -184,6 +189,107 @@ both ends.
 
 ![column layout](doc/column.png)
 
+## 64-word variant
+
+bacsen64 holds 64 words of 16 bits on the same bitcell, column pitch, precharge, sense amplifier,
+write driver and controller. A fixed delay chain cannot follow a bit line 2.8 times as heavy across
+the corners, so sae comes from a replica bit line. Its netlist, circuits/bacsen64.spice, is typed out
+by the same generator as the 16-word macro with the row count as the parameter.
+
+| Block | Change from the 16-word macro |
+|---|---|
+| bacsen_ctrl64 | rtl/bacsen_ctrl.sv with ADDR_BITS = 6, through the same flow script |
+| row_decoder64 | Two 3-to-8 NAND3 predecoders and 64 rows; sae from the replica's done; the read word lines and the replica word line close from the sae driver; the tracking chain keeps only the write window and the bridge release |
+| replica | A replica bit line loaded by 64 cells, three of which are replica cells that open on the replica word line; its own precharge; an inverter to done |
+| column64 | The drawn column with 64 rows and seven tap rows |
+
+```
+ clk rst_n en we addr[5:0] din[15:0]
+        |
+ +---------------+  addr_q rd wr acc  +---------------------------------+  rwl  +---------+
+ | bacsen_ctrl64 |------------------->| row_decoder64                   |------>| replica |
+ |               |<-------------------| NAND3 predecode, 64 rows,       |<------| 3 of 64 |
+ +---------------+       pre_n        | sae from done, read WL close    | done  +---------+
+        | din_q[15:0]                 +---------------------------------+
+        v                               | wl1/wl2/br[63:0]     | pre_n sae wd_en
+ +--------------+  bl, blb   +-------------------------------------------------+
+ | write_driver |<---------->| column64 x16: precharge, 64 bitcells, sense_amp |--> dout[15:0]
+ |     x16      |            +-------------------------------------------------+
+ +--------------+
+```
+
+The ports are those of the 16-word macro with addr six bits wide, and the inputs must arrive 0.85 ns
+before the clock edge, against 0.80 ns for the 16-word macro.
+
+### Results of the variant
+
+CI does not run the whole variant at every corner. It runs pattern64 on a reduced deck at all five
+corners: the controller, row_decoder64, the replica, the extracted 64-row column in columns 0 and 15
+with their write drivers, and the other fourteen columns as the load that one drawn column presents
+on each row line and strobe. The table is the spec/table.md of `signoff run signoff/bacsen64.toml`
+in the `.ci/run` of commit 396713c described under Cost of CI.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 64-word macro: write-then-read, bits wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 64-word macro: write-then-read, bits wrong, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 64-word macro: bit-line differential at sense enable, extracted column | at least 72 | 669.11 | mV | fs | 669.11 | 1205 | met on the schematic |
+| 64-word macro: write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 | 0.59615 | ns | ss | 0.256 | 0.59615 | met on the schematic |
+| 64-word macro: read access, clock edge to valid output, extracted column | at most 3 | 3.3842 | ns | ss | 1.4258 | 3.3842 | missed on the schematic (stretch) |
+| 64-word macro: race margin of the captured inputs and word lines, in delays of the decoder's own inverters | at least 2 | 2.4729 | inverter delays | ss | 2.4729 | 13.489 | met on the schematic |
+| 64-word macro: read word line falling through 50% after sae rises through 50% | at least 0 | 0.2256 | ns | ff | 0.2256 | 0.5007 | met on the schematic |
+| 64-word row decoder alone: lines wrong over every address and both commands | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 64-word controller setup slack, slow corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
+| 64-word controller hold slack, slow corner, 5% derate | at least 0 | 0.018 | ns | tt | 0.018 | 0.018 | met |
+| 64-word controller setup slack, fast corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
+| 64-word controller hold slack, fast corner, 5% derate | at least 0 | 0.0148 | ns | tt | 0.0148 | 0.0148 | met |
+| 64-word controller routed by the stock flow, design-rule and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| 64-word macro: read access at typical, real-number model with parameters from block simulations | no limit | 1.983 | ns | tt | 1.983 | 1.983 | measured on the schematic (stretch) |
+| 64-word macro: read access at typical, reduced deck | no limit | 2.0541 | ns | tt | 2.0541 | 2.0541 | measured on the schematic (stretch) |
+
+The model's read access at tt is 3.5% from pattern64's (1.983 against 2.054 ns), within the 10% goal.
+
+The run ended `SIGNOFF PASS`. Read access is a stretch row at 3.0 ns and is missed at ss, where the
+replica fires sae 1.27 ns after the far word line and the far cell's differential is 0.85 V. The
+decoder bench runs in CI at tt only, and `make decoder64_corners` ran it at all five corners with no
+line wrong. pattern64 at each corner gave:
+
+| Corner | Bits wrong | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Write time | Far-cell differential | WL close after sae | Race margin, inverter delays |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.054 ns | 0.42 ns | 0.12 ns | 0.28 ns | 0.70 ns | 0.52 ns | 0.371 ns | 978 mV | 0.316 ns | 8.9 |
+| ss | 0 | 3.384 ns | 0.65 ns | 0.18 ns | 0.41 ns | 1.27 ns | 0.75 ns | 0.596 ns | 854 mV | 0.501 ns | 2.5 |
+| ff | 0 | 1.426 ns | 0.30 ns | 0.09 ns | 0.20 ns | 0.48 ns | 0.35 ns | 0.256 ns | 1205 mV | 0.226 ns | 13.5 |
+| sf | 0 | 2.419 ns | 0.49 ns | 0.15 ns | 0.33 ns | 0.79 ns | 0.64 ns | 0.443 ns | 939 mV | 0.379 ns | 5.2 |
+| fs | 0 | 2.853 ns | 0.52 ns | 0.15 ns | 0.35 ns | 1.13 ns | 0.64 ns | 0.482 ns | 669 mV | 0.417 ns | 7.0 |
+
+The drawn 64-row column alone, in `signoff run signoff/column64.toml` of the same CI run, ended
+`SIGNOFF PASS`: DRC, LVS and its row, both values written and read back in its first and last cell
+at all five corners on the extracted netlist.
+
+`make bacsen64_whole` runs the same pattern on the whole variant, all sixteen columns extracted, outside
+CI. At tt on commit 396713c (`signoff sim signoff/bacsen64.toml pattern64_whole --corner tt -j 2
+--out build/bacsen64_whole`) it gave no bit wrong over all sixteen columns, read access 2.053 ns,
+write time 0.373 ns, 958 mV at the far cell when sae fired (949 mV the least over every read), a race
+margin of 8.86 inverter delays and the word lines closing 0.336 ns after sae. The run took 56.8 CPU
+minutes and held 10.6 GB, beside the CI run, which had two other cores. At ss on the same commit (`--corner ss --out
+build/bacsen64_whole_ss`) it gave no bit wrong, read access 3.359 ns (the stretch row missed, as on
+the reduced deck), write time 0.609 ns, 835 mV at the far cell (784 mV the least over every read), a
+race margin of 2.47 inverter delays and the word lines closing 0.539 ns after sae, in 56.6 CPU
+minutes and 10.6 GB. The whole variant was not run at ff, sf or fs.
+
+### Area and cost of the variant
+
+| Item | Size |
+|---|---|
+| 64-row column | 4.52 um by 239.625 um, 1083.1 um2 |
+| Column array, 16 columns | 72.32 um by 239.625 um, 17,330 um2 |
+| Controller, placed and routed | 648.1 um2 of standard cells |
+
+The decoder, the replica column and the write drivers have no layout, so the variant's area is not
+known. A pattern64 run on the reduced deck holds 3.9 GB and took 10.5 to 14 CPU minutes a corner
+(design notes, 64-word variant), against an aim of about 8 that is listed in signoff/pending. The
+whole variant holds about 10.6 GB.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
@@ -199,6 +305,10 @@ KLayout, Python 3 with pytest, pytest-xdist and matplotlib, and the sky130A kit 
 | `make test` | runs every pytest test on every core, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make generated` | types out the regular netlists and benches again from their scripts |
 | `make layout` | draws the 16-row and 64-row columns in Magic and writes build/layout/column.gds and column64.gds |
+| `make ctrl64` | the same for the 64-word controller, into build/ctrl64/bacsen_ctrl64.spice |
+| `make decoder64_corners` | runs the 64-word decoder bench at all five corners, outside CI |
+| `make readpath64_mismatch` | samples the 64-row column's far cell, written first, with sae from the replica, 100 seeds at fs and ss, outside CI |
+| `make bacsen64_whole` | runs the variant's pattern on the whole variant, at tt or at the corners given by BACSEN64_CORNERS (two jobs at most), outside CI |
 | `make readpath_mismatch` | writes the far cell, then samples its read against each sample's own amplifier offset, 100 seeds at fs and ss, outside CI |
 | `make ctrl_bench` | runs the controller's self-checking testbench around the model in Icarus |
 | `make model_timing` | runs the model bench at the five corners and types out rtl/bacsen_timing.svh, outside CI |
@@ -212,13 +322,16 @@ KLayout, Python 3 with pytest, pytest-xdist and matplotlib, and the sky130A kit 
 | Path | Contents |
 |---|---|
 | circuits/bitcell.spice, row_decoder.spice, precharge.spice, write_driver.spice, sense_amp.spice | hand-written blocks, except the sixteen regular row instances at the end of row_decoder.spice, which were typed out by a one-off edit that is not kept |
+| circuits/row_decoder64.spice, replica.spice | the 64-word variant's decoder and replica column, hand-written except for their regular row and cell instances |
+| circuits/column64.spice, bacsen64.spice, bacsen64_reduced.spice | typed out by scripts/gen_macro.py: the 64-row column, the whole variant, and the variant with columns 0 and 15 only and the others as their loads |
 | circuits/column.spice, bacsen.spice, bacsen_split.spice | typed out by scripts/gen_macro.py; bacsen_split is the macro with a supply port for each block (vdd_controller, vdd_decoder, vdd_column, vdd_write_driver), which the power bench drives from a source of its own |
-| rtl/bacsen_ctrl.sv | controller |
-| rtl/bacsen_model.sv | real-number model of the macro, around the controller |
+| rtl/bacsen_ctrl.sv | controller, with its address width as a parameter (4, or 6 for the variant) |
+| rtl/bacsen_model.sv | real-number model of the macro, around the controller, with the word count as a parameter |
 | rtl/bacsen_timing.svh | the model's timing at each corner, typed out by scripts/model_timing.py |
 | scripts/synth_ctrl.tcl, scripts/ctrl_flow.py, flow/ | Yosys synthesis, and the stock flow's configuration, constraints and timing script |
 | scripts/extract_cells.py, scripts/ctrl_spice.py | the kit's cell layouts extracted by Magic, and the SPICE view of the routed netlist on them |
-| benches/pattern.sp, power.sp, leakage.sp, waves.sp | typed out by scripts/gen_benches.py |
+| benches/pattern.sp, power.sp, leakage.sp, waves.sp, pattern64.sp, pattern64_whole.sp | typed out by scripts/gen_benches.py |
+| benches/decoder64.sp, decoder64_check.py, column64.sp, column_loads.sp, readpath64.sp, replica_ratio.sp | the variant's hand-written benches, except the regular load lines of decoder64.sp |
 | benches/snm.py, offset.sp, offset_column.sp, column.sp, column64.sp, readpath.sp, periphery.sp, ctrl_reset.*, ctrl_bench.*, model.py, model_pattern.sv | hand-written benches |
 | scripts/datasheet_plots.py | the datasheet's plots |
 | benches/readpath_stats.py | statistics of the read-path mismatch run |

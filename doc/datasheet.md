@@ -376,3 +376,56 @@ scripts/pattern_read_access.csv with the commit of each run.
 
 Of the points run at the tt process the access is longest at 1.62 V and 125 C (1.890 ns). Of the
 five corners ss (1.62 V, -40 C) is the slowest, at 2.275 ns on the transistors.
+
+## 64-word variant
+
+bacsen64 is the same macro with 64 words. Its sense enable comes from a replica bit line of three
+replica cells among 64, which opens on a replica word line driven and loaded like a row's wl1, and
+its read word lines close a fixed number of gates after sae. Its write, precharge and hold timing
+follow the 16-word macro.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | Rising edge closes the capture of addr, din, en and we and starts the access |
+| rst_n | input | 1 | Asynchronous reset of the controller, active low |
+| en | input | 1 | Access enable, active high |
+| we | input | 1 | 1 writes din, 0 reads |
+| addr | input | 6 | Word address |
+| din | input | 16 | Write data |
+| dout | output | 16 | Read data, held until the next read |
+| vdd, vss | supply | | 1.62 to 1.98 V |
+
+The inputs must be set up 0.85 ns before the rising edge of clk and held 0.27 ns after it. The
+NAND3 predecoders settle about 30 ps later than the 16-word NAND2 predecoders, and with 0.79 ns of
+setup the race margin at ss fell to 1.71 inverter delays against the 2 that the design holds.
+
+Every figure below comes from `signoff run signoff/bacsen64.toml` as run by `.ci/run` in a clean clone
+of commit 396713c (spec/table.md of that run), on the reduced deck: the controller as its routed
+netlist, row_decoder64, the replica and the write drivers as schematics with junction areas and
+estimated wire, the extracted 64-row column in columns 0 and 15, and the other columns as their
+loads.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Write-then-read, bits wrong, typical | at most 0 | 0 | tt | met on the schematic |
+| Write-then-read, bits wrong, every corner | at most 0 | 0 | tt | met on the schematic |
+| Bit-line differential at sense enable, extracted column | at least 72 mV | 669.11 mV | fs | met on the schematic |
+| Write time, word line at 50% to flipping storage node at 90% of supply | at most 1.5 ns | 0.59615 ns | ss | met on the schematic |
+| Read access, clock edge to valid output, extracted column | at most 3 ns | 3.3842 ns | ss | missed on the schematic (stretch) |
+| Race margin of the captured inputs and word lines, in delays of the decoder's own inverters | at least 2 inverter delays | 2.4729 inverter delays | ss | met on the schematic |
+| Read word line falling through 50% after sae rises through 50% | at least 0 ns | 0.2256 ns | ff | met on the schematic |
+| Row decoder alone: lines wrong over every address and both commands | at most 0 | 0 | tt | met on the schematic |
+| Controller setup slack, slow corner, 5% derate | at least 0 ns | 0 ns | tt | met |
+| Controller hold slack, slow corner, 5% derate | at least 0 ns | 0.018 ns | tt | met |
+| Controller setup slack, fast corner, 5% derate | at least 0 ns | 0 ns | tt | met |
+| Controller hold slack, fast corner, 5% derate | at least 0 ns | 0.0148 ns | tt | met |
+| Controller routed by the stock flow, design-rule and antenna violations | at most 0 | 0 | tt | met |
+| Read access at typical, real-number model with parameters from block simulations | no limit | 1.983 ns | tt | measured on the schematic (stretch) |
+| Read access at typical, reduced deck | no limit | 2.0541 ns | tt | measured on the schematic (stretch) |
+
+Read access is a stretch row, missed at ss by 0.38 ns. The word lines close 0.23 ns (ff) to
+0.50 ns (ss) after sae, and the whole variant at tt gave the reduced deck's read access
+within 2 ps (2.053 ns, make bacsen64_whole on commit 396713c).
+
+The supply power, the leakage, the offset and the read SNM of the variant were not run. Its
+amplifier, cell and write driver are those of the 16-word macro, whose figures are above.

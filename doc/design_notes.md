@@ -1499,8 +1499,7 @@ falling.
 
 `make readpath64_mismatch` runs 100 seeds at fs and at ss. The run of commit 79c154f was made as
 its two `signoff sim` commands side by side (`--corner fs -j 2` and `--corner ss -j 1`, in
-build/readpath64_k3), and was still going when the figures below were taken from the seeds that had
-finished. No sample failed and no read was wrong.
+build/readpath64_k3), and stopped with the seeds below finished. No sample failed and no read was wrong.
 
 | Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low | Pull-down gate high / low |
 |---|---|---|---|---|---|---|
@@ -1609,3 +1608,21 @@ every line, the cell on the 64-row bit line, and the extracted column's sense de
 (rtl/bacsen_model.sv with WORDS = 64) then runs pattern64's cycles. At tt on commit 2fbe4b1 with the
 bench of commit 396713c it gave 1.983 ns against pattern64's 2.054 ns, 3.5% apart, in 5.6 CPU
 minutes.
+
+### Read margin on the drawn 64-row column
+
+Once the 64-row column was drawn, readpath64 takes the extracted column with its own bit-line wire
+(commit 035255d) in place of the schematic with 68 fF of estimate. `signoff sim
+signoff/bacsen64.toml readpath64 --corner ss --samples 100 -j 1` on that commit (build/readpath64/ss)
+had finished 35 seeds when the figures below were read with `benches/readpath_stats.py --samples
+35` over the finished samples. No sample failed and no read was wrong. The fs run was started later
+and is reported in signoff/pending with what it had finished.
+
+| Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low |
+|---|---|---|---|---|---|
+| ss | 35 | 1119 ps | 674.2 / 677.9 mV | 88.0 / 76.0 mV | 7.67 / 8.91 |
+
+pattern64 gives 854 mV at the far cell at ss against this bench's 674 mV at a lead 148 ps longer
+(1267 against 1119 ps). The bench reads one cycle after the write, and its word line comes from a
+buffer rather than the decoder, as with the 16-word bench, whose disagreement is listed in
+signoff/pending.
