@@ -424,7 +424,7 @@ They were taken up when the variant was built.
        tracking chain keeps only the write window (from t3) and the bridge release (t6). The
        read-path bench closes its word line from its own sae in the same way.
      - pattern64's wl_close_after_sae_ns, a row of the project's own at every corner (0.226 ns
-       at ff to 0.501 ns at ss).
+       at ff to 0.501 ns at ss in the CI run of commit 396713c).
    * - M7
      - The variant's read access sums to about 3.15 ns at ss on the measured stages, and a check
        at tt alone would let a miss at ss land.
@@ -433,8 +433,8 @@ They were taken up when the variant was built.
        generator: the controller, row_decoder64, the replica, the extracted 64-row column at the
        near and the far position, and the other fourteen columns as their measured loads on each
        row line and strobe. The whole variant runs outside CI by ``make bacsen64_whole``. Read
-       access is a stretch row at 3.0 ns, and it is missed at ss (3.38 ns), where the replica
-       gives 0.85 V of differential at the far cell.
+       access is a stretch row at 3.0 ns, and it is missed at ss (3.38 ns in the CI run of commit
+       396713c), where the replica gives 0.85 V of differential at the far cell.
      - pattern64 rows at every corner in CI; ``make bacsen64_whole``, recorded in the README.
    * - M8
      - A replica cell with its storage tied puts vdd on its pull-down's gate, so it runs about 1.9
