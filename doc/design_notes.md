@@ -1499,7 +1499,7 @@ falling.
 
 `make readpath64_mismatch` runs 100 seeds at fs and at ss. The run of commit 79c154f was made as
 its two `signoff sim` commands side by side (`--corner fs -j 2` and `--corner ss -j 1`, in
-build/readpath64_k3), and stopped with the seeds below finished. No sample failed and no read was wrong.
+a folder that was not kept), and stopped with the seeds below finished. No sample failed and no read was wrong.
 
 | Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low | Pull-down gate high / low |
 |---|---|---|---|---|---|---|
@@ -1542,7 +1542,7 @@ On the drawn 64-row column the driven bit line reaches 10% of vdd 109 ps (sf), 1
 each word written and then read, with the row lines loaded as sixteen drawn columns load them and a
 transistor stand-in for the replica. benches/decoder64_check.py counts every line that moves when
 it should not or does not move when it should. rows_wrong was 0 at all five corners on commit
-a967024 (build/runs/dec_C of that commit). A run took 11.9 to 14.8 CPU minutes beside other runs,
+a967024, in run folders that were not kept. A run took 11.9 to 14.8 CPU minutes beside other runs,
 where 3 were aimed at: 1,926 transistors cost about 32 ms a time point, and 21,840 of the 26,424
 points at tt are forced by the 50 ps step. A 250 ps step took 11.0 minutes at tt and moved
 sae_after_done_ns by 7%. CI therefore runs the bench at tt, and `make decoder64_corners` runs all
