@@ -251,8 +251,8 @@ The model's read access at tt is 3.5% from pattern64's (1.983 against 2.054 ns),
 
 The run ended `SIGNOFF PASS`. Read access is a stretch row at 3.0 ns and is missed at ss, where the
 replica fires sae 1.27 ns after the far word line and the far cell's differential is 0.85 V. The
-decoder bench runs in CI at tt only, and `make decoder64_corners` ran it at all five corners with no
-line wrong. pattern64 at each corner gave:
+decoder bench runs in CI at tt only. It ran at all five corners outside CI on commit a967024 (`signoff
+sim signoff/bacsen64.toml decoder64 --corner C`, what `make decoder64_corners` runs) with no line wrong. pattern64 at each corner gave:
 
 | Corner | Bits wrong | Read access | clk to acc | acc to en_s | en_s to WL | WL to sae | sae to dout | Write time | Far-cell differential | WL close after sae | Race margin, inverter delays |
 |---|---|---|---|---|---|---|---|---|---|---|---|

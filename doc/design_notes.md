@@ -1546,7 +1546,7 @@ a967024, in run folders that were not kept. A run took 11.9 to 14.8 CPU minutes 
 where 3 were aimed at: 1,926 transistors cost about 32 ms a time point, and 21,840 of the 26,424
 points at tt are forced by the 50 ps step. A 250 ps step took 11.0 minutes at tt and moved
 sae_after_done_ns by 7%. CI therefore runs the bench at tt, and `make decoder64_corners` runs all
-five.
+five outside CI.
 
 ### Reduced deck
 
