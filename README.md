@@ -262,6 +262,10 @@ sim signoff/bacsen64.toml decoder64 --corner C`, what `make decoder64_corners` r
 | sf | 0 | 2.419 ns | 0.49 ns | 0.15 ns | 0.33 ns | 0.79 ns | 0.64 ns | 0.443 ns | 939 mV | 0.379 ns | 5.2 |
 | fs | 0 | 2.853 ns | 0.52 ns | 0.15 ns | 0.35 ns | 1.13 ns | 0.64 ns | 0.482 ns | 669 mV | 0.417 ns | 7.0 |
 
+After commit 396713c one commit changes a bench, benches/readpath64.sp, which now takes the drawn
+column's own bit-line wire; no row reads it, so CI does not run it. The other commits after it
+change documents and signoff/pending.
+
 The drawn 64-row column alone, in `signoff run signoff/column64.toml` of the same CI run, ended
 `SIGNOFF PASS`: DRC, LVS and its row, both values written and read back in its first and last cell
 at all five corners on the extracted netlist.
