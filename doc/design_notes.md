@@ -1607,7 +1607,7 @@ extracted 64-row column, the controller and row_decoder64 with the replica and t
 every line, the cell on the 64-row bit line, and the extracted column's sense delay. The model
 (rtl/bacsen_model.sv with WORDS = 64) then runs pattern64's cycles. At tt on commit 2fbe4b1 with the
 bench of commit 396713c it gave 1.983 ns against pattern64's 2.054 ns, 3.5% apart, in 5.6 CPU
-minutes.
+minutes, and the CI run of commit 396713c gave the same two figures.
 
 ### Read margin on the drawn 64-row column
 
