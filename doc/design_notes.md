@@ -1614,15 +1614,16 @@ minutes, and the CI run of commit 396713c gave the same two figures.
 Once the 64-row column was drawn, readpath64 takes the extracted column with its own bit-line wire
 (commit 035255d) in place of the schematic with 68 fF of estimate. `signoff sim
 signoff/bacsen64.toml readpath64 --corner ss --samples 100 -j 1` on that commit (build/readpath64/ss)
-had finished 35 seeds when the figures below were read with `benches/readpath_stats.py --samples
-35` over the finished samples. No sample failed and no read was wrong. The fs run was started later
-and is reported in signoff/pending with what it had finished.
+and the same at fs with `-j 6` (build/readpath64/fs) had finished 51 seeds at ss and 18 at fs when
+the figures below were read with `benches/readpath_stats.py` over the finished samples. No sample
+failed and no read was wrong. Both runs were still going, and their remaining seeds are not recorded.
 
 | Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low |
 |---|---|---|---|---|---|
-| ss | 35 | 1119 ps | 674.2 / 677.9 mV | 88.0 / 76.0 mV | 7.67 / 8.91 |
+| fs | 18 | 947 ps | 498.6 / 502.4 mV | 73.0 / 60.7 mV | 6.83 / 8.27 |
+| ss | 51 | 1116 ps | 672.7 / 676.6 mV | 87.6 / 80.0 mV | 7.69 / 8.45 |
 
-pattern64 gives 854 mV at the far cell at ss against this bench's 674 mV at a lead 148 ps longer
-(1267 against 1119 ps). The bench reads one cycle after the write, and its word line comes from a
+pattern64 gives 854 mV at the far cell at ss against this bench's 673 mV at a lead 151 ps longer
+(1267 against 1116 ps), and 669 mV at fs against 499 mV (1126 against 947 ps). The bench reads one cycle after the write, and its word line comes from a
 buffer rather than the decoder, as with the 16-word bench, whose disagreement is listed in
 signoff/pending.
