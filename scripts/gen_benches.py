@@ -31,22 +31,12 @@ FIGURES = ["read_errors", "hold_errors", "cell_errors", "bit_errors", "read_acce
            "race_margin_inverters", "pre_wd_ns", "pre_wl_ns", "capture_delay_ns", "wl_sae_lead_ns", "stage_clk_acc_ns",
            "stage_acc_en_ns", "stage_en_wl_ns", "stage_wl_sae_ns", "stage_sae_dout_ns"]
 
-DECK_TOP = """\
-.include ../circuits/bacsen.spice
-"""
-
-
-class Target:
+class Target(gen_macro.Variant):
     """The macro that a deck runs: the 16-word one, or the 64-word variant whole or reduced."""
 
     def __init__(self, rows=ROWS, reduced=False):
-        variant = gen_macro.Variant(rows, reduced)
-        self.rows = rows
-        self.columns = variant.columns
-        self.address_bits = variant.address_bits
-        self.subckt = variant.name
-        self.replica = variant.replica
-        self.include = f".include ../circuits/{variant.name}.spice"
+        super().__init__(rows, reduced)
+        self.include = f".include ../circuits/{self.name}.spice"
         # each predecoder takes this many address bits
         self.group = self.address_bits // 2
         self.setup = INPUT_SETUP if rows == ROWS else INPUT_SETUP_64
@@ -207,7 +197,7 @@ def macro_instance(split=False, target=MACRO):
         card = "xmacro " + " ".join(pins + ports) + " 0 bacsen_split"
     else:
         lines = ["* macro and its output loads", "vmacro vdd 0 {vdd}"]
-        card = "xmacro " + " ".join(pins) + f" vdd 0 {target.subckt}"
+        card = "xmacro " + " ".join(pins) + f" vdd 0 {target.name}"
     lines += wrap(card)
     for i in target.columns:
         lines.append(f"xcapture{i} clk_capture dout{i} 0 0 vdrive vdrive capture{i} sky130_fd_sc_hd__dfxtp_1")
