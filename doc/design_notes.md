@@ -1461,6 +1461,46 @@ The written cell's own gate also climbs toward that level over many idle cycles,
 follows a cell that was written long ago and not the fresh write that the read-path bench takes
 as its worst case.
 
+**Three attempts at the replica's gate.** Each was run as `signoff sim signoff/bacsen64.toml
+replica_ratio --corner tt,ss,ff,sf,fs --at temp=-40,125 -j 2` on commit 2af1355, the second and
+third on a working copy with only the change named made to circuits/replica.spice (and, for the
+third, to the bench). Neither change was committed.
+
+1. The plan's fix, as built: the gate fed from vdd through a bridge-sized nFET (1.2/0.15 um, gate
+   at vdd). The ratio is 1.02 to 2.31, in the table above.
+2. A bleed to hold the gate down: a diode-connected nFET of 0.42 um width from the gate to vss, at
+   lengths of 1, 2 and 4 um. The hold device and the bleed then set the gate as a ratio of two
+   devices in strong inversion, which does not follow the subthreshold tail that a write leaves:
+   the gate sat 100 to 365 mV below the written cell's, and the ratio ran from 0.056 (fs, -40 C,
+   1 um) to 0.881 (ff, 125 C, 4 um), a wider spread than the attempt it was to mend.
+3. The gate recharged each cycle as a write recharges it: an nFET of 0.42/0.15 um from the gate to
+   vss, on done, empties it once the replica has fired, and the hold device takes rbl in place of
+   vdd as its gate, so it charges the gate again from the precharge on, for about a cycle, as the
+   bridge charges a written cell's gate. The bench drives done high from 1.7 to 3.5 ns, the write's
+   window, so the replica's gate has been charging for as long as the written cell's at the read.
+
+| Corner | Temperature | Ratio | Written cell's gate | Replica's gate |
+|---|---|---|---|---|
+| tt, 1.80 V | -40 C | 0.940 | 1131 mV | 1127 mV |
+| tt, 1.80 V | 125 C | 0.985 | 1270 mV | 1273 mV |
+| ss, 1.62 V | -40 C | 0.786 | 907 mV | 917 mV |
+| ss, 1.62 V | 125 C | 0.975 | 1050 mV | 1062 mV |
+| ff, 1.98 V | -40 C | 0.977 | 1373 mV | 1349 mV |
+| ff, 1.98 V | 125 C | 0.989 | 1507 mV | 1493 mV |
+| sf, 1.62 V | -40 C | 0.885 | 1044 mV | 1013 mV |
+| sf, 1.62 V | 125 C | 0.974 | 1178 mV | 1159 mV |
+| fs, 1.62 V | -40 C | 0.774 | 897 mV | 908 mV |
+| fs, 1.62 V | 125 C | 0.972 | 1039 mV | 1053 mV |
+
+The third attempt holds the replica's gate within 31 mV of the written cell's at every corner and
+both temperature ends, and the ratio at 0.77 to 0.99. The ratio stays below 1 when cold although
+the gates agree before the read. A likely cause, not checked: the read also opens wl2, which charges
+the written cell's gate from blb while it is read, and the replica's gate has no such path. It is not built: the replica would draw 0.77 of a written
+cell's current at fs in place of 2.31, so keeping today's sae at fs takes k of about 9, and k, the
+read-path mismatch run at fs and ss and pattern64 at every corner would all have to be redone on
+it. Only the case of a read cycle before the read was run; after a write cycle the gate has
+charged for two cycles, and that case was not run.
+
 ### Read path of the 64-row column
 
 benches/readpath64.sp holds the 64-row column as its schematic with 68 fF of estimated wire on each
