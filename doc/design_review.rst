@@ -444,5 +444,7 @@ They were taken up when the variant was built.
        draws no current, so it climbs 180 to 285 mV above the level that a fresh write leaves,
        and the replica is still 1.84 times a written cell at ss and 2.31 times at fs, cold. The
        ratio is printed at every corner and both temperature ends, and the gap stays open in
-       signoff/pending.
+       signoff/pending. Of two more attempts recorded in the design notes, a gate emptied on done
+       and recharged from rbl each cycle holds the ratio at 0.77 to 0.99, but needs k chosen
+       again before it is built.
      - benches/replica_ratio.sp; ``make readpath64_mismatch``, recorded in the design notes.

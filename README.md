@@ -52,7 +52,8 @@ follows acc by two inverters and there is no race between the address and the en
 ## Results
 
 The table is the spec/table.md of the `signoff run signoff/bacsen.toml` that `.ci/run` made on
-2026-12-26 in a clean clone of commit 74d08a3, with an empty HOME, confined to two cores. Every
+2026-12-26 in a clean clone of commit 74d08a3, with an empty HOME, confined to two cores; the
+`.ci/run` of commit 48e4c44 described under Cost of CI gave the same table. Every
 whole-macro figure (write-then-read, read access, write time, bit-line differential, race margin,
 power) comes from the macro with the extracted column in all sixteen places, the controller as its
 routed netlist with the extracted wire and the kit's extracted cell layouts, and the decoder and
@@ -141,29 +142,37 @@ commits after it change only documents.
 
 ### Cost of CI
 
-`.ci/run` of commit 396713c, with the 64-word variant, confined to two cores took 124.5 minutes of
-wall time and 243.5 CPU minutes (user 14,429 s and system 181 s under /usr/bin/time -v, children
-included), in a clean clone with an empty HOME under `taskset -c 0,1`, so nproc gave 2, pytest ran on
-two workers and signoff on two jobs. The whole variant's run at tt and at ss and the read-path
-mismatch run shared the other six cores. It passed, but it is over the 100 minutes of wall time and
-190 CPU minutes aimed at with the variant, and over the 120 minutes that a two-core CI machine
-allows; this is listed in signoff/pending. The kernel's process accounting was not running, so the
-split below is of wall time, from the logs of the run.
+`.ci/run` of commit 48e4c44, with the 64-word variant, in a clean clone with an empty HOME under
+`taskset -c 0,1` (so nproc gave 2, pytest ran on two workers and signoff on two jobs), with nothing
+else running on the machine, took 105.1 minutes of wall time and 202.5 CPU minutes (user 12,049 s
+and system 98 s under /usr/bin/time -v, children included) and passed, every configuration ending
+`SIGNOFF PASS`. It is over the 100 minutes of wall time and the 190 CPU minutes aimed at with the
+variant, by 5% and 7%, and within the 120 minutes that a two-core CI machine allows; the gap is listed
+in signoff/pending. The split below comes from a sampler that read each process's CPU time and
+folder every 10 seconds, so runs shorter than that are missed in the CPU column.
 
-| Part | Wall minutes |
-|---|---|
-| `make ctrl` and `make ctrl64` (synthesis, the stock flow, the cell extraction) | about 2 |
-| pytest, 338 tests on two workers | 8.9 |
-| `signoff run signoff/bacsen.toml`, spec and faults | 67.5 |
-| `signoff run signoff/bacsen64.toml`, spec | 43.8 |
-| `signoff run signoff/column.toml` and `signoff/column64.toml` | about 2 |
+| Part | Wall minutes | CPU minutes of its simulations |
+|---|---|---|
+| `make ctrl` and `make ctrl64` (synthesis, the stock flow, the cell extraction) | 1.7 | about 1 |
+| pytest, 338 tests on two workers | 9.2 | 11.7 in ngspice |
+| `signoff run signoff/bacsen.toml`, spec and faults | 58.1 | 101.9 |
+| `signoff run signoff/bacsen64.toml`, spec | 32.8 | 60.1 |
+| `signoff run signoff/column.toml` and `signoff/column64.toml` | 2.0 | 2.3 |
 
-The 16-word configuration took 67.5 minutes here against 61.4 in the run of commit b08e3d4 on a
-quiet machine, about 10% more, as parallel runs slow each other. In the variant's configuration
-pattern64 takes 10.5 to 14 CPU minutes a corner, the decoder bench about 14 at tt and the model
-bench about 6 at tt. The run of commit b08e3d4, without the variant, took 70.3 minutes of wall time
-and 137.0 CPU minutes on a quiet machine, of which the 16-word pattern at five corners was 86.9 CPU
-minutes, offset_column 12.4, the offset fault 6.3, the power bench 5.5 and pytest 13.2.
+| Run | CPU minutes | Memory |
+|---|---|---|
+| 16-word pattern, tt, ss, ff, sf, fs | 19.1, 18.7, 20.2, 14.6, 14.0 | 3.82 GB each |
+| pattern64 on the reduced deck, tt, ss, ff, sf, fs | 8.9, 8.9, 11.1, 8.4, 8.9 | 3.93 to 3.94 GB each |
+| decoder64, tt | 8.8 | 2.10 GB |
+| model64, tt (block simulations) | 4.3 | 3.42 GB |
+| offset_column, 30 samples | 7.0 | 0.18 GB each |
+| power, tt | 3.9 | 3.76 GB |
+
+The earlier run of commit 396713c took 124.5 minutes and 243.5 CPU minutes under the same
+confinement, while the whole variant's runs and the read-path mismatch run shared the other six
+cores; no deck or circuit that CI runs changed between the two commits, so the 20% between them is what
+those runs cost this one. The run of commit b08e3d4, without
+the variant, took 70.3 minutes of wall time and 137.0 CPU minutes on a quiet machine.
 
 Each whole-macro run of the 16-word macro or of the reduced deck holds about 3.9 GB, so `make test`
 runs at most five signoff jobs, and no more than there are cores. A run of the whole variant holds
@@ -227,7 +236,8 @@ CI does not run the whole variant at every corner. It runs pattern64 on a reduce
 corners: the controller, row_decoder64, the replica, the extracted 64-row column in columns 0 and 15
 with their write drivers, and the other fourteen columns as the load that one drawn column presents
 on each row line and strobe. The table is the spec/table.md of `signoff run signoff/bacsen64.toml`
-in the `.ci/run` of commit 396713c described under Cost of CI.
+in the `.ci/run` of commit 48e4c44 described under Cost of CI; the `.ci/run` of commit 396713c gave
+the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -262,9 +272,10 @@ sim signoff/bacsen64.toml decoder64 --corner C`, what `make decoder64_corners` r
 | sf | 0 | 2.419 ns | 0.49 ns | 0.15 ns | 0.33 ns | 0.79 ns | 0.64 ns | 0.443 ns | 939 mV | 0.379 ns | 5.2 |
 | fs | 0 | 2.853 ns | 0.52 ns | 0.15 ns | 0.35 ns | 1.13 ns | 0.64 ns | 0.482 ns | 669 mV | 0.417 ns | 7.0 |
 
-After commit 396713c one commit changes a bench, benches/readpath64.sp, which now takes the drawn
-column's own bit-line wire; no row reads it, so CI does not run it. The other commits after it
-change documents and signoff/pending.
+After commit 396713c one commit changed a bench, benches/readpath64.sp, which now takes the drawn
+column's own bit-line wire; no row reads it, so CI does not run it. pattern64 gave the same figures
+at every corner in the `.ci/run` of commit 48e4c44, and the commits after that one change documents
+and signoff/pending.
 
 The drawn 64-row column alone, in `signoff run signoff/column64.toml` of the same CI run, ended
 `SIGNOFF PASS`: DRC, LVS and its row, both values written and read back in its first and last cell
@@ -290,8 +301,9 @@ minutes and 10.6 GB. The whole variant was not run at ff, sf or fs.
 | Controller, placed and routed | 648.1 um2 of standard cells |
 
 The decoder, the replica column and the write drivers have no layout, so the variant's area is not
-known. A pattern64 run on the reduced deck holds 3.9 GB and took 10.5 to 14 CPU minutes a corner
-(design notes, 64-word variant), against an aim of about 8 that is listed in signoff/pending. The
+known. A pattern64 run on the reduced deck holds 3.9 GB and took 8.4 to 11.1 CPU minutes a corner in
+the two-core CI run of commit 48e4c44 (Cost of CI), against an aim of about 8 that is listed in
+signoff/pending with the levers tried (design notes, 64-word variant, Cost in CI). The
 whole variant holds about 10.6 GB.
 
 ## Use

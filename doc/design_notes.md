@@ -1501,6 +1501,15 @@ read-path mismatch run at fs and ss and pattern64 at every corner would all have
 it. Only the case of a read cycle before the read was run; after a write cycle the gate has
 charged for two cycles, and that case was not run.
 
+A first look at k for the third attempt, on commit 48e4c44 with the change and k = 9 (nine replica
+cells, 55 loads, the rbl wire still 68 fF), not committed: readpath64 without mismatch (`--corner
+fs,ss --samples 0`, with the replica's gates started at 0 V in the read, as if emptied by a read at
+the start) put sae 1190 ps after the far word line at fs and 1277 ps at ss, with 590 and 750 mV at
+the far cell, against 947 and 1116 ps with today's replica on the drawn column. pattern64 at ss on
+the reduced deck read every bit right, with read access 3.996 ns against 3.384 ns. So k = 9 leaves
+sae later than today at both corners, and k has to be chosen again, with the rbl wire of the drawn
+bit line (51.3 fF), before this replica can be built.
+
 ### Read path of the 64-row column
 
 benches/readpath64.sp holds the 64-row column as its schematic with 68 fF of estimated wire on each
@@ -1667,3 +1676,45 @@ pattern64 gives 854 mV at the far cell at ss against this bench's 673 mV at a le
 (1267 against 1116 ps), and 669 mV at fs against 499 mV (1126 against 947 ps). The bench reads one cycle after the write, and its word line comes from a
 buffer rather than the decoder, as with the 16-word bench, whose disagreement is listed in
 signoff/pending.
+
+### Cost in CI
+
+`.ci/run` of commit 48e4c44, confined to two cores with nothing else running on the machine, took
+105.1 minutes of wall time and 202.5 CPU minutes (README, Cost of CI), against 100 and 190 aimed
+at with the variant. The 16-word pattern at five corners took 86.6 CPU minutes of it and pattern64
+46.2 (8.9, 8.9, 11.1, 8.4 and 8.9 at tt, ss, ff, sf and fs), the decoder bench 8.8 at tt and the
+model's block simulations 4.3. The 16-word macro's own levers are in the section CI time above.
+
+Three simulator levers were tried on pattern64 and the decoder bench at tt. Each line of a table
+is one `signoff sim` of commit 48e4c44 with only the [spice] options of a copy of
+signoff/bacsen64.toml changed, and the runs of a table ran side by side, with seven or eight
+ngspice runs on the machine, so their CPU minutes are high against CI's and only compare with each
+other. None was taken.
+
+| pattern64 at tt | CPU minutes | Read access | Write time | Far-cell differential | Race margin | Close after sae |
+|---|---|---|---|---|---|---|
+| As in CI (reltol=1e-3, trapezoidal, trtol 7) | 14.0 | 2.0541 ns | 0.37087 ns | 977.9 mV | 8.949 | 0.3161 ns |
+| Gear integration (method=gear) | 15.3 | 2.0477 ns | 0.37844 ns | 964.6 mV | 8.594 | 0.3248 ns |
+| trtol=10 | 13.5 | 2.0582 ns | 0.37623 ns | 977.8 mV | 8.339 | 0.3182 ns |
+
+| decoder64 at tt | CPU minutes | sae after done | wd_en to wl1 | Lines wrong |
+|---|---|---|---|---|
+| As in CI | 17.7 | 0.3011 ns | 0.7972 ns | 0 |
+| Gear integration | 21.3 | 0.2927 ns | 0.8078 ns | 0 |
+| trtol=10, run later beside six runs | 13.1 | 0.3011 ns | 0.8134 ns | 0 |
+| As in CI, run again beside the same six runs | 13.2 | 0.3011 ns | 0.7972 ns | 0 |
+
+Gear integration costs 9% more on pattern64 and 20% more on the decoder. trtol=10 saves 4% on
+pattern64 and moves the race margin by 6.8%, over the 1% that a lever may move a figure, and saves
+nothing on the decoder while moving wd_en to wl1 by 2%. The
+earlier levers were a 100 ps step on pattern64, which saved 9% and moved the figures by up to 2%
+(its run folder and commit were not recorded), and a 250 ps step on the decoder, which took 11.0
+CPU minutes at tt and moved sae_after_done_ns by 7% (Row decoder, above). ngspice's device bypass
+(bypass=1) was tried on one offset transient of readpath64 at fs (commit 2af1355, seed 1): it took
+976 Newton iterations for the 298 time points where the default took 871, so it was not tried on
+the whole-macro benches.
+
+pattern64's 22 cycles are the fewest that write and read the eight words and both values in the near
+and the far row, and the decoder bench's 128 cycles are each address written and read once, so
+neither can be cut without leaving a check out. The variant's part of CI therefore stays at about 60
+CPU minutes, and CI at about 105 minutes on two cores; this is listed in signoff/pending.
