@@ -290,7 +290,10 @@ minutes and held 10.6 GB, beside the CI run, which had two other cores. At ss on
 build/bacsen64_whole_ss`) it gave no bit wrong, read access 3.359 ns (the stretch row missed, as on
 the reduced deck), write time 0.609 ns, 835 mV at the far cell (784 mV the least over every read), a
 race margin of 2.47 inverter delays and the word lines closing 0.539 ns after sae, in 56.6 CPU
-minutes and 10.6 GB. The whole variant was not run at ff, sf or fs.
+minutes and 10.6 GB. At fs on commit 48e4c44 (`--corner fs --out build/bacsen64_whole_fs`, beside six
+read-path runs) it gave no bit wrong, read access 2.832 ns, write time 0.479 ns, 659 mV at the far
+cell (616 mV the least over every read), a race margin of 7.01 inverter delays and the word lines
+closing 0.443 ns after sae, in 59.4 CPU minutes and 10.6 GB. The whole variant was not run at ff or sf.
 
 ### Area and cost of the variant
 

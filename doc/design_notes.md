@@ -1672,6 +1672,22 @@ failed and no read was wrong. Both runs were still going, and their remaining se
 | fs | 18 | 947 ps | 498.6 / 502.4 mV | 73.0 / 60.7 mV | 6.83 / 8.27 |
 | ss | 51 | 1116 ps | 672.7 / 676.6 mV | 87.6 / 80.0 mV | 7.69 / 8.45 |
 
+The runs were made again on commit 48e4c44, whose circuits and benches are those of commit 035255d:
+`signoff sim signoff/bacsen64.toml readpath64 --corner ss --samples 100 -j 2` (build/readpath64/ss)
+finished all 100 seeds, read with `benches/readpath_stats.py` as `make readpath64_mismatch` reads
+them, and the same at fs with `-j 4` (build/readpath64/fs) was stopped after 1 h 37 min with seeds
+1 to 45 and 47 finished, which were read by the same script from a copy of their logs. No sample
+failed and no read was wrong. An fs sample took 4 to 11 CPU minutes, 7.9 on average, beside the other
+runs, so the 100 fs seeds need about 13 CPU hours in all.
+
+| Corner | Seeds | Word line to sae | Differential high / low | Margin sigma high / low | Mean over sigma high / low |
+|---|---|---|---|---|---|
+| fs | 46 of 100 | 945 ps | 492.1 / 488.4 mV | 75.1 / 68.1 mV | 6.57 / 7.16 |
+| ss | 100 | 1115 ps | 667.9 / 667.0 mV | 91.0 / 80.8 mV | 7.34 / 8.26 |
+
+At ss the 100 seeds hold 7.34, above 6. At fs the 46 seeds hold 6.57, and the remaining 54 are not
+run.
+
 pattern64 gives 854 mV at the far cell at ss against this bench's 673 mV at a lead 151 ps longer
 (1267 against 1116 ps), and 669 mV at fs against 499 mV (1126 against 947 ps). The bench reads one cycle after the write, and its word line comes from a
 buffer rather than the decoder, as with the 16-word bench, whose disagreement is listed in
