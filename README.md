@@ -170,8 +170,8 @@ folder every 10 seconds, so runs shorter than that are missed in the CPU column.
 
 The earlier run of commit 396713c took 124.5 minutes and 243.5 CPU minutes under the same
 confinement, while the whole variant's runs and the read-path mismatch run shared the other six
-cores; no deck or circuit that CI runs changed between the two commits, so the 20% between them is what
-those runs cost this one. The run of commit b08e3d4, without
+cores; no deck or circuit that CI runs changed between the two commits, so the 18% of wall time and
+20% of CPU time between them is what those runs cost this one. The run of commit b08e3d4, without
 the variant, took 70.3 minutes of wall time and 137.0 CPU minutes on a quiet machine.
 
 Each whole-macro run of the 16-word macro or of the reduced deck holds about 3.9 GB, so `make test`

@@ -1495,11 +1495,12 @@ third, to the bench). Neither change was committed.
 The third attempt holds the replica's gate within 31 mV of the written cell's at every corner and
 both temperature ends, and the ratio at 0.77 to 0.99. The ratio stays below 1 when cold although
 the gates agree before the read. A likely cause, not checked: the read also opens wl2, which charges
-the written cell's gate from blb while it is read, and the replica's gate has no such path. It is not built: the replica would draw 0.77 of a written
-cell's current at fs in place of 2.31, so keeping today's sae at fs takes k of about 9, and k, the
-read-path mismatch run at fs and ss and pattern64 at every corner would all have to be redone on
-it. Only the case of a read cycle before the read was run; after a write cycle the gate has
-charged for two cycles, and that case was not run.
+the written cell's gate from blb while it is read, and the replica's gate has no such path.
+It is not built: the replica would draw 0.77 of a written cell's current at fs in place of 2.31, so
+k has to be chosen again (the ratios alone suggest about 9, which the runs below show to be too
+few), and the read-path mismatch run at fs and ss and pattern64 at every corner redone on it.
+Only the case of a read cycle before the read was run; after a write cycle the gate has charged
+for two cycles, and that case was not run.
 
 A first look at k for the third attempt, on commit 48e4c44 with the change and k = 9 (nine replica
 cells, 55 loads, the rbl wire still 68 fF), not committed: readpath64 without mismatch (`--corner
