@@ -399,6 +399,27 @@ are a sizing and a measurement, not an architecture, so the plan was not put to 
      - Listed in signoff/pending as it is.
      - pattern bench, pre_wl_ns at every corner.
 
+Findings on the datasheet
+-------------------------
+
+Found by reading the datasheet against the cycle lists of the power and pattern benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The supply power did not name its one-word pattern, and the 339 mV differential was not
+       the least: a read right after a write to its row gives less.
+     - Minor
+     - Both figures name the reads they cover.
+     - The datasheet and the README.
+
 Findings on the 64-word variant
 -------------------------------
 

@@ -88,7 +88,10 @@ flow.
 | Sense-amplifier input offset mean after a read of 1, inside the extracted column | at least -3, at most 3 | -0.97396 | mV | tt, mean of 30 samples | -0.97396 | -0.97396 | met on the schematic |
 | Race margin of the captured inputs and word lines, in delays of the decoder's own inverters | at least 2 | 4.696 | inverter delays | ss | 4.696 | 15.351 | met on the schematic |
 
-The run ended `SIGNOFF PASS`, with every row met. The supply power is 0.920 mW at tt. A read costs
+The run ended `SIGNOFF PASS`, with every row met. The supply power is 0.920 mW at tt on one word,
+row 5, written with 5AC3 and A53C in turn and read back after each write, its address unchanged;
+accesses whose address changes also switch the predecoders and row drivers and draw more, which
+the figure does not cover. A read costs
 11.02 pJ (columns 6.19, decoder 2.87, controller 1.96, write drivers 0.00) and a write 7.37 pJ
 (columns 1.83, decoder 2.91, controller 1.90, write drivers 0.73), from the power bench's split in
 the same run, which adds up to 0.03% below avg_mw. The sense amplifier is sized to the 9 mV budget

@@ -117,7 +117,13 @@ The same run gave the figures below, with no bit wrong at any corner. The lead i
 the near and far column's time from word line to sae over every read. The race margin is counted in
 delays of the decoder's own inverters, and the last column is the time from pre_n at 90% to the read
 word line at 10% of vdd. At ff the word line reaches 10% of vdd 14 ps before pre_n reaches 90%,
-which signoff/pending lists as precharge_release_ff.
+which signoff/pending lists as precharge_release_ff. The bit-line differential is the least over
+the pattern's reads, each of a row written six or more cycles before. A read in the cycle after a
+write to the same row gives less, because the written cell's pull-down gate is left about a
+threshold below vdd and creeps up only afterwards: the read-path bench, which reads so, gave a
+mean of about 241 mV at fs and 288 mV at ss at the pattern's smallest leads (100 seeds a corner
+on the drawn column of commit cee0d14, outside CI; design notes, Sense amplifier at the offset
+budget).
 
 | Corner | Write time | Bit-line differential | Lead, WL to sae | Race margin | pre_n to WL | Bits wrong |
 |---|---|---|---|---|---|---|
@@ -167,7 +173,7 @@ no layout.
 | Sense-amplifier input offset sigma, untrimmed | at most 12 mV | 8.85 mV | tt, 30 samples | sense amplifier schematic | met |
 | Sense-amplifier input offset mean after a read of 0 | -3 to 3 mV | -0.749 mV | tt, 30 samples | amplifier in the extracted column | met |
 | Sense-amplifier input offset mean after a read of 1 | -3 to 3 mV | -0.974 mV | tt, 30 samples | amplifier in the extracted column | met |
-| Bit-line differential at sense enable | at least 72 mV | 339 mV | fs | macro, extracted column | met |
+| Bit-line differential at sense enable | at least 72 mV | 339 mV | fs, rows written six or more cycles before | macro, extracted column | met |
 | Read static noise margin, WL1, WL2 and bridge line on, bit lines precharged | at least 150 mV | 184 mV | ss, -40 C | bitcell schematic | met |
 | Supply power, alternating write and read of opposite data at 100 MHz | at most 1 mW | 0.920 mW | tt | macro, extracted column | met |
 | Race margin of the captured inputs and word lines | at least 2 inverter delays | 4.70 | ss | macro, extracted column | met |
@@ -187,13 +193,16 @@ The setup slack of 0 is reported at the capture latches' D pins, which borrow ti
 is open; the output paths have 0.10 ns at slow and 0.12 ns at fast (design notes, Constraints of the
 controller).
 
-The supply power is 0.920 mW at tt, the same in the CI run as in the run outside CI below. A read costs 11.02 pJ and a write 7.37 pJ, of which the
+The supply power is 0.920 mW at tt on the one-word pattern of Supply power below, the same in the CI run as in the run outside CI below. A read costs 11.02 pJ and a write 7.37 pJ, of which the
 sixteen columns take 6.19 pJ of a read and the decoder about 2.9 pJ of each.
 
 ### Supply power
 
-The supply power is the mean over alternating writes and reads of opposite data at 100 MHz, from
-the power bench, whose macro drives each block from a supply source of its own. The runs below were
+The supply power is the mean over alternating writes and reads of opposite data at 100 MHz on one
+word: row 5 is written with 5AC3 and A53C in turn and read back after each write, its address
+unchanged. Accesses whose address changes also switch the predecoders and row drivers and draw
+more, which the figures below do not cover. The figures come from the power bench, whose macro
+drives each block from a supply source of its own. The runs below were
 made outside CI on commit 5152b93, whose circuits are those of commit 74d08a3, each by
 `signoff sim signoff/bacsen.toml power` with the options given and `--out` set to its folder. The
 specification's 1 mW applies at tt and 1.8 V only, and the 1.98 V runs bound the supply current
