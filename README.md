@@ -177,6 +177,13 @@ cores; no deck or circuit that CI runs changed between the two commits, so the 1
 20% of CPU time between them is what those runs cost this one. The run of commit b08e3d4, without
 the variant, took 70.3 minutes of wall time and 137.0 CPU minutes on a quiet machine.
 
+The later run of commit 701c503, under the same confinement with nothing else running, passed with
+every configuration ending `SIGNOFF PASS`, but took 200.5 minutes of wall time and 390.6 CPU
+minutes (user 23,209 s and system 227 s), over the 120 minutes of a two-core CI machine. Its decks
+and circuits are those of commit 48e4c44, and pytest alone took 20.0 minutes against 9.2, so that
+machine (a virtual machine reporting an AMD EPYC at 2.0 GHz, with little time stolen by its host)
+ran the same work about half as fast; the cause was not looked into further.
+
 Each whole-macro run of the 16-word macro or of the reduced deck holds about 3.9 GB, so `make test`
 runs at most five signoff jobs, and no more than there are cores. A run of the whole variant holds
 10.6 GB.
